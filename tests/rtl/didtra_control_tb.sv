@@ -1,0 +1,285 @@
+`timescale 1ns/1ps
+
+// Self-checking bench for didtra_control with behavioural cells and external flops.
+module didtra_control_tb;
+
+    localparam real PERIOD = 50.0;
+    localparam int  WINDOW_END = 4098;
+    localparam int  NEVER = -1;
+
+    logic        CLK = 1'b0;
+    logic        RST_N = 1'b0;
+    logic        START = 1'b0;
+    logic        FINE_REQ = 1'b0;
+    logic        ENABLE = 1'b0;
+    logic [3:0]  FIRED;
+    logic [3:0]  OUT = 4'b0000;
+    logic        PRE, SE, HOLD, FINE, EN, BUSY, DONE;
+    logic [11:0] CODE0, CODE1, CODE2, CODE3;
+    logic [3:0]  OVERFLOW;
+
+    int passed = 0;
+    int failed = 0;
+    int expect_shift = 0;
+
+    // Edge indices recorded by the monitors
+    int edge_index = 0;
+    int busy_rise, se_rise, pre_fall, se_fall, hold_rise, done_rise;
+    int se_rises, fine_changes;
+
+    // Firing count n and offset inside the clock period for each cell
+    int  fire_count [4];
+    real fire_offset [4];
+    bit  fire_when_disabled = 1'b0;
+
+    didtra_control dut (
+        .CLK(CLK), .RST_N(RST_N), .START(START), .FINE_REQ(FINE_REQ), .ENABLE(ENABLE),
+        .FIRED(FIRED), .PRE(PRE), .SE(SE), .HOLD(HOLD), .FINE(FINE), .EN(EN),
+        .CODE0(CODE0), .CODE1(CODE1), .CODE2(CODE2), .CODE3(CODE3),
+        .OVERFLOW(OVERFLOW), .BUSY(BUSY), .DONE(DONE)
+    );
+
+    always #(PERIOD / 2) CLK = ~CLK;
+
+    // EXTERNAL FLOPS
+    always_ff @(posedge CLK) FIRED <= OUT;
+
+    // CELLS
+    // OUT rises between counter edges n-1 and n, and clears in RESET.
+    // fire_when_disabled drives OUT with EN low, to show that FIRED is then ignored.
+    for (genvar i = 0; i < 4; i++) begin : cells
+        always @(negedge SE) begin
+            if (BUSY === 1'b1 && (EN === 1'b1 || fire_when_disabled) && fire_count[i] != NEVER) begin
+                #((fire_count[i] - 1) * PERIOD + fire_offset[i]);
+                if (PRE === 1'b0) OUT[i] = 1'b1;
+            end
+        end
+
+        always @(posedge PRE) OUT[i] = 1'b0;
+    end
+
+    // MONITORS
+    always @(posedge CLK) edge_index = edge_index + 1;
+    always @(posedge BUSY) busy_rise = edge_index;
+    always @(posedge SE) begin
+        se_rise = edge_index;
+        se_rises = se_rises + 1;
+    end
+    always @(negedge PRE) pre_fall = edge_index;
+    always @(negedge SE) se_fall = edge_index;
+    always @(posedge HOLD) hold_rise = edge_index;
+    always @(posedge DONE) done_rise = edge_index;
+    always @(FINE) if (BUSY === 1'b1) fine_changes = fine_changes + 1;
+
+    // CHECK HELPERS
+    task automatic check(input bit condition, input string what);
+        if (condition) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL at %0t: %s", $time, what);
+        end
+    endtask
+
+    task automatic check_value(input int got, input int want, input string what);
+        check(got == want, $sformatf("%s is %0d, expected %0d", what, got, want));
+    endtask
+
+    function automatic int code_of(input int i);
+        case (i)
+            0: return CODE0;
+            1: return CODE1;
+            2: return CODE2;
+            default: return CODE3;
+        endcase
+    endfunction
+
+    task automatic wait_clocks(input int clocks);
+        repeat (clocks) @(posedge CLK);
+        #1;
+    endtask
+
+    // Drive inputs on the falling edge, away from the sampling edge
+    task automatic start_conversion(input bit fine_request);
+        @(negedge CLK);
+        FINE_REQ = fine_request;
+        START = 1'b1;
+        se_rises = 0;
+        @(negedge CLK);
+        START = 1'b0;
+        fine_changes = 0;
+    endtask
+
+    task automatic pulse_start;
+        @(negedge CLK);
+        START = 1'b1;
+        @(negedge CLK);
+        START = 1'b0;
+    endtask
+
+    task automatic wait_done(input int limit);
+        int clocks = 0;
+        while (DONE !== 1'b1 && clocks < limit) begin
+            @(posedge CLK);
+            clocks++;
+        end
+        #1;
+        check(DONE === 1'b1, $sformatf("DONE within %0d clocks", limit));
+    endtask
+
+    task automatic check_phases(input string name);
+        check_value(se_rise - busy_rise, 10, {name, " RESET clocks"});
+        check_value(pre_fall - se_rise, 40, {name, " PRECHARGE clocks"});
+        check_value(se_fall - pre_fall, 1, {name, " RELEASE clocks"});
+        check_value(hold_rise - se_fall, 40, {name, " TRANSFER clocks"});
+        check_value(se_rises, 1, {name, " SE pulses"});
+    endtask
+
+    task automatic check_codes(input string name, input int want0, input int want1, input int want2,
+                               input int want3, input bit [3:0] want_overflow);
+        int want;
+        for (int i = 0; i < 4; i++) begin
+            want = (i == 0) ? want0 : (i == 1) ? want1 : (i == 2) ? want2 : want3;
+            check_value(code_of(i), want, $sformatf("%s CODE%0d", name, i));
+            check_value(OVERFLOW[i], want_overflow[i], $sformatf("%s OVERFLOW[%0d]", name, i));
+        end
+    endtask
+
+    task automatic check_idle(input string name);
+        check(PRE === 1'b1 && SE === 1'b0 && HOLD === 1'b0, {name, ": PRE SE HOLD back to RESET state"});
+        check(BUSY === 1'b0, {name, ": BUSY low"});
+    endtask
+
+    // Count unknown output bits
+    function automatic int unknown_outputs;
+        logic [58:0] outputs;
+        int count = 0;
+        outputs = {PRE, SE, HOLD, FINE, EN, BUSY, DONE, OVERFLOW, CODE0, CODE1, CODE2, CODE3};
+        for (int i = 0; i < $bits(outputs); i++) if ($isunknown(outputs[i])) count++;
+        return count;
+    endfunction
+
+    // TESTS
+    initial begin
+        $timeformat(-9, 0, " ns", 0);
+        if ($test$plusargs("shift_expect")) expect_shift = 1;
+        for (int i = 0; i < 4; i++) begin
+            fire_count[i] = NEVER;
+            fire_offset[i] = PERIOD / 2;
+        end
+
+        // RESET TEST
+        ENABLE = 1'b1;
+        wait_clocks(3);
+        RST_N = 1'b1;
+        #1;
+        check_value(unknown_outputs(), 0, "unknown outputs after reset");
+        $display("reset_unknowns = %0d", unknown_outputs());
+        check_idle("after reset");
+        check(DONE === 1'b0, "DONE low after reset");
+        check(FIRED === 4'b0000, "bench FIRED low after reset");
+        wait_clocks(2);
+        check(EN === 1'b1, "EN follows ENABLE high");
+        @(negedge CLK);
+        ENABLE = 1'b0;
+        wait_clocks(1);
+        check(EN === 1'b0, "EN follows ENABLE low");
+        @(negedge CLK);
+        ENABLE = 1'b1;
+        wait_clocks(2);
+
+        // CONVERSION 1: COUNTS 1, 2 AND 100, ONE CELL UNFIRED, FINE RANGE, START IGNORED
+        fire_count = '{1, 2, 100, NEVER};
+        fire_offset = '{1.0, 49.0, 25.0, 25.0};
+        start_conversion(1'b1);
+        #1;
+        check(BUSY === 1'b1, "conversion 1: BUSY high after START");
+        check(FINE === 1'b1, "conversion 1: FINE latched high");
+        check(PRE === 1'b1 && SE === 1'b0, "conversion 1: RESET phase lines");
+        FINE_REQ = 1'b0;
+        wait_clocks(3);
+        pulse_start();
+        wait_clocks(20);
+        check(PRE === 1'b1 && SE === 1'b1 && HOLD === 1'b0, "conversion 1: PRECHARGE phase lines");
+        pulse_start();
+        wait_clocks(40);
+        check(PRE === 1'b0 && SE === 1'b0 && HOLD === 1'b0, "conversion 1: TRANSFER phase lines");
+        wait_clocks(100);
+        check(PRE === 1'b0 && SE === 1'b0 && HOLD === 1'b1, "conversion 1: CONVERT phase lines");
+        check_value(CODE0, 1 + expect_shift, "conversion 1 CODE0 before DONE");
+        check_value(CODE1, 2, "conversion 1 CODE1 before DONE");
+        check(DONE === 1'b0, "conversion 1: DONE low while a cell is unfired");
+        pulse_start();
+        wait_done(5000);
+        check_phases("conversion 1");
+        check_value(done_rise - se_fall, WINDOW_END, "conversion 1 DONE edge after SE fall");
+        check_idle("conversion 1 DONE");
+        check_codes("conversion 1", 1 + expect_shift, 2, 100, 4095, 4'b1000);
+        check_value(fine_changes, 0, "conversion 1 FINE changes while busy");
+        wait_clocks(10);
+        check(DONE === 1'b1 && FINE === 1'b1, "conversion 1: DONE and FINE held after the end");
+        check_codes("conversion 1 held", 1 + expect_shift, 2, 100, 4095, 4'b1000);
+
+        // CONVERSION 2: LAST COUNTS OF THE WINDOW
+        fire_count = '{4093, 4094, 4095, 4096};
+        fire_offset = '{25.0, 49.0, 1.0, 1.0};
+        start_conversion(1'b0);
+        #1;
+        check(DONE === 1'b0, "conversion 2: DONE cleared at START");
+        check(FINE === 1'b0, "conversion 2: FINE latched low");
+        check_value(CODE0 | CODE1 | CODE2 | CODE3, 0, "conversion 2 codes cleared at START");
+        check_value(OVERFLOW, 0, "conversion 2 overflow cleared at START");
+        wait_done(5000);
+        check_phases("conversion 2");
+        check_value(done_rise - se_fall, WINDOW_END, "conversion 2 DONE edge after SE fall");
+        check_idle("conversion 2 DONE");
+        check_codes("conversion 2", 4093, 4094, 4095, 4095, 4'b1000);
+
+        // CONVERSION 3: ALL CELLS FIRED, EARLY DONE
+        fire_count = '{60, 5, 30, 17};
+        fire_offset = '{1.0, 25.0, 49.0, 25.0};
+        start_conversion(1'b1);
+        wait_done(200);
+        check_phases("conversion 3");
+        check_value(done_rise - se_fall, 60 + 3, "conversion 3 DONE edge after SE fall");
+        check_idle("conversion 3 DONE");
+        check_codes("conversion 3", 60, 5, 30, 17, 4'b0000);
+
+        // CONVERSION 4: ENABLE LOW, FIRED IGNORED, EVERY CODE OVERFLOWS
+        @(negedge CLK);
+        ENABLE = 1'b0;
+        fire_when_disabled = 1'b1;
+        fire_count = '{5, 6, 7, 8};
+        start_conversion(1'b0);
+        #1;
+        check(EN === 1'b0, "conversion 4: EN low");
+        wait_done(5000);
+        check_phases("conversion 4");
+        check_value(done_rise - se_fall, WINDOW_END, "conversion 4 DONE edge after SE fall");
+        check_codes("conversion 4", 4095, 4095, 4095, 4095, 4'b1111);
+        fire_when_disabled = 1'b0;
+
+        // ASYNCHRONOUS RESET DURING CONVERT
+        @(negedge CLK);
+        ENABLE = 1'b1;
+        fire_count = '{NEVER, NEVER, NEVER, NEVER};
+        start_conversion(1'b1);
+        wait_clocks(200);
+        check(HOLD === 1'b1, "reset during CONVERT: HOLD high before reset");
+        #10;
+        RST_N = 1'b0;
+        #1;
+        check_value(unknown_outputs(), 0, "unknown outputs in reset");
+        check_idle("reset during CONVERT");
+        check(FINE === 1'b0 && DONE === 1'b0, "reset during CONVERT: FINE and DONE low");
+        wait_clocks(2);
+        RST_N = 1'b1;
+        wait_clocks(2);
+        check_idle("after second reset");
+
+        $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0) $fatal(1);
+        $finish(0);
+    end
+
+endmodule
