@@ -1,5 +1,37 @@
 include rtl/build.mk
 
-.PHONY: test
-test: cosim
+# XSCHEM NETLISTS
+# xschem needs ~/.xschem to exist, or it may exit with no netlist where HOME is empty.
+XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BLOCKS    := didtra_precharge didtra_transfer didtra_converter didtra_schmitt
+NETLISTS  := $(foreach name,$(BLOCKS) didtra_cell,build/xschem/$(name).spice)
+
+.PHONY: netlists
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(HOME)/.xschem build/xschem
+	@rm -f $@
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEM_RC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/xschem -N $*.spice $*.sch >/dev/null
+	@test -s $@ && grep -qi '^\.subckt $* ' $@ || { echo "no netlist for $*"; rm -f $@; exit 1; }
+
+build/xschem/didtra_cell.spice: $(foreach name,$(BLOCKS),xschem/$(name).sch xschem/$(name).sym)
+
+# RUNS
+.PHONY: test signoff run
+test: cosim netlists
 	python3 -m pytest -q tests
+	$(MAKE) signoff
+
+signoff: cosim netlists
+	@echo "Pending rows (signoff/pending):"
+	@cat signoff/pending
+	signoff run signoff/didtra.toml
+
+run: cosim netlists
+	signoff sim signoff/didtra.toml row --corner tt
+	@for range in 0 1; do \
+	  echo "fine = $$range: Cf of 15, 22, 40 and 80 fF on cells 0 to 3"; \
+	  grep '^cell' build/signoff/didtra.sim.row/spec/row/tt_fine_$$range/run.log || exit 1; \
+	done

@@ -25,6 +25,7 @@ module didtra_control (
     // PARAMETERS
     localparam int RESET_CLOCKS     = 10;
     localparam int PRECHARGE_CLOCKS = 40;
+    localparam int SETTLE_CLOCKS    = 10;
     localparam int TRANSFER_CLOCKS  = 40;
     localparam int CODE_MAX         = 4095;
 
@@ -39,7 +40,7 @@ module didtra_control (
         PHASE_IDLE,
         PHASE_RESET,
         PHASE_PRECHARGE,
-        PHASE_RELEASE,
+        PHASE_SETTLE,
         PHASE_TRANSFER,
         PHASE_CONVERT
     } phase_t;
@@ -68,7 +69,8 @@ module didtra_control (
     // CODE CAPTURE
     // Codes are taken against count_next, the value the counter reaches at this edge.
     // With ENABLE low the cells are off, so FIRED is ignored and every code ends at 4095 with overflow.
-    assign counting     = (phase == PHASE_TRANSFER) || (phase == PHASE_CONVERT);
+    assign counting     = (phase == PHASE_SETTLE) || (phase == PHASE_TRANSFER)
+                       || (phase == PHASE_CONVERT);
     assign count_next   = counting ? count + 13'd1 : '0;
     assign capture_open = counting && EN && (count_next >= 13'(LATENCY));
     assign window_close = counting && (count_next == 13'(WINDOW_END));
@@ -92,7 +94,7 @@ module didtra_control (
     assign finish = counting && (window_close || (seen_next == 4'b1111));
 
     // PHASE SEQUENCE
-    // In TRANSFER and CONVERT count is the time counter, 0 at the edge where SE falls.
+    // From SETTLE on, count is the time counter, 0 at the edge where SE falls.
     always_comb begin
         phase_next = phase;
         phase_count_next = phase_count + 6'd1;
@@ -109,17 +111,18 @@ module didtra_control (
             end
             PHASE_PRECHARGE: begin
                 if (phase_count == 6'(PRECHARGE_CLOCKS - 1)) begin
-                    phase_next = PHASE_RELEASE;
+                    phase_next = PHASE_SETTLE;
                     phase_count_next = '0;
                 end
             end
-            PHASE_RELEASE: begin
-                phase_next = PHASE_TRANSFER;
+            PHASE_SETTLE: begin
                 phase_count_next = '0;
+                if (count_next == 13'(SETTLE_CLOCKS)) phase_next = PHASE_TRANSFER;
+                if (finish) phase_next = PHASE_IDLE;
             end
             PHASE_TRANSFER: begin
                 phase_count_next = '0;
-                if (count_next == 13'(TRANSFER_CLOCKS)) phase_next = PHASE_CONVERT;
+                if (count_next == 13'(SETTLE_CLOCKS + TRANSFER_CLOCKS)) phase_next = PHASE_CONVERT;
                 if (finish) phase_next = PHASE_IDLE;
             end
             PHASE_CONVERT: begin
@@ -153,9 +156,9 @@ module didtra_control (
             count       <= count_next;
             EN          <= ENABLE;
             PRE         <= (phase_next == PHASE_IDLE) || (phase_next == PHASE_RESET)
-                        || (phase_next == PHASE_PRECHARGE);
-            SE          <= (phase_next == PHASE_PRECHARGE) || (phase_next == PHASE_RELEASE);
-            HOLD        <= (phase_next == PHASE_CONVERT);
+                        || (phase_next == PHASE_PRECHARGE) || (phase_next == PHASE_SETTLE);
+            SE          <= (phase_next == PHASE_PRECHARGE);
+            HOLD        <= (phase_next == PHASE_SETTLE) || (phase_next == PHASE_CONVERT);
             BUSY        <= (phase_next != PHASE_IDLE);
 
             if (phase == PHASE_IDLE && START) begin

@@ -1,7 +1,7 @@
 DIDTRA controller in ngspice through d_cosim and Icarus
 
 * CLOCK AND CONTROL INPUTS
-* Counter edge n (SE falling is edge 0) is the clock edge at 2725.5 ns + n * 50 ns.
+* Counter edge n (SE falling is edge 0) is the clock edge at 2675.5 ns + n * 50 ns.
 vclk clk 0 pulse(0 1.8 25n 1n 1n 24n 50n)
 vrst_n rst_n 0 pwl(0 0 100n 0 101n 1.8)
 vstart start 0 pwl(0 0 160n 0 161n 1.8 210n 1.8 211n 0)
@@ -9,11 +9,11 @@ vfine_req fine_req 0 1.8
 venable enable 0 1.8
 
 * FIRED STANDS FOR THE EXTERNAL FLOPS
-* FIRED rising between counter edges n and n+1 reads code n: 5, 17, 30 and 60.
-vfired0 fired0 0 pwl(0 0 3000n 0 3001n 1.8)
-vfired1 fired1 0 pwl(0 0 3600n 0 3601n 1.8)
-vfired2 fired2 0 pwl(0 0 4250n 0 4251n 1.8)
-vfired3 fired3 0 pwl(0 0 5750n 0 5751n 1.8)
+* FIRED rising between counter edges n and n+1 reads code n: 11, 17, 30 and 60.
+vfired0 fired0 0 pwl(0 0 3250n 0 3251n 1.8)
+vfired1 fired1 0 pwl(0 0 3550n 0 3551n 1.8)
+vfired2 fired2 0 pwl(0 0 4200n 0 4201n 1.8)
+vfired3 fired3 0 pwl(0 0 5700n 0 5701n 1.8)
 
 * ANALOG TO DIGITAL
 * Keep in_low equal to in_high: an unknown state on a rising clock gives Icarus two posedges.
@@ -59,20 +59,33 @@ tran 1n 6.2u
 let failures = 0
 
 * EDGE TIMES
+* HOLD rises first in SETTLE and again in CONVERT.
+let se_rise = -1
 let se_fall = -1
+let settle_hold_rise = -1
+let pre_fall = -1
 let hold_rise = -1
 let done_rise = -1
+meas tran se_rise when v(se)=0.9 rise=1
 meas tran se_fall when v(se)=0.9 fall=1
-meas tran hold_rise when v(hold)=0.9 rise=1
+meas tran settle_hold_rise when v(hold)=0.9 rise=1
+meas tran pre_fall when v(pre)=0.9 fall=1
+meas tran hold_rise when v(hold)=0.9 rise=2
 meas tran done_rise when v(done)=0.9 rise=1
-if se_fall < 0 | hold_rise < 0 | done_rise < 0
-  echo error: an edge of SE, HOLD or DONE is missing
+if se_rise < 0 | se_fall < 0 | settle_hold_rise < 0 | pre_fall < 0 | hold_rise < 0 | done_rise < 0
+  echo error: an edge of SE, HOLD, PRE or DONE is missing
   let failures = failures + 1
 end
+let se_rise_ns = se_rise * 1e9
 let se_fall_ns = se_fall * 1e9
+let settle_hold_rise_ns = settle_hold_rise * 1e9
+let pre_fall_ns = pre_fall * 1e9
 let hold_rise_ns = hold_rise * 1e9
 let done_rise_ns = done_rise * 1e9
+echo se_rise_ns = $&se_rise_ns
 echo se_fall_ns = $&se_fall_ns
+echo settle_hold_rise_ns = $&settle_hold_rise_ns
+echo pre_fall_ns = $&pre_fall_ns
 echo hold_rise_ns = $&hold_rise_ns
 echo done_rise_ns = $&done_rise_ns
 

@@ -24,8 +24,12 @@ module didtra_control_tb;
 
     // Edge indices recorded by the monitors
     int edge_index = 0;
-    int busy_rise, se_rise, pre_fall, se_fall, hold_rise, done_rise;
-    int se_rises, fine_changes;
+    int busy_rise, se_rise, se_fall, pre_fall, hold_rise, done_rise;
+    int se_rises, pre_falls, hold_rises, fine_changes;
+
+    // Runs of equal {PRE, SE, HOLD} while BUSY, one entry per phase
+    logic [2:0] run_lines [$];
+    int         run_clocks [$];
 
     // Firing count n and offset inside the clock period for each cell
     int  fire_count [4];
@@ -45,7 +49,7 @@ module didtra_control_tb;
     always_ff @(posedge CLK) FIRED <= OUT;
 
     // CELLS
-    // OUT rises between counter edges n-1 and n, and clears in RESET.
+    // OUT rises between counter edges n-1 and n if PRE is low, and clears when PRE rises.
     // fire_when_disabled drives OUT with EN low, to show that FIRED is then ignored.
     for (genvar i = 0; i < 4; i++) begin : cells
         always @(negedge SE) begin
@@ -65,11 +69,30 @@ module didtra_control_tb;
         se_rise = edge_index;
         se_rises = se_rises + 1;
     end
-    always @(negedge PRE) pre_fall = edge_index;
     always @(negedge SE) se_fall = edge_index;
-    always @(posedge HOLD) hold_rise = edge_index;
+    always @(negedge PRE) begin
+        pre_fall = edge_index;
+        pre_falls = pre_falls + 1;
+    end
+    always @(posedge HOLD) begin
+        hold_rise = edge_index;
+        hold_rises = hold_rises + 1;
+    end
     always @(posedge DONE) done_rise = edge_index;
     always @(FINE) if (BUSY === 1'b1) fine_changes = fine_changes + 1;
+
+    // Sample the phase lines 1 ns after each edge
+    always @(posedge CLK) begin
+        #1;
+        if (BUSY === 1'b1) begin
+            if (run_lines.size() != 0 && run_lines[run_lines.size() - 1] === {PRE, SE, HOLD}) begin
+                run_clocks[run_clocks.size() - 1] = run_clocks[run_clocks.size() - 1] + 1;
+            end else begin
+                run_lines.push_back({PRE, SE, HOLD});
+                run_clocks.push_back(1);
+            end
+        end
+    end
 
     // CHECK HELPERS
     task automatic check(input bit condition, input string what);
@@ -105,6 +128,10 @@ module didtra_control_tb;
         FINE_REQ = fine_request;
         START = 1'b1;
         se_rises = 0;
+        pre_falls = 0;
+        hold_rises = 0;
+        run_lines.delete();
+        run_clocks.delete();
         @(negedge CLK);
         START = 1'b0;
         fine_changes = 0;
@@ -127,12 +154,25 @@ module didtra_control_tb;
         check(DONE === 1'b1, $sformatf("DONE within %0d clocks", limit));
     endtask
 
-    task automatic check_phases(input string name);
-        check_value(se_rise - busy_rise, 10, {name, " RESET clocks"});
-        check_value(pre_fall - se_rise, 40, {name, " PRECHARGE clocks"});
-        check_value(se_fall - pre_fall, 1, {name, " RELEASE clocks"});
-        check_value(hold_rise - se_fall, 40, {name, " TRANSFER clocks"});
+    // A conversion that ends in TRANSFER has no CONVERT run, so pass convert_clocks = 0
+    task automatic check_phases(input string name, input int transfer_clocks, input int convert_clocks);
+        string      phase_names [5] = '{"RESET", "PRECHARGE", "SETTLE", "TRANSFER", "CONVERT"};
+        logic [2:0] want_lines [5] = '{3'b100, 3'b110, 3'b101, 3'b000, 3'b001};
+        int         want_clocks [5];
+        int         want_runs;
+        want_clocks = '{10, 40, 10, transfer_clocks, convert_clocks};
+        want_runs = (convert_clocks == 0) ? 4 : 5;
+        check_value(run_lines.size(), want_runs, {name, " phases while BUSY"});
+        for (int i = 0; i < want_runs && i < run_lines.size(); i++) begin
+            check_value(run_lines[i], want_lines[i], {name, " ", phase_names[i], " {PRE, SE, HOLD}"});
+            check_value(run_clocks[i], want_clocks[i], {name, " ", phase_names[i], " clocks"});
+        end
+        check_value(se_fall - busy_rise, 50, {name, " SE fall after RESET start"});
+        check_value(pre_fall - se_fall, 10, {name, " count at TRANSFER start"});
+        if (convert_clocks != 0) check_value(hold_rise - se_fall, 50, {name, " count at CONVERT start"});
         check_value(se_rises, 1, {name, " SE pulses"});
+        check_value(pre_falls, 1, {name, " PRE falls"});
+        check_value(hold_rises, want_runs - 3, {name, " HOLD pulses"});
     endtask
 
     task automatic check_codes(input string name, input int want0, input int want1, input int want2,
@@ -188,8 +228,9 @@ module didtra_control_tb;
         ENABLE = 1'b1;
         wait_clocks(2);
 
-        // CONVERSION 1: COUNTS 1, 2 AND 100, ONE CELL UNFIRED, FINE RANGE, START IGNORED
-        fire_count = '{1, 2, 100, NEVER};
+        // CONVERSION 1: COUNTS 11, 12 AND 100, ONE CELL UNFIRED, FINE RANGE, START IGNORED
+        // Count 11 is the first at which a bench cell can fire, since PRE falls at count 10.
+        fire_count = '{11, 12, 100, NEVER};
         fire_offset = '{1.0, 49.0, 25.0, 25.0};
         start_conversion(1'b1);
         #1;
@@ -202,23 +243,26 @@ module didtra_control_tb;
         wait_clocks(20);
         check(PRE === 1'b1 && SE === 1'b1 && HOLD === 1'b0, "conversion 1: PRECHARGE phase lines");
         pulse_start();
-        wait_clocks(40);
+        wait_clocks(28);
+        check(PRE === 1'b1 && SE === 1'b0 && HOLD === 1'b1, "conversion 1: SETTLE phase lines");
+        pulse_start();
+        wait_clocks(10);
         check(PRE === 1'b0 && SE === 1'b0 && HOLD === 1'b0, "conversion 1: TRANSFER phase lines");
         wait_clocks(100);
         check(PRE === 1'b0 && SE === 1'b0 && HOLD === 1'b1, "conversion 1: CONVERT phase lines");
-        check_value(CODE0, 1 + expect_shift, "conversion 1 CODE0 before DONE");
-        check_value(CODE1, 2, "conversion 1 CODE1 before DONE");
+        check_value(CODE0, 11 + expect_shift, "conversion 1 CODE0 before DONE");
+        check_value(CODE1, 12, "conversion 1 CODE1 before DONE");
         check(DONE === 1'b0, "conversion 1: DONE low while a cell is unfired");
         pulse_start();
         wait_done(5000);
-        check_phases("conversion 1");
+        check_phases("conversion 1", 40, WINDOW_END - 50);
         check_value(done_rise - se_fall, WINDOW_END, "conversion 1 DONE edge after SE fall");
         check_idle("conversion 1 DONE");
-        check_codes("conversion 1", 1 + expect_shift, 2, 100, 4095, 4'b1000);
+        check_codes("conversion 1", 11 + expect_shift, 12, 100, 4095, 4'b1000);
         check_value(fine_changes, 0, "conversion 1 FINE changes while busy");
         wait_clocks(10);
         check(DONE === 1'b1 && FINE === 1'b1, "conversion 1: DONE and FINE held after the end");
-        check_codes("conversion 1 held", 1 + expect_shift, 2, 100, 4095, 4'b1000);
+        check_codes("conversion 1 held", 11 + expect_shift, 12, 100, 4095, 4'b1000);
 
         // CONVERSION 2: LAST COUNTS OF THE WINDOW
         fire_count = '{4093, 4094, 4095, 4096};
@@ -230,33 +274,53 @@ module didtra_control_tb;
         check_value(CODE0 | CODE1 | CODE2 | CODE3, 0, "conversion 2 codes cleared at START");
         check_value(OVERFLOW, 0, "conversion 2 overflow cleared at START");
         wait_done(5000);
-        check_phases("conversion 2");
+        check_phases("conversion 2", 40, WINDOW_END - 50);
         check_value(done_rise - se_fall, WINDOW_END, "conversion 2 DONE edge after SE fall");
         check_idle("conversion 2 DONE");
         check_codes("conversion 2", 4093, 4094, 4095, 4095, 4'b1000);
 
-        // CONVERSION 3: ALL CELLS FIRED, EARLY DONE
-        fire_count = '{60, 5, 30, 17};
+        // CONVERSION 3: ALL CELLS FIRED, EARLY DONE IN CONVERT
+        fire_count = '{60, 11, 30, 17};
         fire_offset = '{1.0, 25.0, 49.0, 25.0};
         start_conversion(1'b1);
         wait_done(200);
-        check_phases("conversion 3");
+        check_phases("conversion 3", 40, 60 + 3 - 50);
         check_value(done_rise - se_fall, 60 + 3, "conversion 3 DONE edge after SE fall");
         check_idle("conversion 3 DONE");
-        check_codes("conversion 3", 60, 5, 30, 17, 4'b0000);
+        check_codes("conversion 3", 60, 11, 30, 17, 4'b0000);
 
-        // CONVERSION 4: ENABLE LOW, FIRED IGNORED, EVERY CODE OVERFLOWS
+        // CONVERSION 4: ALL CELLS FIRED, DONE IN TRANSFER
+        fire_count = '{20, 11, 44, 33};
+        fire_offset = '{25.0, 1.0, 49.0, 25.0};
+        start_conversion(1'b0);
+        wait_done(200);
+        check_phases("conversion 4", 44 + 3 - 10, 0);
+        check_value(done_rise - se_fall, 44 + 3, "conversion 4 DONE edge after SE fall");
+        check_idle("conversion 4 DONE");
+        check_codes("conversion 4", 20, 11, 44, 33, 4'b0000);
+
+        // CONVERSION 5: DONE AT THE EDGE WHERE CONVERT WOULD START, HOLD STAYS LOW
+        fire_count = '{12, 47, 13, 14};
+        fire_offset = '{25.0, 49.0, 25.0, 25.0};
+        start_conversion(1'b0);
+        wait_done(200);
+        check_phases("conversion 5", 40, 0);
+        check_value(done_rise - se_fall, 47 + 3, "conversion 5 DONE edge after SE fall");
+        check_idle("conversion 5 DONE");
+        check_codes("conversion 5", 12, 47, 13, 14, 4'b0000);
+
+        // CONVERSION 6: ENABLE LOW, FIRED IGNORED, EVERY CODE OVERFLOWS
         @(negedge CLK);
         ENABLE = 1'b0;
         fire_when_disabled = 1'b1;
-        fire_count = '{5, 6, 7, 8};
+        fire_count = '{15, 16, 17, 18};
         start_conversion(1'b0);
         #1;
-        check(EN === 1'b0, "conversion 4: EN low");
+        check(EN === 1'b0, "conversion 6: EN low");
         wait_done(5000);
-        check_phases("conversion 4");
-        check_value(done_rise - se_fall, WINDOW_END, "conversion 4 DONE edge after SE fall");
-        check_codes("conversion 4", 4095, 4095, 4095, 4095, 4'b1111);
+        check_phases("conversion 6", 40, WINDOW_END - 50);
+        check_value(done_rise - se_fall, WINDOW_END, "conversion 6 DONE edge after SE fall");
+        check_codes("conversion 6", 4095, 4095, 4095, 4095, 4'b1111);
         fire_when_disabled = 1'b0;
 
         // ASYNCHRONOUS RESET DURING CONVERT

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, and each fault was worked through as a concrete failing case. The table keeps the result. A case is covered when a bench of the sign-off configuration, a test or a recorded run exercises it; where nothing does yet, the last column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - RESET held N3 and N4 at VDD while N1 and N2 were pulled to VSS, so Q1 and Q2 shorted the supply for 500 ns, 45 to 300 pJ a conversion.
+     - serious
+     - Only N4 is held in RESET. N3's pull-up is on in PRECHARGE alone (CHARGE_B), and N3 discharges through Q1 so Q2 turns off.
+     - energy bench, rows energy_fast and energy_fine
+   * - 2
+     - Cp0 and Cf both load N1 and N2's Cr does not follow the plate, so the bare pair moves Ts by 10.5% for a Cp0 step of 20% at R of 1.25.
+     - serious
+     - Equal fixed Cx on N1 and N2, with Cx, Cs, Cr and Cp1 sized for the ratio rows and the Cp0 row together in the closed-form model. The 15 and 22 fF stretch row is expected unmet.
+     - ratio and cp0 benches at five corners, the closed-form model's tests
+   * - 3
+     - N4 stepping from VSS to VDD at the start of PRECHARGE kicked G5 about 1 V above its auto-zero level through Cc.
+     - serious
+     - N4 stays at VDD through RESET (PRE_B), so G5 is reset and auto-zeroed with Cc already charged.
+     - startup bench, row startup_error
+   * - 4
+     - After the transfer N4 keeps falling in weak inversion, so the conversion current grew with time and fine over fast fell to 2.4 to 3.5.
+     - serious
+     - The HOLD switch between N4 and Cc opens 50 clocks after t0 (SETTLE and TRANSFER) and freezes G5. The range ratio is set on measured Ts.
+     - ratio bench, row fine_over_fast. The model_dvo bench is not built yet.
+   * - 5
+     - The mirror's gate had no defined state at t0, so the first conversion after idle ran 6.6% to 20% long.
+     - serious
+     - The mirror's gate is reset to VSS while PRE is high, in every RESET and PRECHARGE.
+     - startup bench. The back-to-back against long-idle case is not in the bench yet.
+   * - 6
+     - The finger's 500 kOhm kept Cf out of N1 for a transfer of 28 ns, so ridge and valley could swap order.
+     - serious
+     - The plan's fix, a TRANSFER of 2 us, did not hold: the pair still decided within tens of ns of the charge step (finding 14).
+     - ratio bench, whose plates carry the 500 kOhm
+   * - 7
+     - Supply and temperature move Ts and R more than process, so the three standard corners miss the worst cases.
+     - serious
+     - Two more corners, hot_low (ff, 1.62 V, 70 C) and cold_high (ss, 1.98 V, 0 C).
+     - every row at five corners
+   * - 8
+     - A cell firing in the last counts before 4095 read as overflow, because its synchronised FIRED came after the counter saturated.
+     - moderate
+     - The counter runs the synchroniser latency past 4095 before DONE, and codes are defined on the count at firing.
+     - the controller's Icarus bench (cases at counts 4093 to 4096), run by pytest
+   * - 9
+     - A trip point lowered by a stronger pull-down kept the pull-up on longer on the slow ramp, so the valley cell of a contrast row spent 70 pJ or more.
+     - serious
+     - VDDV starves the Schmitt trigger's pull-up, and the energy bench measures every cell of a row at 80, 80, 80 and 15 fF.
+     - energy and contrast benches
+   * - 10
+     - Without a switch between Q5's drain and the mirror, Q5 and the NMOS diode formed a stack across VDD in PRECHARGE and Ts collapsed to tens of ns.
+     - moderate
+     - The drain switch is on in TRANSFER and CONVERT only (DRAIN).
+     - ratio and startup benches
+   * - 11
+     - The auto-zero current left out Cc, so Ts sized from it came out three times short.
+     - moderate
+     - The current is (C_G5 + Cc) nVt/t_az.
+     - ratio bench, row ts15_fast. The model_ts bench is not built yet.
+   * - 12
+     - Cell benches that clock four flip-flops at 20 MHz spent 18 to 54 minutes on the mismatch bench alone.
+     - moderate
+     - Only the row bench clocks the flip-flops. The other benches hold the clock still and keep the pin load.
+     - bench times in the README
+   * - 13
+     - The ratio rows and the Cp0 row hold on the extracted cell, but a configuration of kind models runs no DRC, LVS or extraction, so layout capacitance that takes R from 1.27 to 1.23 at hot_low would pass unseen.
+     - serious
+     - A configuration of kind analog for the drawn cell holds ratio_fast, ratio_fine and cp0_shift on its extraction after DRC and LVS.
+     - not built yet. The cell is not drawn, and its three rows stand in the pending list.
+
+Review of the first cut
+-----------------------
+
+Simulating the first cut found one more fault of the plan, and the fix changed the phase sequence. The change was read against the earlier findings before it was adopted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The pair decides within tens of ns of the charge step, while the finger's 500 kOhm keeps Cf out of N1 for 40 ns at 80 fF. On the pair bench dVo differed by 1.6 mV between 15 and 80 fF at tt (R near 1.02), while a Cp0 step of 6 fF moved it by 2.9 mV.
+     - serious
+     - A SETTLE phase of 10 clocks (PRE high, SE low, HOLD high, an unused code) replaces RELEASE. SE falls at its start while N3 and N4 are held and PMOS switches between the pair's drains and N3 and N4 are open, and the pair reconnects at its end. The pair was resized for a step of about 0.4 V, where the signal keeps its sign over the corners.
+     - ratio and cp0 benches at five corners, the pair block bench, the controller's Icarus bench (phase lengths and codes)
+   * - 15
+     - The first SETTLE switches sat in the pair's sources. At the end of PRECHARGE their threshold with body effect, not that of Q1 and Q2, set the levels of N1 and N2, so the pair's own threshold offset was no longer cancelled. In 30 mismatch samples at tt sigma of Ts(15 fF) was 9% in the fast range against the plan's 3%.
+     - serious
+     - The switches moved to the drains (PMOS, gate SETTLE), so N1 and N2 precharge through Q1 and Q2 alone. Sigma of dVo fell from 11 mV to 0.8 mV in 16 samples.
+     - mismatch bench, goals mismatch_tt and mismatch_slow
+
+SETTLE keeps the fixes of findings 1, 3 and 10. N3's pull-up is on in SETTLE only while the pair's drains are disconnected, so no DC path appears. N4 stays held at VDD, so G5 keeps auto-zeroing with Cc charged. The drain switch stays open until TRANSFER. The counter still starts at the clock edge where SE falls, so codes keep their meaning (finding 8).

@@ -1,0 +1,49 @@
+# DIDTRA cell: ports and phase lines
+
+The cell decodes PRE, SE, HOLD and EN into the phase lines below with a few static CMOS gates, and every block is designed against this table. All lines swing from VSS to VDD.
+
+## Phases
+
+| Phase | PRE | SE | HOLD | Clocks | What happens |
+|---|---|---|---|---|---|
+| RESET | 1 | 0 | 0 | 10 | N1, N2 and G5 are pulled to VSS, N4 is held at VDD and N3 discharges through Q1, VL is held at VDD, the mirror gate and VDDV are pulled to VSS |
+| PRECHARGE | 1 | 1 | 0 | 40 | N3 and N4 are held at VDD, the Cs plates rise, N1 and N2 charge through Q1 and Q2, Q5 auto-zeroes |
+| SETTLE | 1 | 0 | 1 | 10 | SE falls (t0) and removes dQ from N1 and N2 while the pair's drains are disconnected from N3 and N4, so Cf settles into N1 through the finger's resistance |
+| TRANSFER | 0 | 0 | 0 | 40 | N3 and N4 float, the pair reconnects and moves N4, G5 follows through Cc and Q5 feeds the mirror |
+| CONVERT | 0 | 0 | 1 | to the end of the window | the switch between N4 and Cc opens, so G5 is frozen while VL falls to the trip point |
+
+SETTLE replaces the one-clock RELEASE of the first plan. The finger's 500 kOhm keeps Cf out of N1 for tens of ns, while the pair decides within a few tens of ns of the charge step, so without it the pair could not tell 15 fF from 80 fF (see the note on the finger's lag).
+
+## Phase lines
+
+| Line | High in | Logic | Drives |
+|---|---|---|---|
+| RESET | RESET | pre and not SE and not HOLD | N1 and N2 resets, G5 reset |
+| PRE | RESET, PRECHARGE, SETTLE | PRE or not EN | mirror gate reset, VDDV reset |
+| PRE_B | TRANSFER, CONVERT | not pre | N4 pull-up (PMOS), VL hold (PMOS) |
+| CHARGE_B | RESET, TRANSFER, CONVERT | not (pre and (SE or HOLD)) | N3 pull-up (PMOS) |
+| ZERO | PRECHARGE, SETTLE | not CHARGE_B | Q5 diode switch (NMOS) |
+| ZERO_B | RESET, TRANSFER, CONVERT | CHARGE_B | Q5 diode switch (PMOS) |
+| SENSE | PRECHARGE | SE and EN | Cs bottom plates |
+| SETTLE | SETTLE | pre and HOLD | pair drain switches (PMOS) |
+| DRAIN | TRANSFER, CONVERT until OUT rises | not pre and not SE and not OUT | Q5 drain switch |
+| HOLD | CONVERT | not pre and HOLD | switch between N4 and Cc (PMOS) |
+| FINE, FINE_B | fine range, fast range | FINE and its complement | load bank switch (transmission gate) |
+
+SE, HOLD and FINE enter the logic gated by EN. With EN low the cell sits in RESET whatever PRE, SE and HOLD do, so OUT is low and no static path remains. The controller idles in RESET too, so an idle row draws only leakage.
+
+## Block ports
+
+| Block | Ports, in order |
+|---|---|
+| didtra_precharge | VDD VSS N1 N2 N3 N4 RESET PRE_B CHARGE_B SENSE |
+| didtra_transfer | VDD VSS N1 N2 N3 N4 SETTLE |
+| didtra_converter | VDD VSS N4 VL RESET PRE PRE_B ZERO ZERO_B DRAIN HOLD FINE FINE_B |
+| didtra_schmitt | VDD VSS VL PRE VDDV OUT |
+| didtra_cell | VDD VSS PLATE PRE SE HOLD FINE EN VDDV OUT |
+
+N1 is the plate node PLATE. The transfer block's dummy load on N3 copies the converter's load on N4 (the HOLD switch, Cc and the capacitance on G5).
+
+## Timing
+
+At 20 MHz SE falls (t0) 2.5 us after RESET starts, the pair's drains reconnect 0.5 us later and HOLD rises 2.5 us after t0. Ts runs from SE falling through VDD/2 at the cell to OUT rising through VDD/2, and the counter counts from the same clock edge.
