@@ -38,10 +38,16 @@ def run_bench(folder, *plusargs):
     return result, passed, failed
 
 
-def run_smoke(folder, root):
+def run_smoke(folder, image):
     require("ngspice")
+
+    # Copy the image beside the deck: ngspice lowercases sim_args, so an absolute path
+    # with capitals in it (a clone in /tmp/tmp.Ab12) names a file that does not exist.
+    if image.is_file():
+        shutil.copy(image, folder / "didtra_control.vvp")
     deck = folder / "cosim_smoke.sp"
-    deck.write_text(SMOKE_DECK.read_text().replace("$ROOT", str(root)))
+    deck.write_text(SMOKE_DECK.read_text().replace("$ROOT/build/cosim/didtra_control.vvp",
+                                                   "./didtra_control.vvp"))
     result = subprocess.run(
         ["ngspice", "-b", str(deck)],
         cwd=folder, capture_output=True, text=True, timeout=300,
@@ -94,7 +100,7 @@ def cosim_image():
 
 def test_cosim_smoke_codes(tmp_path, cosim_image):
     assert cosim_image.is_file()
-    result, figures = run_smoke(tmp_path, ROOT)
+    result, figures = run_smoke(tmp_path, cosim_image)
     assert result.returncode == 0, result.stdout + result.stderr
     codes = [figures.get(f"code{cell}") for cell in range(4)]
     assert codes == [11, 17, 30, 60], result.stdout
@@ -111,6 +117,6 @@ def test_cosim_smoke_codes(tmp_path, cosim_image):
 
 
 def test_cosim_smoke_without_image_fails(tmp_path):
-    result, figures = run_smoke(tmp_path, tmp_path / "missing")
+    result, figures = run_smoke(tmp_path, tmp_path / "missing.vvp")
     assert result.returncode != 0
     assert figures.get("se_fall_ns", -1) < 0
