@@ -217,6 +217,25 @@ C {devices/lab_pin.sym} 740 800 0 1 {name=l42 sig_type=std_logic lab=VL}
 C {devices/lab_pin.sym} 700 770 0 0 {name=l43 sig_type=std_logic lab=FINE}
 C {devices/lab_pin.sym} 740 770 0 1 {name=l44 sig_type=std_logic lab=VSS}
 T {nfet half, passes VL below the pfet threshold} 860 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 880 0 0 {name=MBANKHOLD
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 850 0 1 {name=l200 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 740 910 0 1 {name=l201 sig_type=std_logic lab=BANK}
+C {devices/lab_pin.sym} 700 880 0 0 {name=l202 sig_type=std_logic lab=FINE}
+C {devices/lab_pin.sym} 740 880 0 1 {name=l203 sig_type=std_logic lab=VDD}
+T {holds the idle bank at VDD in the fast range, so the off gate's leakage into VL does not depend on past conversions} 860 870 0 0 0.2 0.2 {}
 T {MIRROR DIODE} 1320 -100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MDIODE1
 W=1.5

@@ -91,12 +91,12 @@ C {devices/lab_pin.sym} 520 -300 0 1 {name=l25 lab=VSS}
 C {devices/lab_pin.sym} 480 -300 2 0 {name=l26 lab=RESET}
 T {MN2: N2 reset, copy of MN1} 560 -360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CS1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -30 0 1 {name=l27 lab=SENSE}
-C {devices/lab_pin.sym} 0 30 0 1 {name=l28 lab=N1}
+C {devices/lab_pin.sym} 0 -30 0 1 {name=l27 lab=N1}
+C {devices/lab_pin.sym} 0 30 0 1 {name=l28 lab=SENSE}
 T {CS1: Cs 53 fF, a step of about 0.4 V on N1 drives the pair into strong inversion} 40 -60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=CS2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 500 -30 0 1 {name=l29 lab=SENSE}
-C {devices/lab_pin.sym} 500 30 0 1 {name=l30 lab=N2}
+C {devices/lab_pin.sym} 500 -30 0 1 {name=l29 lab=N2}
+C {devices/lab_pin.sym} 500 30 0 1 {name=l30 lab=SENSE}
 T {CS2: Cs, copy of CS1} 540 -60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CX1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 1 {name=l31 lab=N1}

@@ -115,9 +115,9 @@ C {devices/lab_pin.sym} 20 300 0 1 {name=l30 lab=VDD}
 C {devices/lab_pin.sym} -20 300 2 0 {name=l31 lab=VSS}
 T {MD1: copy of the HOLD switch on N4, always on} 60 240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 300 0 0 {name=CD1 model=cap_mim_m3_1 W=5.33 L=5.33 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 500 270 0 1 {name=l32 lab=dummy_input}
-C {devices/lab_pin.sym} 500 330 0 1 {name=l33 lab=dummy_gate}
-T {CD1: copy of Cc, 60 fF} 540 240 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 500 270 0 1 {name=l32 lab=dummy_gate}
+C {devices/lab_pin.sym} 500 330 0 1 {name=l33 lab=dummy_input}
+T {CD1: copy of Cc with the same plate order, 60 fF} 540 240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 300 0 0 {name=CD2 model=cap_mim_m3_1 W=5.7 L=5.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 270 0 1 {name=l34 lab=dummy_gate}
 C {devices/lab_pin.sym} 1000 330 0 1 {name=l35 lab=VDD}
