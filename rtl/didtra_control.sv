@@ -53,6 +53,7 @@ module didtra_control (
     logic [11:0] code [4];
     logic [11:0] code_next [4];
     logic [3:0]  overflow_next;
+    logic        enable_last, enable_fall;
     logic        counting, capture_open, window_close, finish;
 
     // SYNCHRONISERS
@@ -66,9 +67,19 @@ module didtra_control (
         end
     end
 
+    // ENABLE FALL
+    // End the conversion at once when ENABLE falls while busy, since a cell cut in
+    // mid-conversion would give a wrong code with no flag.
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) enable_last <= 1'b0;
+        else        enable_last <= ENABLE;
+    end
+
+    assign enable_fall = (phase != PHASE_IDLE) && enable_last && !ENABLE;
+
     // CODE CAPTURE
     // Codes are taken against count_next, the value the counter reaches at this edge.
-    // With ENABLE low the cells are off, so FIRED is ignored and every code ends at 4095 with overflow.
+    // With EN low the cells are off, so FIRED is ignored and every code ends at 4095 with overflow.
     assign counting     = (phase == PHASE_SETTLE) || (phase == PHASE_TRANSFER)
                        || (phase == PHASE_CONVERT);
     assign count_next   = counting ? count + 13'd1 : '0;
@@ -84,14 +95,14 @@ module didtra_control (
                 seen_next[i] = 1'b1;
                 code_next[i] = 12'(count_next - 13'(LATENCY));
             end
-            if (window_close && !seen_next[i]) begin
+            if ((window_close && !seen_next[i]) || enable_fall) begin
                 code_next[i] = 12'(CODE_MAX);
                 overflow_next[i] = 1'b1;
             end
         end
     end
 
-    assign finish = counting && (window_close || (seen_next == 4'b1111));
+    assign finish = enable_fall || (counting && (window_close || (seen_next == 4'b1111)));
 
     // PHASE SEQUENCE
     // From SETTLE on, count is the time counter, 0 at the edge where SE falls.
@@ -131,6 +142,11 @@ module didtra_control (
             end
             default: phase_next = PHASE_IDLE;
         endcase
+
+        if (enable_fall) begin
+            phase_next = PHASE_IDLE;
+            phase_count_next = '0;
+        end
     end
 
     // STATE AND OUTPUT REGISTERS
@@ -154,20 +170,23 @@ module didtra_control (
             phase       <= phase_next;
             phase_count <= phase_count_next;
             count       <= count_next;
-            EN          <= ENABLE;
             PRE         <= (phase_next == PHASE_IDLE) || (phase_next == PHASE_RESET)
                         || (phase_next == PHASE_PRECHARGE) || (phase_next == PHASE_SETTLE);
             SE          <= (phase_next == PHASE_PRECHARGE);
             HOLD        <= (phase_next == PHASE_SETTLE) || (phase_next == PHASE_CONVERT);
             BUSY        <= (phase_next != PHASE_IDLE);
 
+            // Keep EN low in idle, so the row sits in RESET with every static path cut until
+            // START loads ENABLE.
             if (phase == PHASE_IDLE && START) begin
                 FINE     <= FINE_REQ;
+                EN       <= ENABLE;
                 DONE     <= 1'b0;
                 seen     <= '0;
                 OVERFLOW <= '0;
                 for (int i = 0; i < 4; i++) code[i] <= '0;
             end else begin
+                if (phase_next == PHASE_IDLE) EN <= 1'b0;
                 if (finish) DONE <= 1'b1;
                 seen     <= seen_next;
                 OVERFLOW <= overflow_next;

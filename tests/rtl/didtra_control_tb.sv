@@ -25,7 +25,11 @@ module didtra_control_tb;
     // Edge indices recorded by the monitors
     int edge_index = 0;
     int busy_rise, se_rise, se_fall, pre_fall, hold_rise, done_rise;
-    int se_rises, pre_falls, hold_rises, fine_changes;
+    int se_rises, pre_falls, hold_rises, fine_changes, en_rises;
+
+    // {PRE, SE, HOLD} of each phase while BUSY
+    string      phase_names [5] = '{"RESET", "PRECHARGE", "SETTLE", "TRANSFER", "CONVERT"};
+    logic [2:0] phase_lines [5] = '{3'b100, 3'b110, 3'b101, 3'b000, 3'b001};
 
     // Runs of equal {PRE, SE, HOLD} while BUSY, one entry per phase
     logic [2:0] run_lines [$];
@@ -79,6 +83,7 @@ module didtra_control_tb;
         hold_rises = hold_rises + 1;
     end
     always @(posedge DONE) done_rise = edge_index;
+    always @(posedge EN) en_rises = en_rises + 1;
     always @(FINE) if (BUSY === 1'b1) fine_changes = fine_changes + 1;
 
     // Sample the phase lines 1 ns after each edge
@@ -156,15 +161,13 @@ module didtra_control_tb;
 
     // A conversion that ends in TRANSFER has no CONVERT run, so pass convert_clocks = 0
     task automatic check_phases(input string name, input int transfer_clocks, input int convert_clocks);
-        string      phase_names [5] = '{"RESET", "PRECHARGE", "SETTLE", "TRANSFER", "CONVERT"};
-        logic [2:0] want_lines [5] = '{3'b100, 3'b110, 3'b101, 3'b000, 3'b001};
         int         want_clocks [5];
         int         want_runs;
         want_clocks = '{10, 40, 10, transfer_clocks, convert_clocks};
         want_runs = (convert_clocks == 0) ? 4 : 5;
         check_value(run_lines.size(), want_runs, {name, " phases while BUSY"});
         for (int i = 0; i < want_runs && i < run_lines.size(); i++) begin
-            check_value(run_lines[i], want_lines[i], {name, " ", phase_names[i], " {PRE, SE, HOLD}"});
+            check_value(run_lines[i], phase_lines[i], {name, " ", phase_names[i], " {PRE, SE, HOLD}"});
             check_value(run_clocks[i], want_clocks[i], {name, " ", phase_names[i], " clocks"});
         end
         check_value(se_fall - busy_rise, 50, {name, " SE fall after RESET start"});
@@ -199,6 +202,70 @@ module didtra_control_tb;
         return count;
     endfunction
 
+    // Check that the last phase seen while BUSY is the one with index phase_index
+    task automatic check_last_phase(input string name, input int phase_index);
+        check_value(run_lines.size(), phase_index + 1, {name, " phases while BUSY"});
+        if (run_lines.size() != 0) begin
+            check_value(run_lines[run_lines.size() - 1], phase_lines[phase_index],
+                        {name, " ", phase_names[phase_index], " {PRE, SE, HOLD}"});
+        end
+    endtask
+
+    // ENABLE falls on the falling edge after the given clocks from the START edge, and the
+    // next clock edge ends the conversion. A START pulse at that edge is ignored, and cells
+    // 0 to 2 fire at counts 11 to 13.
+    task automatic check_enable_fall(input string name, input int clocks, input int phase_index);
+        int fall_edge;
+        fire_count = '{11, 12, 13, NEVER};
+        fire_offset = '{25.0, 25.0, 25.0, 25.0};
+        start_conversion(1'b1);
+        #1;
+        check(EN === 1'b1, {name, ": EN latched high"});
+        wait_clocks(clocks);
+        @(negedge CLK);
+        ENABLE = 1'b0;
+        START = 1'b1;
+        fall_edge = edge_index + 1;
+        wait_clocks(1);
+        check_last_phase(name, phase_index);
+        check_value(done_rise, fall_edge, {name, " DONE edge"});
+        check(DONE === 1'b1, {name, ": DONE high"});
+        check_idle(name);
+        check(EN === 1'b0, {name, ": EN low"});
+        check_codes(name, 4095, 4095, 4095, 4095, 4'b1111);
+        @(negedge CLK);
+        START = 1'b0;
+        wait_clocks(20);
+        check(DONE === 1'b1 && BUSY === 1'b0 && EN === 1'b0, {name, ": DONE held, BUSY and EN low"});
+        check_idle({name, " held"});
+        check_codes({name, " held"}, 4095, 4095, 4095, 4095, 4'b1111);
+        @(negedge CLK);
+        ENABLE = 1'b1;
+    endtask
+
+    // START with ENABLE low, then ENABLE rises on the falling edge after the given clocks.
+    // The bench cells fire as if released, so a code other than 4095 means EN rose.
+    task automatic check_enable_rise(input string name, input int clocks, input int phase_index);
+        @(negedge CLK);
+        ENABLE = 1'b0;
+        fire_when_disabled = 1'b1;
+        fire_count = '{15, 16, 17, 18};
+        fire_offset = '{25.0, 25.0, 25.0, 25.0};
+        start_conversion(1'b0);
+        en_rises = 0;
+        wait_clocks(clocks);
+        check_last_phase(name, phase_index);
+        @(negedge CLK);
+        ENABLE = 1'b1;
+        wait_done(5000);
+        check_value(en_rises, 0, {name, " EN rises"});
+        check(EN === 1'b0, {name, ": EN low after DONE"});
+        check_value(done_rise - se_fall, WINDOW_END, {name, " DONE edge after SE fall"});
+        check_idle({name, " DONE"});
+        check_codes(name, 4095, 4095, 4095, 4095, 4'b1111);
+        fire_when_disabled = 1'b0;
+    endtask
+
     // TESTS
     initial begin
         $timeformat(-9, 0, " ns", 0);
@@ -219,11 +286,11 @@ module didtra_control_tb;
         check(DONE === 1'b0, "DONE low after reset");
         check(FIRED === 4'b0000, "bench FIRED low after reset");
         wait_clocks(2);
-        check(EN === 1'b1, "EN follows ENABLE high");
+        check(EN === 1'b0, "EN low in idle with ENABLE high");
         @(negedge CLK);
         ENABLE = 1'b0;
         wait_clocks(1);
-        check(EN === 1'b0, "EN follows ENABLE low");
+        check(EN === 1'b0, "EN low in idle with ENABLE low");
         @(negedge CLK);
         ENABLE = 1'b1;
         wait_clocks(2);
@@ -236,6 +303,7 @@ module didtra_control_tb;
         #1;
         check(BUSY === 1'b1, "conversion 1: BUSY high after START");
         check(FINE === 1'b1, "conversion 1: FINE latched high");
+        check(EN === 1'b1, "conversion 1: EN latched high");
         check(PRE === 1'b1 && SE === 1'b0, "conversion 1: RESET phase lines");
         FINE_REQ = 1'b0;
         wait_clocks(3);
@@ -262,6 +330,7 @@ module didtra_control_tb;
         check_value(fine_changes, 0, "conversion 1 FINE changes while busy");
         wait_clocks(10);
         check(DONE === 1'b1 && FINE === 1'b1, "conversion 1: DONE and FINE held after the end");
+        check(EN === 1'b0, "conversion 1: EN low after the end");
         check_codes("conversion 1 held", 11 + expect_shift, 12, 100, 4095, 4'b1000);
 
         // CONVERSION 2: LAST COUNTS OF THE WINDOW
@@ -322,6 +391,53 @@ module didtra_control_tb;
         check_value(done_rise - se_fall, WINDOW_END, "conversion 6 DONE edge after SE fall");
         check_codes("conversion 6", 4095, 4095, 4095, 4095, 4'b1111);
         fire_when_disabled = 1'b0;
+
+        // ENABLE FALLING IN EACH PHASE
+        @(negedge CLK);
+        ENABLE = 1'b1;
+        check_enable_fall("enable fall in RESET", 4, 0);
+        check_enable_fall("enable fall in PRECHARGE", 20, 1);
+        check_enable_fall("enable fall in SETTLE", 54, 2);
+        check_enable_fall("enable fall in TRANSFER", 80, 3);
+        check_enable_fall("enable fall in CONVERT", 300, 4);
+
+        // ENABLE RISING IN EACH PHASE OF A CONVERSION STARTED WITH ENABLE LOW
+        check_enable_rise("enable rise in RESET", 4, 0);
+        check_enable_rise("enable rise in PRECHARGE", 20, 1);
+        check_enable_rise("enable rise in SETTLE", 54, 2);
+        check_enable_rise("enable rise in TRANSFER", 80, 3);
+        check_enable_rise("enable rise in CONVERT", 300, 4);
+
+        // ENABLE RISING AND FALLING IN A CONVERSION STARTED WITH ENABLE LOW
+        @(negedge CLK);
+        ENABLE = 1'b0;
+        start_conversion(1'b0);
+        wait_clocks(80);
+        @(negedge CLK);
+        ENABLE = 1'b1;
+        wait_clocks(200);
+        check(BUSY === 1'b1 && EN === 1'b0, "enable rise and fall: busy with EN low");
+        @(negedge CLK);
+        ENABLE = 1'b0;
+        wait_clocks(1);
+        check_last_phase("enable rise and fall", 4);
+        check(DONE === 1'b1, "enable rise and fall: DONE high");
+        check_idle("enable rise and fall");
+        check_codes("enable rise and fall", 4095, 4095, 4095, 4095, 4'b1111);
+
+        // CONVERSION 7: NORMAL CODES AFTER THE ENABLE CASES
+        @(negedge CLK);
+        ENABLE = 1'b1;
+        fire_count = '{60, 11, 30, 17};
+        fire_offset = '{1.0, 25.0, 49.0, 25.0};
+        start_conversion(1'b1);
+        #1;
+        check(EN === 1'b1, "conversion 7: EN latched high");
+        wait_done(200);
+        check_phases("conversion 7", 40, 60 + 3 - 50);
+        check_value(done_rise - se_fall, 60 + 3, "conversion 7 DONE edge after SE fall");
+        check_idle("conversion 7 DONE");
+        check_codes("conversion 7", 60, 11, 30, 17, 4'b0000);
 
         // ASYNCHRONOUS RESET DURING CONVERT
         @(negedge CLK);
