@@ -101,7 +101,7 @@ proc place_device {generator name x y args} {
 }
 
 # A tap strip: diffusion, contacts every pitch, li along it and mcon between contacts
-proc tap_strip {type x1 x2 y} {
+proc tap_strip {type x1 x2 y {with_mcon 1}} {
     if {$type eq "p"} {
         set diff psd
         set contact psc
@@ -116,8 +116,73 @@ proc tap_strip {type x1 x2 y} {
     for {set index 0} {$index <= $count} {incr index} {
         set xc [expr {$start + $index * 0.72}]
         paint_rect $contact [expr {$xc - 0.085}] [expr {$y - 0.085}] [expr {$xc + 0.085}] [expr {$y + 0.085}]
-        if {$index < $count} {
+        if {$with_mcon && $index < $count} {
             mcon_at [expr {$xc + 0.36}] $y
         }
     }
+}
+
+# A column of transistors on one diffusion, built upwards: items as for mos_row,
+# returns the y span of each item
+proc mos_column {type x y w items} {
+    if {$type eq "n"} {
+        set diff ndiff
+        set contact ndc
+    } else {
+        set diff pdiff
+        set contact pdc
+    }
+    set spans {}
+    set last [expr {[llength $items] - 1}]
+    set position $y
+    foreach item $items index [lsearch -all $items *] {
+        if {$item eq "c"} {
+            set lead [expr {$index == 0 ? 0.06 : 0.055}]
+            set tail [expr {$index == $last ? 0.06 : 0.055}]
+            set y1 [expr {$position + $lead}]
+            set y2 [expr {$y1 + 0.17}]
+            paint_rect locali [expr {$x - 0.02}] $y1 [expr {$x + $w + 0.02}] $y2
+            lappend spans [list $y1 $y2]
+            set position [expr {$y2 + $tail}]
+        } else {
+            set y2 [expr {$position + $item}]
+            paint_rect poly [expr {$x - 0.13}] $position [expr {$x + $w + 0.13}] $y2
+            lappend spans [list $position $y2]
+            set position $y2
+        }
+    }
+    paint_rect $diff $x $y [expr {$x + $w}] $position
+    foreach item $items span $spans {
+        if {$item eq "c"} {
+            paint_rect $contact [expr {$x + 0.06}] [lindex $span 0] [expr {$x + $w - 0.06}] [lindex $span 1]
+        }
+    }
+    return $spans
+}
+
+# A MIM unit drawn by hand: capm with its contact and top plate, on a bottom
+# plate the caller paints with 0.2 um or more around it
+proc mim_unit {x y w l} {
+    paint_rect mimcap $x $y [expr {$x + $w}] [expr {$y + $l}]
+    paint_rect metal4 [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x + $w - 0.195}] [expr {$y + $l - 0.195}]
+    paint_rect mimcc [expr {$x + 0.39}] [expr {$y + 0.39}] [expr {$x + $w - 0.39}] [expr {$y + $l - 0.39}]
+}
+
+# One transistor, contact column, gate, contact column, with its gate
+# contact beside the left end: above the diffusion (side 1) or below (-1).
+# Returns the centers of the left column, the right column and the contact.
+proc side_fet {type x y w l side} {
+    set spans [mos_row $type $x $y $w [list c $l c]]
+    set gate [lindex $spans 1]
+    set pad_x [expr {$x - 0.3}]
+    if {$side > 0} {
+        set pad_y [expr {$y + $w + 0.405}]
+        paint_rect poly [lindex $gate 0] [expr {$y + $w}] [lindex $gate 1] [expr {$pad_y + 0.135}]
+    } else {
+        set pad_y [expr {$y - 0.405}]
+        paint_rect poly [lindex $gate 0] [expr {$pad_y - 0.135}] [lindex $gate 1] $y
+    }
+    paint_rect poly [expr {$pad_x - 0.165}] [expr {$pad_y - 0.135}] [lindex $gate 1] [expr {$pad_y + 0.135}]
+    poly_contact $pad_x $pad_y
+    return [list [center [lindex $spans 0]] [center [lindex $spans 2]] [list $pad_x $pad_y]]
 }
