@@ -44,6 +44,8 @@ xvalley_flop3 clk valley_out3 0 0 vdd vdd valley_q3 sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 save vdd ridge_se valley_se ridge_out3 valley_out3 ridge_vddv valley_vddv
+* Stop once both measured cells have fired: 1.3 V lies above VDD/2 and below VDD at every corner.
+stop when v(ridge_out3) > 1.3 when v(valley_out3) > 1.3
 tran 10n 250u 0 10n
 let half = 0.5 * v(vdd)[0]
 meas tran ridge_t0 when v(ridge_se)=$&half fall=1

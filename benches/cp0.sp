@@ -21,6 +21,8 @@ xc80_36 vdd fine out_c80_36 pre_drive se_drive hold_drive clk bench_cell cf=80f 
 .control
 set num_threads=1
 save vdd xc15_30.se out_c15_24 out_c15_30 out_c15_36 out_c80_24 out_c80_30 out_c80_36
+* Stop once every cell has fired: 1.3 V lies above VDD/2 and below VDD at every corner.
+stop when v(out_c15_24) > 1.3 when v(out_c15_30) > 1.3 when v(out_c15_36) > 1.3 when v(out_c80_24) > 1.3 when v(out_c80_30) > 1.3 when v(out_c80_36) > 1.3
 tran 10n 200u 0 30n
 let half = 0.5 * v(vdd)[0]
 meas tran t0 when v(xc15_30.se)=$&half fall=1

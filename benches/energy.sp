@@ -2,7 +2,15 @@ DIDTRA energy bench: a row at 80, 80, 80 and 15 fF in each range, each cell on i
 
 .include build/xschem/didtra_cell.spice
 .include benches/plate.inc
-.include benches/phases.inc
+
+* PHASE DRIVERS
+* Two conversions back to back, with SE falling at 2.5 us and at 122.5 us. The second is counted,
+* so that it starts from the state that a conversion leaves behind.
+vpre_drive pre_drive 0 pwl(0 {vdd} 3u {vdd} 3.001u 0 120u 0 120.001u {vdd} 123u {vdd} 123.001u 0)
+vse_drive se_drive 0 pwl(0 0 0.5u 0 0.501u {vdd} 2.5u {vdd} 2.501u 0
++ 120.5u 0 120.501u {vdd} 122.5u {vdd} 122.501u 0)
+vhold_drive hold_drive 0 pwl(0 0 2.5u 0 2.501u {vdd} 3u {vdd} 3.001u 0 5u 0 5.001u {vdd}
++ 120u {vdd} 120.001u 0 122.5u 0 122.501u {vdd} 123u {vdd} 123.001u 0 125u 0 125.001u {vdd})
 
 vdd vdd 0 {vdd}
 vfast fast 0 0
@@ -42,9 +50,20 @@ xfine1 supply_fine1 fine fine_vddv fine_out1 pre_drive se_drive hold_drive clk v
 xfine2 supply_fine2 fine fine_vddv fine_out2 pre_drive se_drive hold_drive clk vdd energy_cell cf=80f
 xfine3 supply_fine3 fine fine_vddv fine_out3 pre_drive se_drive hold_drive clk vdd energy_cell cf=15f
 
+* END OF THE COUNT
+* Bench-side flags that rise about 1.1 us after the last cell of a row fires in the second
+* conversion, so the run stops once both windows are over.
+varmed armed 0 pwl(0 0 122.5u 0 122.501u 1)
+bfast_fired fast_fired 0 v = (v(armed) > 0.5 && v(fast_out0) > 1.3 && v(fast_out1) > 1.3 && v(fast_out2) > 1.3 && v(fast_out3) > 1.3) ? 1 : 0
+bfine_fired fine_fired 0 v = (v(armed) > 0.5 && v(fine_out0) > 1.3 && v(fine_out1) > 1.3 && v(fine_out2) > 1.3 && v(fine_out3) > 1.3) ? 1 : 0
+rfast_late fast_fired fast_late 1meg
+cfast_late fast_late 0 1.6p
+rfine_late fine_fired fine_late 1meg
+cfine_late fine_late 0 1.6p
+
 .control
 set num_threads=1
-save vdd pre_drive se_drive hold_drive
+save vdd pre_drive se_drive hold_drive fast_late fine_late
 + vsupply_fast0#branch vsupply_fast1#branch vsupply_fast2#branch vsupply_fast3#branch
 + vsupply_fine0#branch vsupply_fine1#branch vsupply_fine2#branch vsupply_fine3#branch
 + fast_out0 fast_out1 fast_out2 fast_out3 fine_out0 fine_out1 fine_out2 fine_out3
@@ -52,17 +71,19 @@ save vdd pre_drive se_drive hold_drive
 + xfast0.hold xfast1.hold xfast2.hold xfast3.hold
 + xfine0.pre xfine1.pre xfine2.pre xfine3.pre xfine0.se xfine1.se xfine2.se xfine3.se
 + xfine0.hold xfine1.hold xfine2.hold xfine3.hold
-tran 10n 120u 0 10n
+stop when v(fast_late) > 0.5 when v(fine_late) > 0.5
+tran 10n 300u 0 10n
 let half = 0.5 * v(vdd)[0]
 
-* Count from the start of RESET to 1 us after the last cell of the row fires,
-* with the charge that the PRE, SE and HOLD drivers put into the cell's pins.
+* Count the second conversion from the start of its RESET to 1 us after the last cell of the
+* row fires, with the charge that the PRE, SE and HOLD drivers put into the cell's pins.
+let window_start = 120e-6
 let largest = 0 * vector(2)
 let index = 0
 foreach range fast fine
   let last = 0
   foreach cell 0 1 2 3
-    meas tran fired when v({$range}_out{$cell})=$&half rise=1
+    meas tran fired when v({$range}_out{$cell})=$&half rise=2
     if fired > last
       let last = fired
     end
@@ -73,7 +94,7 @@ foreach range fast fine
     let power = power + v(pre_drive) * (v(pre_drive) - v(x{$range}{$cell}.pre)) / 1e3
     let power = power + v(se_drive) * (v(se_drive) - v(x{$range}{$cell}.se)) / 1e3
     let power = power + v(hold_drive) * (v(hold_drive) - v(x{$range}{$cell}.hold)) / 1e3
-    meas tran energy integ power from=0 to=$&window_end
+    meas tran energy integ power from=$&window_start to=$&window_end
     echo $range range, cell $cell: $&energy J
     if energy > largest[index]
       let largest[index] = energy

@@ -20,6 +20,8 @@ xfine80 vdd fine out_fine80 pre_drive se_drive hold_drive clk bench_cell cf=80f
 .control
 set num_threads=1
 save vdd xfast15.se out_fast15 out_fast80 out_fine15 out_fine22 out_fine80
+* Stop once every cell has fired: 1.3 V lies above VDD/2 and below VDD at every corner.
+stop when v(out_fast15) > 1.3 when v(out_fast80) > 1.3 when v(out_fine15) > 1.3 when v(out_fine22) > 1.3 when v(out_fine80) > 1.3
 tran 10n 200u 0 30n
 let half = 0.5 * v(vdd)[0]
 meas tran t0 when v(xfast15.se)=$&half fall=1

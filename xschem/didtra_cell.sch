@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} -280 -740 0 1 {name=l53 sig_type=std_logic lab=PRE_LINE}
 C {devices/lab_pin.sym} -320 -710 0 0 {name=l54 sig_type=std_logic lab=PRE_B}
 C {devices/lab_pin.sym} -280 -680 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -280 -710 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {SE gated by EN} -1060 -450 0 0 0.25 0.25 {}
+T {SE request gated by EN} -1060 -450 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1000 -400 0 0 {name=MP5
 L=0.3
 W=0.84
@@ -179,7 +179,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -980 -370 0 1 {name=l59 sig_type=std_logic lab=SENSE_B}
+C {devices/lab_pin.sym} -980 -370 0 1 {name=l59 sig_type=std_logic lab=sense_request_b}
 C {devices/lab_pin.sym} -1020 -400 0 0 {name=l60 sig_type=std_logic lab=SE}
 C {devices/lab_pin.sym} -980 -430 0 1 {name=l61 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -980 -400 0 1 {name=l62 sig_type=std_logic lab=VDD}
@@ -197,7 +197,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -830 -370 0 1 {name=l64 sig_type=std_logic lab=SENSE_B}
+C {devices/lab_pin.sym} -830 -370 0 1 {name=l64 sig_type=std_logic lab=sense_request_b}
 C {devices/lab_pin.sym} -870 -400 0 0 {name=l65 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} -830 -430 0 1 {name=l66 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -830 -400 0 1 {name=l67 sig_type=std_logic lab=VDD}
@@ -215,9 +215,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -980 -350 0 1 {name=l69 sig_type=std_logic lab=SENSE_B}
+C {devices/lab_pin.sym} -980 -350 0 1 {name=l69 sig_type=std_logic lab=sense_request_b}
 C {devices/lab_pin.sym} -1020 -320 0 0 {name=l70 sig_type=std_logic lab=SE}
-C {devices/lab_pin.sym} -980 -290 0 1 {name=l71 sig_type=std_logic lab=SENSE_B_stack}
+C {devices/lab_pin.sym} -980 -290 0 1 {name=l71 sig_type=std_logic lab=sense_request_b_stack}
 C {devices/lab_pin.sym} -980 -320 0 1 {name=l72 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -1000 -250 0 0 {name=MN6
 L=0.3
@@ -233,13 +233,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -980 -280 0 1 {name=l74 sig_type=std_logic lab=SENSE_B_stack}
+C {devices/lab_pin.sym} -980 -280 0 1 {name=l74 sig_type=std_logic lab=sense_request_b_stack}
 C {devices/lab_pin.sym} -1020 -250 0 0 {name=l75 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} -980 -220 0 1 {name=l76 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -980 -250 0 1 {name=l77 sig_type=std_logic lab=VSS}
-T {SENSE inverter, drives both Cs} -710 -410 0 0 0.25 0.25 {}
+T {SENSE inverter, drives both Cs. Its pfet has L 0.3, since at 0.15 it leaked 55 nA in a disabled cell at ff and 70 C} -710 -410 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -650 -360 0 0 {name=MP7
-L=0.15
+L=0.3
 W=2
 nf=1
 mult=1
@@ -384,7 +384,7 @@ C {devices/lab_pin.sym} -980 130 0 1 {name=l117 sig_type=std_logic lab=hold_enab
 C {devices/lab_pin.sym} -1020 160 0 0 {name=l118 sig_type=std_logic lab=hold_enabled_b}
 C {devices/lab_pin.sym} -980 190 0 1 {name=l119 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -980 160 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {SETTLE decode} -710 -10 0 0 0.25 0.25 {}
+T {SETTLE decode: PRE line and no sense request, so the drain switches are open in RESET, SETTLE and with EN low} -710 -10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -650 40 0 0 {name=MP11
 L=0.3
 W=0.84
@@ -418,7 +418,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -480 70 0 1 {name=l128 sig_type=std_logic lab=settle_b}
-C {devices/lab_pin.sym} -520 40 0 0 {name=l129 sig_type=std_logic lab=hold_enabled}
+C {devices/lab_pin.sym} -520 40 0 0 {name=l129 sig_type=std_logic lab=sense_request_b}
 C {devices/lab_pin.sym} -480 10 0 1 {name=l130 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -480 40 0 1 {name=l131 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -650 120 0 0 {name=MN11
@@ -454,7 +454,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -630 160 0 1 {name=l138 sig_type=std_logic lab=settle_b_stack}
-C {devices/lab_pin.sym} -670 190 0 0 {name=l139 sig_type=std_logic lab=hold_enabled}
+C {devices/lab_pin.sym} -670 190 0 0 {name=l139 sig_type=std_logic lab=sense_request_b}
 C {devices/lab_pin.sym} -630 220 0 1 {name=l140 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -630 190 0 1 {name=l141 sig_type=std_logic lab=VSS}
 T {SETTLE line, pair drain switches} -560 390 0 0 0.25 0.25 {}
@@ -822,7 +822,7 @@ C {devices/lab_pin.sym} -680 1090 0 1 {name=l243 sig_type=std_logic lab=RESET}
 C {devices/lab_pin.sym} -720 1120 0 0 {name=l244 sig_type=std_logic lab=hold_enabled}
 C {devices/lab_pin.sym} -680 1150 0 1 {name=l245 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -680 1120 0 1 {name=l246 sig_type=std_logic lab=VSS}
-T {DRAIN: TRANSFER and CONVERT until OUT rises} -360 850 0 0 0.25 0.25 {}
+T {DRAIN: TRANSFER and CONVERT until OUT rises, gated by the ZERO line itself so Q5's diode switch opens first} -360 850 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 900 0 0 {name=MP23
 L=0.3
 W=2.52
@@ -856,7 +856,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -280 1000 0 1 {name=l254 sig_type=std_logic lab=DRAIN_stack_b}
-C {devices/lab_pin.sym} -320 970 0 0 {name=l255 sig_type=std_logic lab=SENSE}
+C {devices/lab_pin.sym} -320 970 0 0 {name=l255 sig_type=std_logic lab=ZERO}
 C {devices/lab_pin.sym} -280 940 0 1 {name=l256 sig_type=std_logic lab=DRAIN_stack_a}
 C {devices/lab_pin.sym} -280 970 0 1 {name=l257 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} -300 1040 0 0 {name=MP25
@@ -910,7 +910,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -130 1090 0 1 {name=l269 sig_type=std_logic lab=DRAIN}
-C {devices/lab_pin.sym} -170 1120 0 0 {name=l270 sig_type=std_logic lab=SENSE}
+C {devices/lab_pin.sym} -170 1120 0 0 {name=l270 sig_type=std_logic lab=ZERO}
 C {devices/lab_pin.sym} -130 1150 0 1 {name=l271 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -130 1120 0 1 {name=l272 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=MN25
@@ -969,6 +969,115 @@ C {devices/lab_pin.sym} -630 1460 0 1 {name=l286 sig_type=std_logic lab=FINE_B}
 C {devices/lab_pin.sym} -670 1490 0 0 {name=l287 sig_type=std_logic lab=FINE}
 C {devices/lab_pin.sym} -630 1520 0 1 {name=l288 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -630 1490 0 1 {name=l289 sig_type=std_logic lab=VSS}
+T {SENSE decode: taken from the SETTLE line itself, so the charge packet leaves only once the drain switches have opened} -1060 1600 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1000 1650 0 0 {name=MP27
+L=0.3
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -980 1620 0 1 {name=l400 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -1020 1650 0 0 {name=l401 sig_type=std_logic lab=SETTLE}
+C {devices/lab_pin.sym} -980 1680 0 1 {name=l402 sig_type=std_logic lab=settled_b}
+C {devices/lab_pin.sym} -980 1650 0 1 {name=l403 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 1730 0 0 {name=MN27
+L=0.3
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -980 1700 0 1 {name=l404 sig_type=std_logic lab=settled_b}
+C {devices/lab_pin.sym} -1020 1730 0 0 {name=l405 sig_type=std_logic lab=SETTLE}
+C {devices/lab_pin.sym} -980 1760 0 1 {name=l406 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -980 1730 0 1 {name=l407 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -800 1650 0 0 {name=MP28
+L=0.3
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -780 1620 0 1 {name=l408 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -820 1650 0 0 {name=l409 sig_type=std_logic lab=PRE_LINE}
+C {devices/lab_pin.sym} -780 1680 0 1 {name=l410 sig_type=std_logic lab=SENSE_B}
+C {devices/lab_pin.sym} -780 1650 0 1 {name=l411 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -650 1650 0 0 {name=MP29
+L=0.3
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -630 1620 0 1 {name=l412 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -670 1650 0 0 {name=l413 sig_type=std_logic lab=settled_b}
+C {devices/lab_pin.sym} -630 1680 0 1 {name=l414 sig_type=std_logic lab=SENSE_B}
+C {devices/lab_pin.sym} -630 1650 0 1 {name=l415 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -800 1730 0 0 {name=MN28
+L=0.3
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -780 1700 0 1 {name=l416 sig_type=std_logic lab=SENSE_B}
+C {devices/lab_pin.sym} -820 1730 0 0 {name=l417 sig_type=std_logic lab=PRE_LINE}
+C {devices/lab_pin.sym} -780 1760 0 1 {name=l418 sig_type=std_logic lab=SENSE_B_stack}
+C {devices/lab_pin.sym} -780 1730 0 1 {name=l419 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -800 1800 0 0 {name=MN29
+L=0.3
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -780 1770 0 1 {name=l420 sig_type=std_logic lab=SENSE_B_stack}
+C {devices/lab_pin.sym} -820 1800 0 0 {name=l421 sig_type=std_logic lab=settled_b}
+C {devices/lab_pin.sym} -780 1830 0 1 {name=l422 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -780 1800 0 1 {name=l423 sig_type=std_logic lab=VSS}
 T {BLOCKS} 300 -1000 0 0 0.4 0.4 {}
 C {didtra_precharge.sym} 500 -900 0 0 {name=xprecharge}
 C {devices/lab_pin.sym} 380 -900 0 0 {name=l292 sig_type=std_logic lab=VDD}

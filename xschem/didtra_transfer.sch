@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 520 -600 0 1 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 480 -600 2 0 {name=l15 lab=N3}
 T {Q2: copy of Q1} 560 -660 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MS1
-L=0.15
+L=0.3
 W=1
 nf=1
 mult=1
@@ -67,9 +67,9 @@ C {devices/lab_pin.sym} 20 -330 0 1 {name=l16 lab=N3}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l17 lab=drain1}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l18 lab=VDD}
 C {devices/lab_pin.sym} -20 -300 2 0 {name=l19 lab=SETTLE}
-T {MS1: drain side, opens in SETTLE while Cf settles; a source switch would set the precharge level} 60 -360 0 0 0.25 0.25 {}
+T {MS1: drain side, open in RESET and SETTLE; a source switch would set the precharge level. L 0.3, since at 0.15 it leaked 30 nA from N4 into N2 when off} 60 -360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=MS2
-L=0.15
+L=0.3
 W=1
 nf=1
 mult=1
@@ -118,10 +118,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 300 0 0 {name=CD1 model=cap_mim_m3_1 W=5.3
 C {devices/lab_pin.sym} 500 270 0 1 {name=l32 lab=dummy_gate}
 C {devices/lab_pin.sym} 500 330 0 1 {name=l33 lab=dummy_input}
 T {CD1: copy of Cc with the same plate order, 60 fF} 540 240 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 300 0 0 {name=CD2 model=cap_mim_m3_1 W=5.7 L=5.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 300 0 0 {name=CD2 model=cap_mim_m3_1 W=6.6 L=6.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 270 0 1 {name=l34 lab=dummy_gate}
 C {devices/lab_pin.sym} 1000 330 0 1 {name=l35 lab=VDD}
-T {CD2: copy of the MIM on G5, 68 fF} 1040 240 0 0 0.25 0.25 {}
+T {CD2: copy of the MIM on G5, 92 fF} 1040 240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=MD2
 L=0.5
 W=8

@@ -6,8 +6,8 @@ The cell decodes PRE, SE, HOLD and EN into the phase lines below with a few stat
 
 | Phase | PRE | SE | HOLD | Clocks | What happens |
 |---|---|---|---|---|---|
-| RESET | 1 | 0 | 0 | 10 | N1, N2 and G5 are pulled to VSS, N4 is held at VDD and N3 discharges through Q1, VL is held at VDD, the mirror gate and VDDV are pulled to VSS |
-| PRECHARGE | 1 | 1 | 0 | 40 | N3 and N4 are held at VDD, the Cs plates rise, N1 and N2 charge through Q1 and Q2, Q5 auto-zeroes |
+| RESET | 1 | 0 | 0 | 10 | N1, N2 and G5 are pulled to VSS, N4 is held at VDD, the pair's drain switches are open so no DC path remains, VL is held at VDD, the mirror gate and VDDV are pulled to VSS |
+| PRECHARGE | 1 | 1 | 0 | 40 | N3 and N4 are held at VDD, the drain switches close, the Cs plates rise, N1 and N2 charge through Q1 and Q2, Q5 auto-zeroes |
 | SETTLE | 1 | 0 | 1 | 10 | SE falls (t0) and removes dQ from N1 and N2 while the pair's drains are disconnected from N3 and N4, so Cf settles into N1 through the finger's resistance |
 | TRANSFER | 0 | 0 | 0 | 40 | N3 and N4 float, the pair reconnects and moves N4, G5 follows through Cc and Q5 feeds the mirror |
 | CONVERT | 0 | 0 | 1 | to the end of the window | the switch between N4 and Cc opens, so G5 is frozen while VL falls to the trip point |
@@ -24,13 +24,15 @@ SETTLE replaces the one-clock RELEASE of the first plan. The finger's 500 kOhm k
 | CHARGE_B | RESET, TRANSFER, CONVERT | not (pre and (SE or HOLD)) | N3 pull-up (PMOS) |
 | ZERO | PRECHARGE, SETTLE | not CHARGE_B | Q5 diode switch (NMOS) |
 | ZERO_B | RESET, TRANSFER, CONVERT | CHARGE_B | Q5 diode switch (PMOS) |
-| SENSE | PRECHARGE | SE and EN | Cs bottom plates |
-| SETTLE | SETTLE | pre and HOLD | pair drain switches (PMOS) |
-| DRAIN | TRANSFER, CONVERT until OUT rises | not pre and not SE and not OUT | Q5 drain switch |
+| SENSE | PRECHARGE | pre and not SETTLE, taken from the SETTLE line | Cs bottom plates |
+| SETTLE | RESET, SETTLE, EN low | pre and not (SE and EN) | pair drain switches (PMOS) |
+| DRAIN | TRANSFER, CONVERT until OUT rises | not pre and not ZERO and not OUT, taken from the ZERO line | Q5 drain switch |
 | HOLD | CONVERT | not pre and HOLD | switch between N4 and Cc (PMOS) |
 | FINE, FINE_B | fine range, fast range | FINE and its complement | load bank switch (transmission gate) |
 
-SE, HOLD and FINE enter the logic gated by EN. With EN low the cell sits in RESET whatever PRE, SE and HOLD do, so OUT is low and no static path remains. The controller idles in RESET too, so an idle row draws only leakage.
+SE and HOLD enter the logic gated by EN. With EN low the cell sits in RESET whatever PRE, SE and HOLD do, so OUT is low and no static path remains. The controller idles in RESET too, so an idle row draws only leakage.
+
+Two pairs of edges are ordered by the logic itself rather than by gate depth. SENSE is decoded from the SETTLE line, so the charge packet leaves N1 and N2 only after the drain switches have opened. DRAIN is decoded from the ZERO line, so Q5's drain switch closes only after its diode switch has opened. The start-up bench prints both delays (settle_to_sense_ns and zero_to_drain_ns), which must be positive.
 
 ## Block ports
 
