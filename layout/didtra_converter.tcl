@@ -5,13 +5,17 @@ source [file join [file dirname [file normalize [info script]]] cells.tcl]
 set diode_count 15
 set output_count 9
 set mirror_width 1.5
-set mirror_length 4
+set mirror_length 1
 
 # LOAD ARRAY SIZES
-set load_count 2
+set load_count 3
 set fine_count 18
 set unit_size 4
 set array_columns 4
+
+# COUPLING SIZES
+set cg5_size 6.6
+set cc_size 5.33
 
 load didtra_converter
 box values 0 0 0 0
@@ -50,7 +54,13 @@ set gate_left [expr {$first_x - 0.275}]
 set gate_right [expr {$last_x + 0.275}]
 set dummy_left [expr {$first_x - 0.8 - $mirror_width}]
 set dummy_right [expr {$last_x + 0.8}]
-set width [expr {max(27.4, $dummy_right + $mirror_width + 0.8)}]
+set array_rows [expr {($load_count + $fine_count + $array_columns - 1) / $array_columns}]
+set unit_pitch [expr {$unit_size + 0.84}]
+set array_x 0.3
+set array_y 1.9
+set array_right [expr {$array_x + 0.4 + $array_columns * $unit_pitch - 0.84}]
+set array_top [expr {$array_y + 0.4 + $array_rows * $unit_pitch - 0.84}]
+set width [expr {max(27.4, $dummy_right + $mirror_width + 0.8, $array_right + 1.34 + $cg5_size + 1.4)}]
 
 # VL rises to the switches at riser_x
 set riser_x 13.0
@@ -119,12 +129,6 @@ port_label VL metal2 0 [expr {[lindex $drain_y 0] - 0.1}] 0.3 [expr {[lindex $dr
 # One bottom plate (VSS) under equal units; the load units (VL) take the
 # middle of the lowest row and leave downwards, the fine units (BANK) join
 # their neighbours on metal4 and leave to the right from the top row.
-set array_rows [expr {($load_count + $fine_count + $array_columns - 1) / $array_columns}]
-set unit_pitch [expr {$unit_size + 0.84}]
-set array_x 0.3
-set array_y 1.9
-set array_right [expr {$array_x + 0.4 + $array_columns * $unit_pitch - 0.84}]
-set array_top [expr {$array_y + 0.4 + $array_rows * $unit_pitch - 0.84}]
 paint_rect metal3 $array_x $array_y $array_right $array_top
 
 set order {}
@@ -186,20 +190,14 @@ paint_rect metal4 [expr {$array_right - 0.6}] [expr {$bank_y - 0.25}] [expr {$ba
 via3_at $bank_x $bank_y
 via2_at $bank_x $bank_y
 
-# Plate to the VSS li between the mirror rows
-# Take the row gap of the array nearest the tap strip, then metal1 from the li
-set plate_y [expr {$array_y + 0.2 + $unit_size + 0.42}]
-for {set row 1} {$row < $array_rows - 1} {incr row} {
-    set gap [expr {$array_y + 0.2 + $row * $unit_pitch + $unit_size + 0.42}]
-    if {abs($gap - $tap_y) < abs($plate_y - $tap_y)} {
-        set plate_y $gap
+# Plate to the VSS rail through tabs below the array, clear of the load via stack
+for {set x 2.0} {$x < $array_right - 0.5} {set x [expr {$x + 4.0}]} {
+    if {abs($x - $load_x) < 1.2} {
+        continue
     }
-}
-for {set x 4.0} {$x < $array_right - 1.0} {set x [expr {$x + 4.0}]} {
-    mcon_at $x [expr {$tap_y + 0.3}]
-    paint_rect metal1 [expr {$x - 0.1}] [expr {min($plate_y, $tap_y + 0.3)}] [expr {$x + 0.1}] [expr {max($plate_y, $tap_y + 0.3)}]
-    via1_at $x $plate_y
-    via2_at $x $plate_y
+    paint_rect metal3 [expr {$x - 0.3}] 0.2 [expr {$x + 0.3}] $array_y
+    via2_at $x 0.45
+    via1_at $x 0.3
 }
 
 # CG5 AND CC
@@ -207,8 +205,6 @@ for {set x 4.0} {$x < $array_right - 1.0} {set x [expr {$x + 4.0}]} {
 # both have G5 on top, joined on metal4, and a 0.8 um plate margin on the
 # right for their bottom-plate vias.
 set mim_x [expr {$array_right + 1.34}]
-set cg5_size 5.7
-set cc_size 5.33
 set cg5_y 2.1
 set cc_y [expr {$cg5_y + $cg5_size + 1.54}]
 paint_rect metal3 [expr {$mim_x - 0.2}] [expr {$cg5_y - 0.2}] [expr {$mim_x + $cg5_size + 0.8}] [expr {$cg5_y + $cg5_size + 0.2}]
@@ -252,9 +248,9 @@ set drain_switch [side_fet n 18.3 $n_y 0.42 0.15 1]
 set zero_n [side_fet n 20.0 $n_y 0.42 0.15 1]
 set reset_switch [side_fet n 21.5 $n_y 0.42 4 1]
 set bank_hold [side_fet p 14.6 $p_y 0.42 0.5 -1]
-set bank_p [side_fet p 16.3 $p_y 0.42 0.15 -1]
-set vl_hold [side_fet p 17.7 $p_y 0.42 0.5 -1]
-set zero_p [side_fet p 19.4 $p_y 0.42 0.15 -1]
+set bank_p [side_fet p 16.3 $p_y 0.42 0.3 -1]
+set vl_hold [side_fet p 17.8 $p_y 0.42 0.5 -1]
+set zero_p [side_fet p 19.5 $p_y 0.42 0.3 -1]
 set hold [side_fet p 25.6 $p_y 0.42 0.25 -1]
 
 # Q5 in four fingers of 2 um, gates joined below, its contact under the G5 via stack
@@ -278,7 +274,7 @@ foreach {x net} $up {
     mcon_at $x [dict get $tracks $net]
 }
 set down [list [lindex $bank_hold 0] BANK [lindex $bank_p 0] VL [lindex $bank_p 1] BANK \
-    [lindex $vl_hold 1] VL [lindex $zero_p 0] G5 [lindex $zero_p 1] D5 \
+    [lindex $vl_hold 1] VL [lindex $zero_p 0] G5 \
     [center [lindex $q5 0]] D5 [center [lindex $q5 4]] D5 [center [lindex $q5 8]] D5]
 foreach {x net} $down {
     paint_rect locali [expr {$x - 0.085}] [expr {[dict get $tracks $net] - 0.085}] [expr {$x + 0.085}] $p_y
@@ -286,6 +282,12 @@ foreach {x net} $down {
 }
 mcon_at {*}$q5_pad
 via1_at {*}$q5_pad
+
+# MZEROP's D5 joins MZERON's on li, whose mcon it would crowd
+set x [lindex $zero_p 1]
+set y [dict get $tracks D5]
+paint_rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] $p_y
+paint_rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [lindex $zero_n 1] [expr {$y + 0.085}]
 foreach {net x1 x2} [list G5 19.1 [expr {$g5_x + 0.16}] D5 18.3 24.4 VL 12.84 18.7 BANK 14.5 [expr {$bank_x + 0.16}]] {
     paint_rect metal1 $x1 [expr {[dict get $tracks $net] - 0.1}] $x2 [expr {[dict get $tracks $net] + 0.1}]
 }
@@ -312,7 +314,7 @@ via1_at $bank_x [dict get $tracks BANK]
 set x [lindex $hold 1]
 mcon_at $x [expr {$p_y + 0.21}]
 via1_at $x [expr {$p_y + 0.21}]
-paint_rect metal2 [expr {$x - 0.1}] [expr {$cc_y + 1.0}] [expr {$x_via_x + 0.185}] [expr {$p_y + 0.21}]
+paint_rect metal2 [expr {$x - 0.16}] [expr {min($cc_y + 0.815, $p_y + 0.05)}] [expr {$x_via_x + 0.185}] [expr {max($cc_y + $cc_size - 0.815, $p_y + 0.37)}]
 
 # VDD
 paint_rect metal1 14.8 [expr {$ntap_y - 0.145}] [expr {$width - 0.2}] [expr {$ntap_y + 0.145}]
