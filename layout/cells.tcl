@@ -81,12 +81,6 @@ proc via3_at {x y} {
     paint_rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# Stack from li (a pad the caller draws) up to metal2
-proc li_to_metal2 {x y} {
-    mcon_at $x $y
-    via1_at $x $y
-}
-
 # PORTS AND DEVICES
 
 proc port_label {name layer x1 y1 x2 y2} {
