@@ -66,8 +66,10 @@ acode [dcode0_b11 dcode0_b10 dcode0_b9 dcode0_b8 dcode0_b7 dcode0_b6 dcode0_b5 d
 rdone_late done done_late 1k
 cdone_late done_late 0 20p
 
-* Trapezoidal integration takes a third less time than Gear with the flops' fast internal edges.
-.option method=trap
+* Trapezoidal integration takes a third less time than Gear with the flops' fast internal edges, and a
+* relative tolerance of 3e-3 takes 45% less again. At tt in the fine range the codes moved by at most
+* 0.8% against 1e-3 and the code error stayed under 1 LSB, since code and Ts come from the same run.
+.option method=trap reltol=3e-3
 
 .control
 set num_threads=1

@@ -36,7 +36,7 @@ The plan was read against the specification before any circuit was drawn, and ea
      - The mirror's gate had no defined state at t0, so the first conversion after idle ran 6.6% to 20% long.
      - serious
      - The mirror's gate is reset to VSS while PRE is high, in every RESET and PRECHARGE.
-     - startup bench. The back-to-back against long-idle case is not in the bench yet.
+     - startup bench, rows startup_error and the printed idle_error_pct (a conversion after 1 ms idle against a back-to-back one)
    * - 6
      - The finger's 500 kOhm kept Cf out of N1 for a transfer of 28 ns, so ridge and valley could swap order.
      - serious
@@ -104,3 +104,43 @@ Simulating the first cut found one more fault of the plan, and the fix changed t
      - mismatch bench, goals mismatch_tt and mismatch_slow
 
 SETTLE keeps the fixes of findings 1, 3 and 10. N3's pull-up is on in SETTLE only while the pair's drains are disconnected, so no DC path appears. N4 stays held at VDD, so G5 keeps auto-zeroing with Cc charged. The drain switch stays open until TRANSFER. The counter still starts at the clock edge where SE falls, so codes keep their meaning (finding 8).
+
+Review of the built cell
+------------------------
+
+A reading of the built netlists, waveforms and controller against the specification and the plan found five more repairs. None eases a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The PMOS drain switches were on in RESET, since SETTLE decoded as PRE and HOLD. N3 discharged through Q1 only to about abs(Vtp), and Q2 kept a path from VDD through N4 into N2's reset: 4.8 pJ in a RESET of 0.5 us at tt after one conversion, and 49 nA 20 us later. The energy and disabled benches started from the operating point and never saw it.
+     - serious
+     - SETTLE now decodes as PRE and not SE (gated by EN), so the drain switches are open in RESET, in SETTLE and with EN low. Every pfet of L 0.15 um moved to L 0.3 um, since that bin leaked 30 to 55 nA at ff and 70 C (note on the disabled cell's leakage).
+     - energy bench (the second of two back-to-back conversions, from its RESET), disabled bench (EN falls after a conversion), the start-up bench's idle current after 1 ms in RESET
+   * - 17
+     - The controller copied ENABLE to EN on every clock. ENABLE rising in TRANSFER or CONVERT released cells whose G5 sat at VSS, which fired at once and read as ridges with OVERFLOW clear. Rising in PRECHARGE shortened the auto-zero.
+     - serious
+     - EN is loaded with FINE at START and held to DONE, and stays low in idle. ENABLE falling while busy ends the conversion at the next clock with every code at 4095 and every OVERFLOW bit set.
+     - the controller's Icarus bench, run by pytest, with an ENABLE edge in each of the five phases in both directions
+   * - 18
+     - About 40% of Ts(15 fF) in the fast range was dead time before VL moved, while the mirror's gate (24 units of W 1.5 um and L 4 um) charged from VSS on Q5's current. Contrast stretches only the ramp, so contrast_gain missed at hot_low (27.4%).
+     - serious
+     - Mirror units of L 1 um and a third load unit on VL (note on the mirror's dead time).
+     - contrast bench at five corners in both ranges
+   * - 19
+     - BANK floated in the fast range, so the off transmission gate's leakage into VL at ff and 70 C depended on past conversions. The dummy Cc on N3 had its plates the other way round from Cc, so after extraction the bottom-plate parasitic landed on different nodes on the two sides.
+     - moderate
+     - A pfet gated by FINE holds BANK at VDD in the fast range. The dummy Cc now has the dummy G5 node on its top plate, as Cc has G5.
+     - ratio and Cp0 benches on the extracted cell
+   * - 20
+     - Break-before-make between SENSE and SETTLE, and between DRAIN and ZERO, rested only on gate depth in the decode, so layout skew could reverse it.
+     - moderate
+     - SENSE is decoded from the SETTLE line and DRAIN from the ZERO line, so each edge waits for the other line to have switched.
+     - start-up bench, figures settle_to_sense_ns and zero_to_drain_ns at five corners

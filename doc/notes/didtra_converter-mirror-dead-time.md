@@ -1,0 +1,17 @@
+# Converter: mirror dead time took the contrast gain under its limit
+
+The first cut met the contrast row at every corner but one, 27.4% at hot_low in the fast range against the specification's 30%. About 40% of Ts(15 fF) in the fast range was dead time before VL moved. The mirror's gate MD starts every conversion at VSS, and 24 units of W 1.5 um and L 4 um had to be charged by Q5's few tens of nA before the output units carried current. Contrast lowers only the Schmitt trigger's trip point, so it stretches the ramp of VL and not the dead time.
+
+We shortened the mirror units and kept their count, W and the 15 to 9 ratio, so the gate charge fell with L. The contrast bench at hot_low in the fast range (runs on the schematic, two load units, before the leakage repair) gave:
+
+| Mirror unit L | contrast_gain, fast range | contrast_gain, fine range | Ts(15 fF), fast range |
+|---|---|---|---|
+| 4 um | 27.8% | 46.2% | 16.1 us |
+| 2 um | 36.9% | 50.7% | 11.8 us |
+| 1 um | 43.8% | 52.7% | 9.7 us |
+
+With L 1 um the ratio bench at hot_low gave a fine-to-fast ratio of 5.4, since the fixed delay no longer diluted the fine range's longer ramp. A third load unit on VL lengthened the fast range's ramp and brought the ratio back to 4.6 to 4.9 over the corners, with the fine bank unchanged at 18 units.
+
+The smaller gate area raises the mirror's share of the mismatch. The kit's Vt mismatch gives about 1.2 mV for the pair of groups against 0.6 mV before, or about 3% of the conversion current in weak inversion. The mismatch goals had a margin of five to six times before the change, and the mismatch bench measures the result.
+
+While VL floats at the start of TRANSFER it rises about 15 mV above VDD (ratio bench at tt), against about 40 mV with the long units. The step of the VL hold pfet's gate and the rise of MD couple into VL through gate-drain overlap before the output units conduct. The delay is the same in both ranges, and 15 mV forward-biases no junction.
