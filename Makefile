@@ -1,4 +1,5 @@
 include rtl/build.mk
+include layout/layout.mk
 
 # XSCHEM NETLISTS
 # xschem needs ~/.xschem to exist, or it may exit with no netlist where HOME is empty.

@@ -1,0 +1,17 @@
+# LAYOUT
+# Each block script draws its cell; the driver below adds the ports and writes the GDS in the same run,
+# since the generated device cells exist only there. A stale .mag of the block would be loaded instead.
+MAGIC_RC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_BLOCKS := didtra_precharge
+
+.PHONY: $(foreach name,$(LAYOUT_BLOCKS),layout-$(name))
+$(foreach name,$(LAYOUT_BLOCKS),layout-$(name)): layout-%: build/layout/%.gds
+
+build/layout/%.gds: layout/%.tcl layout/devices.tcl
+	@mkdir -p build/layout
+	@rm -f build/layout/$*.mag $@
+	cd build/layout && printf '%s\n' \
+	  'if {[catch {source ../../layout/$*.tcl} message]} {puts stderr $$message; exit 1}' \
+	  'load $*' 'port makeall' 'gds write $*.gds' 'exit 0' \
+	  | magic -dnull -noconsole -rcfile $(MAGIC_RC) > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "no GDS for $*"; exit 1; }
