@@ -28,8 +28,8 @@ set reset_switch {w 0.42 l 0.5 nf 1 botc 0 viagb 100}
 set pull_up {w 1 l 0.15 nf 1 botc 0 viagt 100}
 place_device xmn1 sky130_fd_pr__nfet_01v8 0.42 0.3 $reset_switch
 place_device xmn2 sky130_fd_pr__nfet_01v8 19.17 0.3 $reset_switch
-place_device xmp4 sky130_fd_pr__pfet_01v8 2.6 13.2 $pull_up
-place_device xmp3 sky130_fd_pr__pfet_01v8 17.34 13.2 $pull_up
+place_device xmp4 sky130_fd_pr__pfet_01v8 0.63 13.2 $pull_up
+place_device xmp3 sky130_fd_pr__pfet_01v8 19.31 13.2 $pull_up
 
 # RESET SWITCHES
 # Sources (outer side) to the guard ring, drains (inner side) up to N1 and N2
@@ -50,7 +50,9 @@ paint_mirrored metal4 $axis 5.4 8.3 6.4 10.9
 paint_mirrored metal4 $axis 1.53 8.3 2.5 10.83
 via_stack 1.78 10.58 metal2 metal4
 via_stack [expr {$mirror - 1.78}] 10.58 metal2 metal4
-paint_mirrored metal2 $axis 1.58 0.79 1.98 $height
+paint_mirrored metal2 $axis 1.58 0.79 1.98 12.4
+paint_mirrored metal2 $axis 1.58 12.0 3.8 12.4
+paint_mirrored metal2 $axis 3.4 12.0 3.8 $height
 
 # Cr top plate to the N2 pad
 paint_rect metal4 [expr {$mirror - 2.03}] 10.33 23.3 10.83
@@ -67,26 +69,30 @@ via_stack 0.56 0.3 metal1 metal2
 via_stack [expr {$mirror - 0.56}] 0.3 metal1 metal2
 via_stack 25.3 0.3 metal1 metal2
 paint_rect metal3 10.16 10.2 11.36 15.6
-via_stack $axis 15.1 metal2 metal3
-paint_rect metal2 [expr {$axis - 0.15}] 15.1 [expr {$axis + 0.15}] $height
+via_stack $axis 12.45 metal1 metal3
+
+# SENSE bar spans the block so that N1 and N2 cross it alike
+paint_rect metal1 0 12.3 $width 12.6
 
 # PULL-UPS
-# Sources (outer side) to the guard ring, drains up to N4 and N3, gates out to the sides
-paint_mirrored locali $axis 2.6 14.0 3.2 14.35
-paint_mirrored metal1 $axis 3.45 13.9 3.77 14.4
-paint_mirrored via1 $axis 3.48 14.02 3.74 14.28
-paint_mirrored metal2 $axis 3.45 13.9 3.77 $height
-paint_rect metal1 0 14.88 3.535 15.11
-paint_rect metal1 [expr {$mirror - 3.535}] 14.88 $width 15.11
+# Sources (inner side) to the guard ring, drains (outer side) up to N4 and N3, gates out to the sides
+paint_mirrored locali $axis 1.6 14.0 2.2 14.35
+paint_mirrored metal1 $axis 1.04 13.9 1.36 14.4
+paint_mirrored via1 $axis 1.07 14.02 1.33 14.28
+paint_mirrored metal2 $axis 1.04 13.9 1.36 $height
+paint_rect metal1 0 14.88 1.565 15.11
+paint_rect metal1 [expr {$mirror - 1.565}] 14.88 $width 15.11
 
 # PORTS
+# N4, N1, N2 and N3 leave the top edge at 9.56 and 7.16 um either side of the centre line, as in
+# the transfer block, so that this block turned upside down abuts the transfer block's top edge.
 port_label VDD metal1 0 15.3 0.6 $height
 port_label VSS metal1 0 0 0.6 0.6
-port_label N1 metal2 1.58 15.6 1.98 $height
-port_label N2 metal2 [expr {$mirror - 1.98}] 15.6 [expr {$mirror - 1.58}] $height
-port_label N4 metal2 3.45 15.6 3.77 $height
-port_label N3 metal2 [expr {$mirror - 3.77}] 15.6 [expr {$mirror - 3.45}] $height
-port_label SENSE metal2 [expr {$axis - 0.15}] 15.6 [expr {$axis + 0.15}] $height
+port_label N1 metal2 3.4 15.6 3.8 $height
+port_label N2 metal2 [expr {$mirror - 3.8}] 15.6 [expr {$mirror - 3.4}] $height
+port_label N4 metal2 1.04 15.6 1.36 $height
+port_label N3 metal2 [expr {$mirror - 1.36}] 15.6 [expr {$mirror - 1.04}] $height
+port_label SENSE metal1 [expr {$width - 0.3}] 12.3 $width 12.6
 port_label RESET metal2 [expr {$axis - 0.15}] 0 [expr {$axis + 0.15}] 0.3
 port_label PRE_B metal1 0 14.88 0.3 15.11
 port_label CHARGE_B metal1 [expr {$width - 0.3}] 14.88 $width 15.11
