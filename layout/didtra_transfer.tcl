@@ -1,0 +1,170 @@
+# Transfer block: the pair Q1 and Q2, their drain switches, Cp1 of N3 and N4 and the load dummy on N3
+source [file join [file dirname [info script]] devices.tcl]
+
+load didtra_transfer
+
+# Everything that belongs to N1 and N4 on the left mirrors N2 and N3 on the right about x = 13.3 um.
+# The pair row is DL Q1 | Q2 DR: Q1 and Q2 are mirror images with their drains at the centre line,
+# and the shorted dummies DL and DR close the row on the outer sides.
+set axis 13.3
+set width 26.6
+set height 19.9
+set mirror [expr {2 * $axis}]
+
+# RAILS
+paint_rect metal1 0 0 $width 0.6
+paint_rect metal1 0 19.3 $width $height
+
+# MIM CAPACITORS
+# First terminal on the top plate: N3, N4 and dummy_gate
+set mim sky130_fd_pr__cap_mim_m3_1
+place_device xcp4 $mim 0.3 7.9 {w 11 l 11}
+place_device xcp3 $mim 13.44 7.9 {w 11 l 11} 1
+paint_rect metal3 13.16 7.9 13.44 19.3
+place_device xcd2 $mim 4.0 0.6 {w 5.7 l 5.7} 1
+place_device xcd1 $mim 14.4 0.6 {w 5.33 l 5.33}
+
+# TRANSISTORS
+set pair {w 4 l 2 nf 1 topc 0 botc 1 viagt 100}
+set drain_switch {w 1 l 0.15 nf 1 topc 0 botc 1 viagt 100}
+place_device xdl sky130_fd_pr__nfet_01v8 6.44 13.6 $pair
+place_device xq1 sky130_fd_pr__nfet_01v8 9.87 13.6 $pair
+place_device xq2 sky130_fd_pr__nfet_01v8 13.3 13.6 $pair
+place_device xdr sky130_fd_pr__nfet_01v8 16.73 13.6 $pair
+place_device xms1 sky130_fd_pr__pfet_01v8 11.72 10.5 $drain_switch
+place_device xms2 sky130_fd_pr__pfet_01v8 13.3 10.5 $drain_switch
+place_device xmd1 sky130_fd_pr__pfet_01v8 23.6 17.6 {w 0.42 l 0.25 nf 1 topc 0 botc 1 viagt 100}
+place_device xmd3 sky130_fd_pr__nfet_01v8 15.0 0.3 {w 0.42 l 4 nf 1 botc 0 viagb 100}
+
+# MD2 lies on its side under Cd2, gate contact towards the centre
+place_device xmd2 sky130_fd_pr__pfet_01v8 0 0 {w 8 l 0.5 nf 1 topc 0 botc 1 viagt 100}
+select cell xmd2
+clockwise 90
+sideways
+move to 3.3um 0.9um
+select clear
+
+# PAIR ROW
+# Neighbouring guard rings share a side; their metal1 tops are joined into one VSS strip
+paint_rect metal1 6.465 18.745 [expr {$mirror - 6.465}] 18.975
+paint_mirrored metal1 $axis 6.895 18.3 7.125 18.9
+paint_mirrored metal1 $axis 9.185 18.3 9.415 18.9
+paint_mirrored metal1 $axis 6.895 13.995 7.3 14.5
+paint_mirrored metal1 $axis 9.0 13.995 9.415 14.5
+
+# Sources of Q1 and Q2 straight up to N1 and N2
+paint_mirrored metal1 $axis 10.28 17.5 10.6 18.0
+paint_mirrored via1 $axis 10.31 17.62 10.57 17.88
+paint_mirrored metal2 $axis 10.28 17.5 10.6 19.7
+paint_mirrored metal2 $axis 5.99 19.4 10.6 19.7
+paint_mirrored metal2 $axis 5.99 19.4 6.29 $height
+
+# Drains of Q1 and Q2 down to MS1 and MS2
+paint_mirrored metal1 $axis 12.615 14.8 12.935 15.3
+paint_mirrored via1 $axis 12.645 14.92 12.905 15.18
+paint_mirrored metal1 $axis 12.615 11.6 12.935 12.1
+paint_mirrored via1 $axis 12.645 11.72 12.905 11.98
+paint_mirrored metal2 $axis 12.615 11.6 12.935 15.3
+
+# DRAIN SWITCHES
+paint_rect metal1 11.745 12.695 [expr {$mirror - 11.745}] 12.925
+paint_rect metal1 [expr {$axis - 0.16}] 12.65 [expr {$axis + 0.16}] 12.97
+paint_rect via1 [expr {$axis - 0.13}] 12.68 [expr {$axis + 0.13}] 12.94
+paint_rect metal2 [expr {$axis - 0.15}] 12.62 [expr {$axis + 0.15}] 19.5
+via_stack $axis 19.5 metal1 metal2
+
+# SETTLE steps down on the right, closer to the source link of MS1, so that it couples
+# about as much to N3 as to N4
+paint_rect metal1 0 10.9 15.53 11.13
+paint_rect metal1 15.3 9.95 15.53 11.13
+paint_rect metal1 15.3 9.95 $width 10.18
+
+# N3 AND N4
+# Top plates of Cp1 come down outside the bottom plates into trunks along the block sides
+paint_mirrored metal4 $axis 0.75 6.0 1.75 8.6
+via_stack 1.0 6.25 metal2 metal4
+via_stack [expr {$mirror - 1.0}] 6.25 metal2 metal4
+paint_mirrored metal2 $axis 0.85 6.0 1.15 19.7
+paint_mirrored metal2 $axis 0.85 19.4 3.89 19.7
+paint_mirrored metal2 $axis 3.59 19.4 3.89 $height
+
+# Gates of Q1 and Q2
+via_stack 1.0 13.2 metal1 metal2
+via_stack [expr {$mirror - 1.0}] 13.2 metal1 metal2
+paint_mirrored metal1 $axis 1.0 13.05 11.3 13.35
+paint_mirrored metal1 $axis 10.8 13.05 11.3 14.225
+
+# Sources of MS2 (N4) and MS1 (N3) cross the centre on metal1 at two heights
+via_stack 1.0 9.55 metal1 metal2
+paint_rect metal1 1.0 9.4 14.47 9.7
+via_stack 14.31 9.55 metal1 metal2
+paint_rect metal2 14.15 9.55 14.47 12.1
+paint_rect metal1 14.15 11.6 14.47 12.1
+paint_rect via1 14.18 11.72 14.44 11.98
+via_stack [expr {$mirror - 1.0}] 8.95 metal1 metal2
+paint_rect metal1 [expr {$mirror - 14.47}] 8.8 [expr {$mirror - 1.0}] 9.1
+via_stack [expr {$mirror - 14.31}] 8.95 metal1 metal2
+paint_rect metal2 [expr {$mirror - 14.47}] 8.95 [expr {$mirror - 14.15}] 12.1
+paint_rect metal1 [expr {$mirror - 14.47}] 11.6 [expr {$mirror - 14.15}] 12.1
+paint_rect via1 [expr {$mirror - 14.44}] 11.72 [expr {$mirror - 14.18}] 11.98
+
+# VSS
+# Cp1 bottom plates and the pair's guard rings reach the rail through one strap on the left
+via_stack 12.3 8.15 metal1 metal3
+via_stack 14.3 8.15 metal2 metal3
+paint_rect metal2 12.3 7.9 14.3 8.4
+paint_rect metal1 2.6 8.0 12.3 8.3
+via_stack 2.6 8.15 metal1 metal2
+via_stack 2.6 0.3 metal1 metal2
+via_stack 2.6 18.86 metal1 metal2
+paint_rect metal2 2.45 0.3 2.75 18.86
+paint_rect metal1 2.6 18.745 6.5 18.975
+
+# LOAD DUMMY
+# MD1 taps N3 where N4 leaves the block on the other side, so N3 and N4 run the same length
+paint_rect metal1 24.595 18.45 25.6 18.75
+via_stack 25.6 18.6 metal1 metal2
+paint_rect metal1 20.9 18.0 24.585 18.23
+paint_rect metal1 20.9 18.0 21.2 18.975
+paint_rect metal1 20.1 18.745 21.2 18.975
+
+# dummy_input from MD1 to the bottom plate of Cd1
+paint_rect metal1 24.0 18.4 24.32 18.9
+paint_rect via1 24.03 18.52 24.29 18.78
+paint_rect metal2 24.0 18.4 24.32 18.9
+paint_rect metal2 24.01 5.25 24.31 18.65
+paint_rect metal2 20.6 5.25 24.31 5.75
+via_stack 20.6 5.5 metal2 metal3
+
+# dummy_gate: top plates of Cd1 and Cd2, gate of MD2, drain of MD3
+paint_rect metal4 11.0 2.75 15.0 3.25
+via_stack 13.0 3.0 metal2 metal4
+paint_rect metal1 12.2 1.9 12.52 2.4
+paint_rect via1 12.23 2.02 12.49 2.28
+paint_rect metal2 12.2 1.9 12.52 3.25
+paint_rect metal2 12.2 2.75 15.73 3.25
+paint_rect metal1 15.41 0.79 15.73 1.18
+paint_rect via1 15.44 0.855 15.7 1.115
+paint_rect metal2 15.41 0.79 15.73 3.25
+
+# MD3 source and gate to VSS
+paint_rect metal1 19.745 0.3 19.975 0.8
+paint_rect metal1 19.6 0.775 19.975 1.585
+
+# MD2 source, drain and guard ring to VDD, and Cd2 bottom plate with them
+paint_rect metal1 3.45 1.62 4.2 2.64
+via_stack 5.0 2.5 metal1 metal2
+via_stack 5.0 6.3 metal2 metal3
+paint_rect metal2 4.85 2.5 5.15 19.5
+via_stack 5.0 19.5 metal1 metal2
+
+# PORTS
+# N4, N1, N2 and N3 leave the top edge at 9.56 and 7.16 um either side of the centre line, as in
+# the precharge block.
+port_label VDD metal1 0 19.3 0.6 $height
+port_label VSS metal1 0 0 0.6 0.6
+port_label N4 metal2 3.59 19.7 3.89 $height
+port_label N3 metal2 [expr {$mirror - 3.89}] 19.7 [expr {$mirror - 3.59}] $height
+port_label N1 metal2 5.99 19.7 6.29 $height
+port_label N2 metal2 [expr {$mirror - 6.29}] 19.7 [expr {$mirror - 5.99}] $height
+port_label SETTLE metal1 0 10.9 0.3 11.13
