@@ -7,12 +7,12 @@ load didtra_precharge
 # Cs, Cx, reset switch and every wire included. Cr alone sits above Cx of N2, beside Cs.
 set axis 13.3
 set width 26.6
-set height 15.9
+set height 16.3
 set mirror [expr {2 * $axis}]
 
 # RAILS
 paint_rect metal1 0 0 $width 0.6
-paint_rect metal1 0 15.3 $width $height
+paint_rect metal1 0 15.7 $width $height
 
 # MIM CAPACITORS
 # The first terminal of each MIM (N1 or N2) is its top plate.
@@ -28,8 +28,8 @@ set reset_switch {w 0.42 l 0.5 nf 1 botc 0 viagb 100}
 set pull_up {w 1 l 0.15 nf 1 botc 0 viagt 100}
 place_device xmn1 sky130_fd_pr__nfet_01v8 2.96 0.3 $reset_switch
 place_device xmn2 sky130_fd_pr__nfet_01v8 21.71 0.3 $reset_switch
-place_device xmp4 sky130_fd_pr__pfet_01v8 3.17 13.2 $pull_up
-place_device xmp3 sky130_fd_pr__pfet_01v8 21.85 13.2 $pull_up
+place_device xmp4 sky130_fd_pr__pfet_01v8 3.17 13.6 $pull_up
+place_device xmp3 sky130_fd_pr__pfet_01v8 21.85 13.6 $pull_up
 
 # RESET SWITCHES
 # Sources (outer side) to the guard ring, drains (inner side) up to N1 and N2
@@ -79,23 +79,27 @@ paint_rect metal1 0 12.3 $width 12.6
 
 # PULL-UPS
 # Sources (inner side) to the guard ring, drains (outer side) up to N4 and N3, gates out to the sides
-paint_mirrored locali $axis 4.14 14.0 4.74 14.35
-paint_mirrored metal1 $axis 3.58 13.9 3.9 14.4
-paint_mirrored via1 $axis 3.61 14.02 3.87 14.28
-paint_mirrored metal2 $axis 3.58 13.9 3.9 $height
-paint_rect metal1 0 14.88 4.105 15.11
-paint_rect metal1 [expr {$mirror - 4.105}] 14.88 $width 15.11
+paint_mirrored locali $axis 4.14 14.4 4.74 14.75
+paint_mirrored metal1 $axis 3.58 14.3 3.9 14.8
+paint_mirrored via1 $axis 3.61 14.42 3.87 14.68
+paint_mirrored metal2 $axis 3.58 14.3 3.9 $height
+paint_rect metal1 0 15.28 4.105 15.51
+paint_rect metal1 [expr {$mirror - 4.105}] 15.28 $width 15.51
+
+# N-wells reach the top edge, to merge with the transfer block's n-well across the abutment
+paint_mirrored nwell $axis 2.905 16.0 5.015 $height
 
 # PORTS
 # N4, N1, N2 and N3 leave the top edge at 9.56 and 7.16 um either side of the centre line, as in
 # the transfer block, so that this block turned upside down abuts the transfer block's top edge.
-port_label VDD metal1 0 15.3 0.6 $height
+# The MIM bottom plates stay 0.7 um inside that edge for the same abutment.
+port_label VDD metal1 0 15.7 0.6 $height
 port_label VSS metal1 0 0 0.6 0.6
-port_label N1 metal2 5.94 15.6 6.34 $height
-port_label N2 metal2 [expr {$mirror - 6.34}] 15.6 [expr {$mirror - 5.94}] $height
-port_label N4 metal2 3.58 15.6 3.9 $height
-port_label N3 metal2 [expr {$mirror - 3.9}] 15.6 [expr {$mirror - 3.58}] $height
+port_label N1 metal2 5.94 16.0 6.34 $height
+port_label N2 metal2 [expr {$mirror - 6.34}] 16.0 [expr {$mirror - 5.94}] $height
+port_label N4 metal2 3.58 16.0 3.9 $height
+port_label N3 metal2 [expr {$mirror - 3.9}] 16.0 [expr {$mirror - 3.58}] $height
 port_label SENSE metal1 [expr {$width - 0.3}] 12.3 $width 12.6
 port_label RESET metal2 [expr {$axis - 0.15}] 0 [expr {$axis + 0.15}] 0.3
-port_label PRE_B metal1 0 14.88 0.3 15.11
-port_label CHARGE_B metal1 [expr {$width - 0.3}] 14.88 $width 15.11
+port_label PRE_B metal1 0 15.28 0.3 15.51
+port_label CHARGE_B metal1 [expr {$width - 0.3}] 15.28 $width 15.51

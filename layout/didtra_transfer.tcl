@@ -8,12 +8,12 @@ load didtra_transfer
 # and the shorted dummies DL and DR close the row on the outer sides.
 set axis 13.3
 set width 26.6
-set height 19.9
+set height 20.0
 set mirror [expr {2 * $axis}]
 
 # RAILS
 paint_rect metal1 0 0 $width 0.6
-paint_rect metal1 0 19.3 $width $height
+paint_rect metal1 0 19.4 $width $height
 
 # MIM CAPACITORS
 # First terminal on the top plate: N3, N4 and dummy_gate
@@ -33,7 +33,7 @@ place_device xq2 sky130_fd_pr__nfet_01v8 13.3 13.6 $pair
 place_device xdr sky130_fd_pr__nfet_01v8 16.73 13.6 $pair
 place_device xms1 sky130_fd_pr__pfet_01v8 11.72 10.5 $drain_switch
 place_device xms2 sky130_fd_pr__pfet_01v8 13.3 10.5 $drain_switch
-place_device xmd1 sky130_fd_pr__pfet_01v8 23.6 17.6 {w 0.42 l 0.25 nf 1 topc 0 botc 1 viagt 100}
+place_device xmd1 sky130_fd_pr__pfet_01v8 23.6 17.7 {w 0.42 l 0.25 nf 1 topc 0 botc 1 viagt 100}
 place_device xmd3 sky130_fd_pr__nfet_01v8 15.0 0.3 {w 0.42 l 4 nf 1 botc 0 viagb 100}
 
 # MD2 lies on its side under Cd2, gate contact towards the centre
@@ -122,17 +122,21 @@ paint_rect metal1 2.6 18.745 6.5 18.975
 
 # LOAD DUMMY
 # MD1 taps N3 where N4 leaves the block on the other side, so N3 and N4 run the same length
-paint_rect metal1 24.595 18.45 25.6 18.75
-via_stack 25.6 18.6 metal1 metal2
-paint_rect metal1 20.9 18.0 24.585 18.23
-paint_rect metal1 20.9 18.0 21.2 18.975
+paint_rect metal1 24.595 18.55 25.6 18.85
+via_stack 25.6 18.7 metal1 metal2
+paint_rect metal1 20.9 18.1 24.585 18.33
+paint_rect metal1 20.9 18.1 21.2 18.975
 paint_rect metal1 20.1 18.745 21.2 18.975
 
+# An n-well strip along the top edge over MD1, wide enough to merge with the precharge block's
+# n-well across the abutment
+paint_rect nwell 21.585 19.1 25.545 $height
+
 # dummy_input from MD1 to the bottom plate of Cd1
-paint_rect metal1 24.0 18.4 24.32 18.9
-paint_rect via1 24.03 18.52 24.29 18.78
-paint_rect metal2 24.0 18.4 24.32 18.9
-paint_rect metal2 24.01 5.25 24.31 18.65
+paint_rect metal1 24.0 18.5 24.32 19.0
+paint_rect via1 24.03 18.62 24.29 18.88
+paint_rect metal2 24.0 18.5 24.32 19.0
+paint_rect metal2 24.01 5.25 24.31 18.75
 paint_rect metal2 20.6 5.25 24.31 5.75
 via_stack 20.6 5.5 metal2 metal3
 
@@ -160,8 +164,8 @@ via_stack 5.0 19.5 metal1 metal2
 
 # PORTS
 # N4, N1, N2 and N3 leave the top edge at 9.56 and 7.16 um either side of the centre line, as in
-# the precharge block.
-port_label VDD metal1 0 19.3 0.6 $height
+# the precharge block. The MIM bottom plates stay 0.7 um inside that edge for the abutment.
+port_label VDD metal1 0 19.4 0.6 $height
 port_label VSS metal1 0 0 0.6 0.6
 port_label N4 metal2 3.59 19.7 3.89 $height
 port_label N3 metal2 [expr {$mirror - 3.89}] 19.7 [expr {$mirror - 3.59}] $height
