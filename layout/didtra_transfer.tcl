@@ -18,20 +18,20 @@ paint_rect metal1 0 19.4 $width $height
 # MIM CAPACITORS
 # First terminal on the top plate: N3, N4 and dummy_gate
 set mim sky130_fd_pr__cap_mim_m3_1
-place_device xcp4 $mim 0.3 7.9 {w 11 l 11}
-place_device xcp3 $mim 13.44 7.9 {w 11 l 11} 1
-paint_rect metal3 13.16 7.9 13.44 19.3
-place_device xcd2 $mim 4.0 0.6 {w 5.7 l 5.7} 1
+place_device xcp4 $mim 0.3 8.15 {w 11 l 11}
+place_device xcp3 $mim 13.44 8.15 {w 11 l 11} 1
+paint_rect metal3 13.16 8.15 13.44 19.55
+place_device xcd2 $mim 2.4 0 {w 6.6 l 6.6} 1
 place_device xcd1 $mim 14.4 0.6 {w 5.33 l 5.33}
 
 # TRANSISTORS
 set pair {w 4 l 2 nf 1 topc 0 botc 1 viagt 100}
-set drain_switch {w 1 l 0.15 nf 1 topc 0 botc 1 viagt 100}
+set drain_switch {w 1 l 0.3 nf 1 topc 0 botc 1 viagt 100}
 place_device xdl sky130_fd_pr__nfet_01v8 6.44 13.6 $pair
 place_device xq1 sky130_fd_pr__nfet_01v8 9.87 13.6 $pair
 place_device xq2 sky130_fd_pr__nfet_01v8 13.3 13.6 $pair
 place_device xdr sky130_fd_pr__nfet_01v8 16.73 13.6 $pair
-place_device xms1 sky130_fd_pr__pfet_01v8 11.72 10.5 $drain_switch
+place_device xms1 sky130_fd_pr__pfet_01v8 11.57 10.5 $drain_switch
 place_device xms2 sky130_fd_pr__pfet_01v8 13.3 10.5 $drain_switch
 place_device xmd1 sky130_fd_pr__pfet_01v8 23.6 17.7 {w 0.42 l 0.25 nf 1 topc 0 botc 1 viagt 100}
 place_device xmd3 sky130_fd_pr__nfet_01v8 15.0 0.3 {w 0.42 l 4 nf 1 botc 0 viagb 100}
@@ -67,7 +67,7 @@ paint_mirrored via1 $axis 12.645 11.72 12.905 11.98
 paint_mirrored metal2 $axis 12.615 11.6 12.935 15.3
 
 # DRAIN SWITCHES
-paint_rect metal1 11.745 12.695 [expr {$mirror - 11.745}] 12.925
+paint_rect metal1 11.595 12.695 [expr {$mirror - 11.595}] 12.925
 paint_rect metal1 [expr {$axis - 0.16}] 12.65 [expr {$axis + 0.16}] 12.97
 paint_rect via1 [expr {$axis - 0.13}] 12.68 [expr {$axis + 0.13}] 12.94
 paint_rect metal2 [expr {$axis - 0.15}] 12.62 [expr {$axis + 0.15}] 19.5
@@ -81,7 +81,7 @@ paint_rect metal1 15.3 9.95 $width 10.18
 
 # N3 AND N4
 # Top plates of Cp1 come down outside the bottom plates into trunks along the block sides
-paint_mirrored metal4 $axis 0.75 6.0 1.75 8.6
+paint_mirrored metal4 $axis 0.75 6.0 1.75 8.9
 via_stack 1.0 6.25 metal2 metal4
 via_stack [expr {$mirror - 1.0}] 6.25 metal2 metal4
 paint_mirrored metal2 $axis 0.85 6.0 1.15 19.7
@@ -96,17 +96,17 @@ paint_mirrored metal1 $axis 10.8 13.05 11.3 14.225
 
 # Sources of MS2 (N4) and MS1 (N3) cross the centre on metal1 at two heights
 via_stack 1.0 9.55 metal1 metal2
-paint_rect metal1 1.0 9.4 14.47 9.7
-via_stack 14.31 9.55 metal1 metal2
-paint_rect metal2 14.15 9.55 14.47 12.1
-paint_rect metal1 14.15 11.6 14.47 12.1
-paint_rect via1 14.18 11.72 14.44 11.98
+paint_rect metal1 1.0 9.4 14.62 9.7
+via_stack 14.46 9.55 metal1 metal2
+paint_rect metal2 14.3 9.55 14.62 12.1
+paint_rect metal1 14.3 11.6 14.62 12.1
+paint_rect via1 14.33 11.72 14.59 11.98
 via_stack [expr {$mirror - 1.0}] 8.95 metal1 metal2
-paint_rect metal1 [expr {$mirror - 14.47}] 8.8 [expr {$mirror - 1.0}] 9.1
-via_stack [expr {$mirror - 14.31}] 8.95 metal1 metal2
-paint_rect metal2 [expr {$mirror - 14.47}] 8.95 [expr {$mirror - 14.15}] 12.1
-paint_rect metal1 [expr {$mirror - 14.47}] 11.6 [expr {$mirror - 14.15}] 12.1
-paint_rect via1 [expr {$mirror - 14.44}] 11.72 [expr {$mirror - 14.18}] 11.98
+paint_rect metal1 [expr {$mirror - 14.62}] 8.8 [expr {$mirror - 1.0}] 9.1
+via_stack [expr {$mirror - 14.46}] 8.95 metal1 metal2
+paint_rect metal2 [expr {$mirror - 14.62}] 8.95 [expr {$mirror - 14.3}] 12.1
+paint_rect metal1 [expr {$mirror - 14.62}] 11.6 [expr {$mirror - 14.3}] 12.1
+paint_rect via1 [expr {$mirror - 14.59}] 11.72 [expr {$mirror - 14.33}] 11.98
 
 # VSS
 # Cp1 bottom plates and the pair's guard rings reach the rail through one strap on the left
@@ -141,7 +141,7 @@ paint_rect metal2 20.6 5.25 24.31 5.75
 via_stack 20.6 5.5 metal2 metal3
 
 # dummy_gate: top plates of Cd1 and Cd2, gate of MD2, drain of MD3
-paint_rect metal4 11.0 2.75 15.0 3.25
+paint_rect metal4 10.0 2.75 15.0 3.25
 via_stack 13.0 3.0 metal2 metal4
 paint_rect metal1 12.2 1.9 12.52 2.4
 paint_rect via1 12.23 2.02 12.49 2.28
@@ -158,13 +158,15 @@ paint_rect metal1 19.6 0.775 19.975 1.585
 # MD2 source, drain and guard ring to VDD, and Cd2 bottom plate with them
 paint_rect metal1 3.45 1.62 4.2 2.64
 via_stack 5.0 2.5 metal1 metal2
-via_stack 5.0 6.3 metal2 metal3
+via_stack 3.5 6.3 metal2 metal3
+paint_rect metal2 3.25 6.05 5.15 6.55
 paint_rect metal2 4.85 2.5 5.15 19.5
 via_stack 5.0 19.5 metal1 metal2
 
 # PORTS
 # N4, N1, N2 and N3 leave the top edge at 9.56 and 7.16 um either side of the centre line, as in
-# the precharge block. The MIM bottom plates stay 0.7 um inside that edge for the abutment.
+# the precharge block. Cp1 comes to 0.45 um of that edge, which leaves room for Cd2 below it;
+# the precharge block keeps its MIMs 1.5 um inside its own edge, so they stay clear across the abutment.
 port_label VDD metal1 0 19.4 0.6 $height
 port_label VSS metal1 0 0 0.6 0.6
 port_label N4 metal2 3.59 19.7 3.89 $height
