@@ -2,7 +2,7 @@
 # Each block script draws its cell; the driver below adds the ports and writes the GDS in the same run,
 # since the generated device cells exist only there. A stale .mag of the block would be loaded instead.
 MAGIC_RC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_BLOCKS := didtra_precharge didtra_transfer
+LAYOUT_BLOCKS := didtra_precharge didtra_transfer didtra_decode
 
 .PHONY: $(foreach name,$(LAYOUT_BLOCKS),layout-$(name))
 $(foreach name,$(LAYOUT_BLOCKS),layout-$(name)): layout-%: build/layout/%.gds
