@@ -207,11 +207,6 @@ dict for {net xs} $spans {
 }
 
 # Metal2 to the edges, with via1 on the track
-proc via1_pad {x y} {
-    paint_rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    paint_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    paint_rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
 foreach {net x} $down {
     set y [track_y [dict get $tracks $net]]
     via1_pad $x $y

@@ -15,3 +15,17 @@ build/layout/%.gds: layout/%.tcl layout/devices.tcl
 	  'load $*' 'port makeall' 'gds write $*.gds' 'exit 0' \
 	  | magic -dnull -noconsole -rcfile $(MAGIC_RC) > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "no GDS for $*"; exit 1; }
+
+# CELL
+# The cell script sources every block script and writes the GDS itself. It runs in a folder of its
+# own, where no stale .mag of a block can be loaded.
+.PHONY: layout
+layout: build/layout/didtra_cell.gds
+
+build/layout/didtra_cell.gds: $(wildcard layout/*.tcl)
+	@rm -rf build/layout/didtra_cell.run $@
+	@mkdir -p build/layout/didtra_cell.run
+	cd build/layout/didtra_cell.run && printf '%s\n' \
+	  'if {[catch {source ../../../layout/didtra_cell.tcl} message]} {puts stderr $$message; exit 1}' \
+	  'exit 0' | magic -dnull -noconsole -rcfile $(MAGIC_RC) > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "no GDS for didtra_cell"; exit 1; }
