@@ -1,4 +1,5 @@
 include rtl/build.mk
+include layout/layout.mk
 include layout/schmitt_converter.mk
 
 # XSCHEM NETLISTS
