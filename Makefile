@@ -1,6 +1,5 @@
 include rtl/build.mk
 include layout/layout.mk
-include layout/schmitt_converter.mk
 
 # XSCHEM NETLISTS
 # xschem needs ~/.xschem to exist, or it may exit with no netlist where HOME is empty.
@@ -22,16 +21,17 @@ build/xschem/didtra_cell.spice: $(foreach name,$(BLOCKS),xschem/$(name).sch xsch
 
 # RUNS
 .PHONY: test signoff run
-test: cosim netlists
+test: cosim netlists layout
 	python3 -m pytest -q tests
 	$(MAKE) signoff
 
-signoff: cosim netlists
+signoff: cosim netlists layout
 	@echo "Pending rows (signoff/pending):"
 	@cat signoff/pending
 	signoff run signoff/didtra.toml
+	signoff run signoff/didtra_cell.toml
 
-run: cosim netlists
+run: cosim netlists layout
 	signoff sim signoff/didtra.toml row --corner tt
 	@for range in 0 1; do \
 	  echo "fine = $$range: Cf of 15, 22, 40 and 80 fF on cells 0 to 3"; \

@@ -4,6 +4,6 @@ rpre pre_drive PRE 1k
 rse se_drive SE 1k
 rhold hold_drive HOLD 1k
 xplate PLATE didtra_plate cf={cf} cp0={cp0}
-xcell VDD 0 PLATE PRE SE HOLD FINE VDD VDDV OUT didtra_cell
+xdut VDD 0 PLATE PRE SE HOLD FINE VDD VDDV OUT didtra_cell
 xflop clk OUT 0 0 VDD VDD q sky130_fd_sc_hd__dfxtp_1
 .ends

@@ -29,7 +29,7 @@ varmed armed 0 pwl(0 0 1102.5u 0 1102.501u 1)
 .control
 set num_threads=1
 save vdd vcell#branch xcell.se out armed
-+ xcell.xcell.settle xcell.xcell.sense xcell.xcell.zero xcell.xcell.drain
++ xcell.xdut.settle xcell.xdut.sense xcell.xdut.zero xcell.xdut.drain
 stop when v(armed) > 0.5 when v(out) > 1.3
 tran 10n 1200u 0 20n
 let half = 0.5 * v(vdd)[length(v(vdd)) - 1]
@@ -44,10 +44,10 @@ meas tran idle_fired when v(out)=$&half rise=3
 * The drain switches must open before the charge packet leaves, and Q5's diode switch before
 * its drain switch closes. Both are read in the back-to-back conversion.
 let from_second = second_t0 - 1e-6
-meas tran settle_rise when v(xcell.xcell.settle)=$&half rise=1 td=$&from_second
-meas tran sense_fall when v(xcell.xcell.sense)=$&half fall=1 td=$&from_second
-meas tran zero_fall when v(xcell.xcell.zero)=$&half fall=1 td=$&from_second
-meas tran drain_rise when v(xcell.xcell.drain)=$&half rise=1 td=$&from_second
+meas tran settle_rise when v(xcell.xdut.settle)=$&half rise=1 td=$&from_second
+meas tran sense_fall when v(xcell.xdut.sense)=$&half fall=1 td=$&from_second
+meas tran zero_fall when v(xcell.xdut.zero)=$&half fall=1 td=$&from_second
+meas tran drain_rise when v(xcell.xdut.drain)=$&half rise=1 td=$&from_second
 
 * STATIC PATH IN IDLE
 meas tran idle_current avg i(vcell) from=1000u to=1100u

@@ -76,7 +76,7 @@ The plan was read against the specification before any circuit was drawn, and ea
      - The ratio rows and the Cp0 row hold on the extracted cell, but a configuration of kind models runs no DRC, LVS or extraction, so layout capacitance that takes R from 1.27 to 1.23 at hot_low would pass unseen.
      - serious
      - A configuration of kind analog for the drawn cell holds ratio_fast, ratio_fine and cp0_shift on its extraction after DRC and LVS.
-     - not built yet. The cell is not drawn, and its three rows stand in the pending list.
+     - the analog configuration (signoff/didtra_cell.toml): DRC in both decks, LVS, extraction and the ratio and Cp0 benches on the extracted cell at five corners, and a planted layout fault (a missing via on Q1's gate) that LVS catches. The extraction first took R to 1.243 at slow (note on the extraction and the ratio).
 
 Review of the first cut
 -----------------------

@@ -51,7 +51,7 @@ proc lane2 {x y1 y2} {
 
 # Metal1 to metal3 at x y, with pads no wider than a 0.33 um metal3 lane
 proc lane_via {x y} {
-    via1_pad $x $y
+    via1_at $x $y
     paint_rect metal2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
     paint_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     paint_rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
@@ -88,8 +88,8 @@ lane_via 29.6 $vss_top
 # VDD: the stack rails and the Schmitt rail reach the converter's VDD strap on its right edge
 set strap_x [expr {$column_x + 28.26}]
 paint_rect metal1 [expr {$strap_x - 0.16}] [expr {$abutment_y + 0.05}] $stack_x [expr {$abutment_y + 0.45}]
-via1_pad $strap_x [expr {$abutment_y + 0.25}]
-via1_pad [expr {$column_x + 17.2}] 8.35
+via1_at $strap_x [expr {$abutment_y + 0.25}]
+via1_at [expr {$column_x + 17.2}] 8.35
 paint_rect metal2 [expr {$column_x + 17.04}] 8.15 31.05 8.45
 paint_rect metal2 30.75 8.15 31.05 [expr {$converter_y + 3.5}]
 paint_rect metal2 [expr {$column_x + 27.4}] [expr {$converter_y + 3.1}] 31.05 [expr {$converter_y + 3.5}]
@@ -116,12 +116,12 @@ paint_rect metal2 [expr {$right_lane - 0.15}] $dummy_bottom [expr {$right_lane +
 
 # Shields: VDD on the right of N4, VSS on both sides of the N3 dummy
 paint_rect metal2 30.55 [expr {$abutment_y + 0.09}] 30.75 [expr {$n4_top + 0.31}]
-via1_pad 30.65 [expr {$abutment_y + 0.25}]
+via1_at 30.65 [expr {$abutment_y + 0.25}]
 set shield_bottom [expr {$stack_y + 0.3}]
 paint_rect metal1 [expr {$stack_right - 0.2}] [expr {$shield_bottom - 0.16}] [expr {$right_lane + 0.66}] [expr {$shield_bottom + 0.16}]
 foreach x [list [expr {$right_lane - 0.5}] [expr {$right_lane + 0.5}]] {
     paint_rect metal2 [expr {$x - 0.1}] $shield_bottom [expr {$x + 0.1}] [expr {$n4_y - 0.45}]
-    via1_pad $x $shield_bottom
+    via1_at $x $shield_bottom
 }
 
 # CONTROLS INTO THE STACK
@@ -133,13 +133,13 @@ set sense_entry [precharge_y 12.45]
 set settle_entry [expr {$stack_y + 11.015}]
 exit_m1 0 31.31
 lane2 31.15 [decode_y 0] $pre_b_entry
-via1_pad 31.15 [decode_y 0]
-via1_pad 31.15 $pre_b_entry
+via1_at 31.15 [decode_y 0]
+via1_at 31.15 $pre_b_entry
 paint_rect metal1 31.15 [expr {$pre_b_entry - 0.115}] $stack_x [expr {$pre_b_entry + 0.115}]
 exit_m1 7 31.81
 lane2 31.65 [decode_y 7] $sense_entry
-via1_pad 31.65 [decode_y 7]
-via1_pad 31.65 $sense_entry
+via1_at 31.65 [decode_y 7]
+via1_at 31.65 $sense_entry
 paint_rect metal1 31.65 [expr {$sense_entry - 0.15}] $stack_x [expr {$sense_entry + 0.15}]
 exit_m1 5 30.99
 lane3 30.83 [decode_y 5] $settle_entry
@@ -149,7 +149,7 @@ set reset_track [expr {$stack_top + 0.3}]
 set reset_port [expr {$stack_x + 13.3}]
 exit_m1 8 30.36
 lane2 30.2 [decode_y 8] $reset_track
-via1_pad 30.2 [decode_y 8]
+via1_at 30.2 [decode_y 8]
 paint_rect metal2 30.05 [expr {$reset_track - 0.15}] [expr {$reset_port + 0.15}] [expr {$reset_track + 0.15}]
 paint_rect metal2 [expr {$reset_port - 0.15}] [expr {$stack_top - 0.3}] [expr {$reset_port + 0.15}] $reset_track
 
@@ -157,10 +157,10 @@ set charge_track [expr {$stack_top + 0.75}]
 set charge_entry [precharge_y 15.395]
 exit_m1 2 29.16
 lane2 29.0 [decode_y 2] $charge_track
-via1_pad 29.0 [decode_y 2]
+via1_at 29.0 [decode_y 2]
 paint_rect metal2 28.85 [expr {$charge_track - 0.15}] [expr {$right_lane + 0.15}] [expr {$charge_track + 0.15}]
 lane2 $right_lane $charge_track $charge_entry
-via1_pad $right_lane $charge_entry
+via1_at $right_lane $charge_entry
 paint_rect metal1 [expr {$stack_right - 0.2}] [expr {$charge_entry - 0.115}] $right_lane [expr {$charge_entry + 0.115}]
 
 # SCHMITT

@@ -1,5 +1,5 @@
 # Converter: Q5 and its coupling, the switches, the mirror and the load bank
-source [file join [file dirname [file normalize [info script]]] cells.tcl]
+source [file join [file dirname [file normalize [info script]]] devices.tcl]
 
 # MIRROR SIZES
 set diode_count 15
@@ -14,7 +14,7 @@ set unit_size 4
 set array_columns 4
 
 # COUPLING SIZES
-set cg5_size 6.6
+set cg5_size 5.2
 set cc_size 5.33
 
 load didtra_converter
@@ -60,7 +60,8 @@ set array_x 0.3
 set array_y 1.9
 set array_right [expr {$array_x + 0.4 + $array_columns * $unit_pitch - 0.84}]
 set array_top [expr {$array_y + 0.4 + $array_rows * $unit_pitch - 0.84}]
-set width [expr {max(27.4, $dummy_right + $mirror_width + 0.8, $array_right + 1.34 + $cg5_size + 1.4)}]
+# Keep the outline that the cell's straps were drawn against, whatever the MIM on G5
+set width [expr {max(28.56, $dummy_right + $mirror_width + 0.8, $array_right + 1.34 + $cg5_size + 1.4)}]
 
 # VL rises to the switches at riser_x
 set riser_x 13.0

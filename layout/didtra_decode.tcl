@@ -209,12 +209,12 @@ dict for {net xs} $spans {
 # Metal2 to the edges, with via1 on the track
 foreach {net x} $down {
     set y [track_y [dict get $tracks $net]]
-    via1_pad $x $y
+    via1_at $x $y
     paint_rect metal2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $y
 }
 foreach {net x} $up {
     set y [track_y [dict get $tracks $net]]
-    via1_pad $x $y
+    via1_at $x $y
     paint_rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $height
 }
 

@@ -1,5 +1,5 @@
 # Schmitt trigger, its contrast node VDDV and the coupling capacitor Cv
-source [file join [file dirname [file normalize [info script]]] cells.tcl]
+source [file join [file dirname [file normalize [info script]]] devices.tcl]
 
 load didtra_schmitt
 box values 0 0 0 0
@@ -164,7 +164,7 @@ port_label OUT metal2 [expr {$width - 0.3}] 4.97 $width 5.17
 
 # CV
 # The top plate (VDDV) leaves on metal4 to a via stack 1.4 um from the MIM, as capm.11 asks
-place_device sky130_fd_pr__cap_mim_m3_1 Cv 1.8 0.3 w 7.5 l 7.5 nx 1 ny 1
+place_device Cv sky130_fd_pr__cap_mim_m3_1 1.8 0.3 {w 7.5 l 7.5 nx 1 ny 1}
 paint_rect metal4 0.1 5.3 2.4 5.8
 via3_at 0.35 5.55
 via2_at 0.35 5.55

@@ -21,7 +21,7 @@ set mim sky130_fd_pr__cap_mim_m3_1
 place_device xcp4 $mim 0.3 8.15 {w 11 l 11}
 place_device xcp3 $mim 13.44 8.15 {w 11 l 11} 1
 paint_rect metal3 13.16 8.15 13.44 19.55
-place_device xcd2 $mim 2.4 0 {w 6.6 l 6.6} 1
+place_device xcd2 $mim 3.8 1.4 {w 5.2 l 5.2} 1
 place_device xcd1 $mim 14.4 0.6 {w 5.33 l 5.33}
 
 # TRANSISTORS
@@ -158,7 +158,7 @@ paint_rect metal1 19.6 0.775 19.975 1.585
 # MD2 source, drain and guard ring to VDD, and Cd2 bottom plate with them
 paint_rect metal1 3.45 1.62 4.2 2.64
 via_stack 5.0 2.5 metal1 metal2
-via_stack 3.5 6.3 metal2 metal3
+via_stack 4.3 6.3 metal2 metal3
 paint_rect metal2 3.25 6.05 5.15 6.55
 paint_rect metal2 4.85 2.5 5.15 19.5
 via_stack 5.0 19.5 metal1 metal2

@@ -1119,56 +1119,3 @@ C {devices/lab_pin.sym} 380 40 0 0 {name=l327 sig_type=std_logic lab=VL}
 C {devices/lab_pin.sym} 380 60 0 0 {name=l328 sig_type=std_logic lab=PRE_LINE}
 C {devices/lab_pin.sym} 380 80 0 0 {name=l329 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l330 sig_type=std_logic lab=OUT}
-T {ESTIMATED WIRE LOADS} 900 -1000 0 0 0.4 0.4 {}
-T {Deleted when the cell is drawn. N1 and N2, N3 and N4 carry equal loads to keep the pair balanced.} 900 -960 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 -850 0 0 {name=cw_plate m=1 value=2f}
-C {devices/lab_pin.sym} 900 -880 0 0 {name=l334 sig_type=std_logic lab=PLATE}
-C {devices/lab_pin.sym} 900 -820 0 0 {name=l335 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1000 -850 0 0 {name=cw_n2 m=1 value=2f}
-C {devices/lab_pin.sym} 1000 -880 0 0 {name=l337 sig_type=std_logic lab=N2}
-C {devices/lab_pin.sym} 1000 -820 0 0 {name=l338 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1100 -850 0 0 {name=cw_n3 m=1 value=1f}
-C {devices/lab_pin.sym} 1100 -880 0 0 {name=l340 sig_type=std_logic lab=N3}
-C {devices/lab_pin.sym} 1100 -820 0 0 {name=l341 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1200 -850 0 0 {name=cw_n4 m=1 value=1f}
-C {devices/lab_pin.sym} 1200 -880 0 0 {name=l343 sig_type=std_logic lab=N4}
-C {devices/lab_pin.sym} 1200 -820 0 0 {name=l344 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1300 -850 0 0 {name=cw_vl m=1 value=2f}
-C {devices/lab_pin.sym} 1300 -880 0 0 {name=l346 sig_type=std_logic lab=VL}
-C {devices/lab_pin.sym} 1300 -820 0 0 {name=l347 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1400 -850 0 0 {name=cw_out m=1 value=2f}
-C {devices/lab_pin.sym} 1400 -880 0 0 {name=l349 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1400 -820 0 0 {name=l350 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 900 -700 0 0 {name=cw_vddv m=1 value=2f}
-C {devices/lab_pin.sym} 900 -730 0 0 {name=l352 sig_type=std_logic lab=VDDV}
-C {devices/lab_pin.sym} 900 -670 0 0 {name=l353 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1000 -700 0 0 {name=cw_reset m=1 value=2f}
-C {devices/lab_pin.sym} 1000 -730 0 0 {name=l355 sig_type=std_logic lab=RESET}
-C {devices/lab_pin.sym} 1000 -670 0 0 {name=l356 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1100 -700 0 0 {name=cw_pre_line m=1 value=2f}
-C {devices/lab_pin.sym} 1100 -730 0 0 {name=l358 sig_type=std_logic lab=PRE_LINE}
-C {devices/lab_pin.sym} 1100 -670 0 0 {name=l359 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1200 -700 0 0 {name=cw_pre_b m=1 value=2f}
-C {devices/lab_pin.sym} 1200 -730 0 0 {name=l361 sig_type=std_logic lab=PRE_B}
-C {devices/lab_pin.sym} 1200 -670 0 0 {name=l362 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1300 -700 0 0 {name=cw_charge_b m=1 value=1f}
-C {devices/lab_pin.sym} 1300 -730 0 0 {name=l364 sig_type=std_logic lab=CHARGE_B}
-C {devices/lab_pin.sym} 1300 -670 0 0 {name=l365 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1400 -700 0 0 {name=cw_sense m=1 value=2f}
-C {devices/lab_pin.sym} 1400 -730 0 0 {name=l367 sig_type=std_logic lab=SENSE}
-C {devices/lab_pin.sym} 1400 -670 0 0 {name=l368 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 900 -550 0 0 {name=cw_zero m=1 value=1f}
-C {devices/lab_pin.sym} 900 -580 0 0 {name=l370 sig_type=std_logic lab=ZERO}
-C {devices/lab_pin.sym} 900 -520 0 0 {name=l371 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1000 -550 0 0 {name=cw_settle m=1 value=1f}
-C {devices/lab_pin.sym} 1000 -580 0 0 {name=l373 sig_type=std_logic lab=SETTLE}
-C {devices/lab_pin.sym} 1000 -520 0 0 {name=l374 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1100 -550 0 0 {name=cw_drain m=1 value=1f}
-C {devices/lab_pin.sym} 1100 -580 0 0 {name=l376 sig_type=std_logic lab=DRAIN}
-C {devices/lab_pin.sym} 1100 -520 0 0 {name=l377 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1200 -550 0 0 {name=cw_hold_line m=1 value=1f}
-C {devices/lab_pin.sym} 1200 -580 0 0 {name=l379 sig_type=std_logic lab=HOLD_LINE}
-C {devices/lab_pin.sym} 1200 -520 0 0 {name=l380 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1300 -550 0 0 {name=cw_fine_b m=1 value=1f}
-C {devices/lab_pin.sym} 1300 -580 0 0 {name=l382 sig_type=std_logic lab=FINE_B}
-C {devices/lab_pin.sym} 1300 -520 0 0 {name=l383 sig_type=std_logic lab=VSS}

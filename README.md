@@ -22,55 +22,88 @@ DIDTRA is a dual-range capacitive sensing channel for a single-chip fingerprint 
 | didtra_transfer | xschem/didtra_transfer.sch | the cross-coupled pair Q1 and Q2 with a drain switch each, Cp1 on N3 and N4, a dummy of the converter's input on N3 |
 | didtra_converter | xschem/didtra_converter.sch | auto-zeroed PMOS Q5, Cc through the HOLD switch, diode and drain switches, NMOS mirror, load bank on VL with its range transmission gate |
 | didtra_schmitt | xschem/didtra_schmitt.sch | starved inverting trigger on VL with the N6 sink cut, Cv from OUT to VDDV and the VDDV reset |
-| didtra_cell | xschem/didtra_cell.sch | the four blocks, the phase decode and the enable gating, estimated wire loads (cw_*) |
+| didtra_cell | xschem/didtra_cell.sch | the four blocks, the phase decode and the enable gating |
+| didtra_cell layout | layout/didtra_cell.tcl and one script a block | the cell drawn in Magic, 60.6 um by 46.6 um (2824 um^2) |
 | didtra_row | spice/didtra_row.spice | four cells sharing PRE, SE, HOLD, FINE, EN and VDDV |
 | didtra_control | rtl/didtra_control.sv | sequencer, range latch, 12-bit counter, synchronisers, code capture |
 
 Circuits use nfet_01v8, pfet_01v8 and cap_mim_m3_1 alone. Every device carries a short comment on its size in the schematic.
 
-A conversion runs five phases, driven by the controller through 1 kOhm with real edges. RESET clears the nodes. PRECHARGE charges N1 and N2 through the pair and auto-zeroes Q5. SE falls at the start of SETTLE (t0), while the pair's drains are disconnected from N3 and N4, so the charge packet leaves N1 and N2 after Cf has settled through the finger's 500 kOhm. In TRANSFER the drains reconnect and the pair moves N4 by dVo, which grows with Cf, and G5 follows through Cc. HOLD then freezes G5, and the mirror discharges VL until the Schmitt trigger fires, which also opens Q5's drain so a fired cell draws no standing current. Ts runs from SE falling to OUT rising, both through VDD/2 at the cell. The cell's phase lines and block ports are fixed in "DIDTRA cell: ports and phase lines".
+A conversion runs five phases, driven by the controller through 1 kOhm with real edges. RESET clears the nodes with the pair's drain switches open, so no DC path remains. PRECHARGE charges N1 and N2 through the pair and auto-zeroes Q5. SE falls at the start of SETTLE (t0), while the pair's drains are disconnected from N3 and N4, so the charge packet leaves N1 and N2 after Cf has settled through the finger's 500 kOhm. In TRANSFER the drains reconnect and the pair moves N4 by dVo, which grows with Cf, and G5 follows through Cc. HOLD then freezes G5, and the mirror discharges VL until the Schmitt trigger fires, which also opens Q5's drain so a fired cell draws no standing current. Ts runs from SE falling to OUT rising, both through VDD/2 at the cell. The cell's phase lines and block ports are fixed in "DIDTRA cell: ports and phase lines".
 
 SETTLE is a change to the first plan, which let the pair decide before Cf had reached N1. The design notes under doc/notes keep that failure and each other one met, with its cause and fix.
 
+The cell is drawn in Magic, block by block, and the whole cell passes DRC in the kit's KLayout deck and Magic's full rules and matches its schematic in LVS. Its floorplan and matching are in "DIDTRA cell: ports and phase lines" (section Layout). Every bench of both configurations simulates the extracted cell, with the capacitance that Magic extracts.
+
 ## Results
 
-Figures from `signoff run signoff/didtra.toml` on the schematic netlists that `make netlists` writes from the xschem sources (with estimated wire loads, no extraction). Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C), fast (ff, 1.98 V, 70 C), hot_low (ff, 1.62 V, 70 C) and cold_high (ss, 1.98 V, 0 C).
+Every figure below comes from the extracted didtra_cell (capacitance extracted by Magic from the drawn layout), at the five corners tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C), fast (ff, 1.98 V, 70 C), hot_low (ff, 1.62 V, 70 C) and cold_high (ss, 1.98 V, 0 C). The Where column names the corner of the worst figure.
 
-The table is spec/table.md of that run, the run of the commit that added this text, on the schematic at every corner that a row names. The Where column names the corner of the worst figure.
+### Drawn cell
+
+`signoff run signoff/didtra_cell.toml` (kind analog) ended SIGNOFF PASS: DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched (120 devices, 60 nets), and the rows below met on the extraction. The planted layout fault (a missing via on Q1's gate) failed LVS, as it must. The table is spec/table.md of that run, made on the tree of the commit that added this text.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Ts(15 fF)/Ts(80 fF), fast range, extracted cell | at least 1.25 | 1.3148 |  | hot_low | 1.3148 | 1.4418 | met on the schematic |
-| Ts(15 fF)/Ts(80 fF), fine range, extracted cell | at least 1.25 | 1.3468 |  | hot_low | 1.3468 | 1.4899 | met on the schematic |
-| Ts(15 fF), fast range | at most 25 | 16.312 | us | slow | 11.768 | 16.312 | met on the schematic |
-| Ts(15 fF) fine range over fast range | at least 3.5, at most 6 | 3.8637 |  | fast | 3.8637 | 4.2768 | met on the schematic |
-| largest Ts move for Cp0 steps of -20% and +20%, Cf 15 and 80 fF, extracted cell | at most 5 | 4.6947 | % | fast fine=1 | 3.1709 | 4.6947 | met on the schematic |
-| energy per cell per conversion, fast range, largest cell of a row at 80, 80, 80 and 15 fF | at most 40 | 3.4798 | pJ | tt | 3.4798 | 3.4798 | met on the schematic |
-| energy per cell per conversion, fine range, largest cell of a row at 80, 80, 80 and 15 fF | at most 40 | 6.5593 | pJ | tt | 6.5593 | 6.5593 | met on the schematic |
-| growth of a 15 fF cell's Ts with three 80 fF neighbours firing first | at least 30 | 27.379 | % | hot_low fine=0 | 27.379 | 172.38 | missed on the schematic |
-| mean of Ts(15 fF) - Ts(80 fF), fast range, feeds goal mismatch_tt_fast | no limit | 3.8477 | us | tt, mean of 30 samples | 3.8477 | 3.8477 | measured on the schematic (stretch) |
-| sigma of Ts(15 fF), fast range, feeds goal mismatch_tt_fast | no limit | 0.12997 | us | tt, sigma of 30 samples | 0.12997 | 0.12997 | measured on the schematic (stretch) |
-| sigma of Ts(80 fF), fast range, feeds goal mismatch_tt_fast | no limit | 0.090624 | us | tt, sigma of 30 samples | 0.090624 | 0.090624 | measured on the schematic (stretch) |
-| mean of Ts(15 fF) - Ts(80 fF), fine range, feeds goal mismatch_tt_fine | no limit | 17.31 | us | tt, mean of 30 samples | 17.31 | 17.31 | measured on the schematic (stretch) |
-| sigma of Ts(15 fF), fine range, feeds goal mismatch_tt_fine | no limit | 0.88389 | us | tt, sigma of 30 samples | 0.88389 | 0.88389 | measured on the schematic (stretch) |
-| sigma of Ts(80 fF), fine range, feeds goal mismatch_tt_fine | no limit | 0.6605 | us | tt, sigma of 30 samples | 0.6605 | 0.6605 | measured on the schematic (stretch) |
-| mean of Ts(15 fF) - Ts(80 fF), fast range, feeds goal mismatch_slow_fast | no limit | 4.1342 | us | slow, mean of 30 samples | 4.1342 | 4.1342 | measured on the schematic (stretch) |
-| sigma of Ts(15 fF), fast range, feeds goal mismatch_slow_fast | no limit | 0.15675 | us | slow, sigma of 30 samples | 0.15675 | 0.15675 | measured on the schematic (stretch) |
-| sigma of Ts(80 fF), fast range, feeds goal mismatch_slow_fast | no limit | 0.12726 | us | slow, sigma of 30 samples | 0.12726 | 0.12726 | measured on the schematic (stretch) |
-| mean of Ts(15 fF) - Ts(80 fF), fine range, feeds goal mismatch_slow_fine | no limit | 19.31 | us | slow, mean of 30 samples | 19.31 | 19.31 | measured on the schematic (stretch) |
-| sigma of Ts(15 fF), fine range, feeds goal mismatch_slow_fine | no limit | 1.2934 | us | slow, sigma of 30 samples | 1.2934 | 1.2934 | measured on the schematic (stretch) |
-| sigma of Ts(80 fF), fine range, feeds goal mismatch_slow_fine | no limit | 1.003 | us | slow, sigma of 30 samples | 1.003 | 1.003 | measured on the schematic (stretch) |
-| whole row with logic, largest difference between a cell's code and its analog Ts at 20 MHz, fast range | at most 2 | 0.68382 | LSB | tt | 0.68382 | 0.68382 | met on the schematic |
-| whole row with logic, Cf of 15, 22, 40 and 80 fF: least code step between neighbours in Cf, an overflow counting as 0 | at least 2 | 24 | LSB | fast fine=0 | 24 | 158 | met on the schematic |
-| first conversion after a supply ramp against the second, Cf 15 fF, fast range | at most 2 | 0.083848 | % | cold_high | 8.8671e-05 | 0.083848 | met on the schematic |
+| Ts(15 fF)/Ts(80 fF), fast range, extracted cell | at least 1.25 | 1.3265 |  | slow | 1.3265 | 1.444 | met |
+| Ts(15 fF)/Ts(80 fF), fine range, extracted cell | at least 1.25 | 1.3295 |  | slow | 1.3295 | 1.44 | met |
+| largest Ts move for Cp0 steps of -20% and +20%, Cf 15 and 80 fF, extracted cell | at most 5 | 4.1816 | % | fast fine=0 | 2.7945 | 4.1816 | met |
+
+### Models configuration
+
+`signoff run signoff/didtra.toml` (kind models) simulates the same extraction in every bench, although its table labels the status "on the schematic". The table is spec/table.md of that run on the tree of the commit that added this text. That run voided the start-up bench, since its probes of the cell's phase lines used a name that signoff rewrites for an extracted cell. Its row here is from `signoff sim signoff/didtra.toml startup` after the probes were renamed. The planted circuit fault (Q2's gate on N4, drawn in the schematic and the layout alike) failed ratio_fast, as it must.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Ts(15 fF)/Ts(80 fF), fast range, extracted cell | at least 1.25 | 1.3265 |  | slow | 1.3265 | 1.444 | met |
+| Ts(15 fF)/Ts(80 fF), fine range, extracted cell | at least 1.25 | 1.3295 |  | slow | 1.3295 | 1.44 | met |
+| Ts(15 fF), fast range | at most 25 | 19.253 | us | slow | 10.613 | 19.253 | met |
+| Ts(15 fF) fine range over fast range | at least 3.5, at most 6 | 4.0008 |  | hot_low | 4.0008 | 4.2649 | met |
+| largest Ts move for Cp0 steps of -20% and +20%, Cf 15 and 80 fF, extracted cell | at most 5 | 4.1816 | % | fast fine=0 | 2.7945 | 4.1816 | met |
+| energy per cell per conversion, fast range, largest cell of a row at 80, 80, 80 and 15 fF | at most 40 | 5.5132 | pJ | tt | 5.5132 | 5.5132 | met |
+| energy per cell per conversion, fine range, largest cell of a row at 80, 80, 80 and 15 fF | at most 40 | 10.36 | pJ | tt | 10.36 | 10.36 | met |
+| growth of a 15 fF cell's Ts with three 80 fF neighbours firing first | at least 30 | 45.289 | % | hot_low fine=1 | 45.289 | 197.93 | met |
+| mean of Ts(15 fF) - Ts(80 fF), fast range, feeds goal mismatch_tt_fast | no limit | 3.9533 | us | tt, mean of 30 samples | 3.9533 | 3.9533 | measured (stretch) |
+| sigma of Ts(15 fF), fast range, feeds goal mismatch_tt_fast | no limit | 0.38724 | us | tt, sigma of 30 samples | 0.38724 | 0.38724 | measured (stretch) |
+| sigma of Ts(80 fF), fast range, feeds goal mismatch_tt_fast | no limit | 0.28792 | us | tt, sigma of 30 samples | 0.28792 | 0.28792 | measured (stretch) |
+| mean of Ts(15 fF) - Ts(80 fF), fine range, feeds goal mismatch_tt_fine | no limit | 16.517 | us | tt, mean of 30 samples | 16.517 | 16.517 | measured (stretch) |
+| sigma of Ts(15 fF), fine range, feeds goal mismatch_tt_fine | no limit | 2.4246 | us | tt, sigma of 30 samples | 2.4246 | 2.4246 | measured (stretch) |
+| sigma of Ts(80 fF), fine range, feeds goal mismatch_tt_fine | no limit | 1.3805 | us | tt, sigma of 30 samples | 1.3805 | 1.3805 | measured (stretch) |
+| mean of Ts(15 fF) - Ts(80 fF), fast range, feeds goal mismatch_slow_fast | no limit | 4.6252 | us | slow, mean of 30 samples | 4.6252 | 4.6252 | measured (stretch) |
+| sigma of Ts(15 fF), fast range, feeds goal mismatch_slow_fast | no limit | 0.50882 | us | slow, sigma of 30 samples | 0.50882 | 0.50882 | measured (stretch) |
+| sigma of Ts(80 fF), fast range, feeds goal mismatch_slow_fast | no limit | 0.44974 | us | slow, sigma of 30 samples | 0.44974 | 0.44974 | measured (stretch) |
+| mean of Ts(15 fF) - Ts(80 fF), fine range, feeds goal mismatch_slow_fine | no limit | 19.887 | us | slow, mean of 30 samples | 19.887 | 19.887 | measured (stretch) |
+| sigma of Ts(15 fF), fine range, feeds goal mismatch_slow_fine | no limit | 3.6523 | us | slow, sigma of 30 samples | 3.6523 | 3.6523 | measured (stretch) |
+| sigma of Ts(80 fF), fine range, feeds goal mismatch_slow_fine | no limit | 2.2583 | us | slow, sigma of 30 samples | 2.2583 | 2.2583 | measured (stretch) |
+| whole row with logic, largest difference between a cell's code and its analog Ts at 20 MHz, fast range | at most 2 | 0.66296 | LSB | tt | 0.66296 | 0.66296 | met |
+| whole row with logic, Cf of 15, 22, 40 and 80 fF: least code step between neighbours in Cf, an overflow counting as 0 | at least 2 | 22 | LSB | fast fine=0 | 22 | 162 | met |
+| first conversion after a supply ramp against the second, Cf 15 fF, fast range | at most 2 | 0.26551 | % | hot_low | 0.10445 | 0.26551 | met (start-up rerun) |
 | closed-form dVo against the schematic, worst over Cf 15 to 80 fF | at most 10 |  | % |  |  |  | not measured |
 | real-number model against the transistors on Ts(15 fF) | at most 10 |  | % |  |  |  | not measured |
 | self-checking logic bench around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
 | outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | worst setup or hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | routing and antenna violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
-| separation of Ts(15 fF) and Ts(22 fF), fine range | at least 10 | 4.6492 | % | tt | 4.6492 | 4.6492 | missed on the schematic (stretch) |
-| supply current of a disabled cell at 70 C | at most 5 | 159.56 | nA | fast | 159.56 | 159.56 | missed on the schematic (stretch) |
+| separation of Ts(15 fF) and Ts(22 fF), fine range | at least 10 | 3.8855 | % | tt | 3.8855 | 3.8855 | missed (stretch) |
+| supply current of a disabled cell at 70 C | at most 5 | 0.20403 | nA | fast | 0.20403 | 0.20403 | met (stretch) |
+
+Margins of the binding rows on the extracted cell, worst corner against the limit:
+
+| Row | Worst | Limit | Margin |
+|---|---|---|---|
+| ratio_fast | 1.327 (slow) | at least 1.25 | 6.1% |
+| ratio_fine | 1.330 (slow) | at least 1.25 | 6.4% |
+| ts15_fast | 19.3 us (slow) | at most 25 us | 23% |
+| fine_over_fast | 4.00 (hot_low) to 4.26 (cold_high) | 3.5 to 6 | 14% above the floor |
+| cp0_shift | 4.18% (fast, fast range) | at most 5% | 16% |
+| energy_fast, energy_fine | 5.5 pJ and 10.4 pJ (tt) | at most 40 pJ | 86% and 74% |
+| contrast_gain | 45.3% (hot_low, fine range) | at least 30% | 51% |
+| mismatch goals | mean(Ts15 - Ts80) - 3 (sigma15 + sigma80) of 1.75 us (slow, fast range) to 5.10 us (tt, fine range) | at least 0 | positive in all four |
+| row_code_error | 0.66 LSB (tt) | at most 2 LSB | 67% |
+| row_code_step | 22 LSB (fast, fast range) | at least 2 LSB | 11 times |
+| startup_error | 0.27% (hot_low) | at most 2% | 87% |
+
+The longest conversion, a valley cell with three ridge neighbours in the fine range, lasts 144 us at slow (contrast bench), inside the 4095-count window of 204.75 us. The start-up bench also prints the order of the phase lines on the extracted cell: SENSE falls 0.52 to 1.1 ns after SETTLE rises, and DRAIN rises 0.37 to 0.79 ns after ZERO falls, the shortest at fast and the longest at slow. A conversion after 1 ms idle in RESET differs from a back-to-back one by at most 0.10%, and the idle cell draws 0.11 to 0.39 nA.
 
 Rows not met, and every row, cell and fault not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -85,29 +118,39 @@ Two commands do all the set-up on a fresh machine with the kit at `$PDK_ROOT`:
 | Command | What it does |
 |---|---|
 | `make run` | simulates the row with its controller at tt for Cf of 15, 22, 40 and 80 fF and prints each cell's Ts in counts and its code, in both ranges |
-| `make test` | builds the netlists and the controller's co-simulation image, runs pytest, then `signoff run signoff/didtra.toml` whole |
+| `make test` | builds the netlists, the cell's layout and the controller's co-simulation image, runs pytest, then `signoff run signoff/didtra.toml` and `signoff run signoff/didtra_cell.toml`, each whole |
+| `make layout` | draws the cell in Magic and writes build/layout/didtra_cell.gds (`make layout-NAME` draws one block alone, `make layout-png` renders the figure in doc/figures) |
 
-`.ci/run` installs what the tests use (make, patch, numpy, scipy and pytest) and calls `make test`. The simulators (ngspice, xschem, Icarus) and `signoff` come with the machine, and the script stops if one is missing.
+`.ci/run` installs what the tests use (make, patch, numpy, scipy and pytest) and calls `make test`. The simulators (ngspice, xschem, Icarus), Magic and `signoff` come with the machine, and the script stops if one is missing.
 
 ## Bench times
 
-Wall time of the same run on 8 cores, with eight simulations at once, as the file times of each run folder give it. The whole `signoff run` took 19 minutes (126 CPU minutes), the planted fault included.
+The benches of the cell end their transients once the last measured edge has passed (ngspice's `stop when`), and the row bench already stopped shortly after DONE. The row bench also runs with a relative tolerance of 3e-3, which took 45% off its fine-range run at tt and moved its codes by at most 0.8%.
+
+CPU time of each bench in the models configuration's run above, on the extracted cell, with eight simulations at once on 8 cores, as the file times of each run folder give it:
 
 | Bench | Runs | Longest run, min | All runs, min |
 |---|---|---|---|
-| ratio | 5 | 0.5 | 2 |
-| cp0 | 10 | 0.7 | 6 |
-| energy | 1 | 1.8 | 2 |
-| mismatch | 60 | 0.5 | 22 |
-| contrast | 10 | 4.1 | 37 |
-| row | 11 | 8.8 | 54 |
-| startup | 5 | 0.1 | 1 |
-| disabled | 1 | under 0.1 | under 0.1 |
+| ratio | 5 | 0.5 | 1.8 |
+| cp0 | 10 | 0.6 | 3.3 |
+| energy | 1 | 5.5 | 5.5 |
+| mismatch | 60 | 0.4 | 15.2 |
+| contrast | 10 | 3.6 | 17.2 |
+| row | 11 | 11.4 | 55.6 |
+| startup | 5 | 0.8 | 3.7 |
+| disabled | 1 | 0.1 | 0.1 |
 
-The row and contrast benches exceed the plan's 3 CPU minutes a run. The row bench clocks four flip-flops at 20 MHz and its fine-range runs last 60 to 90 us of simulated time, and the contrast bench holds eight cells at a 10 ns step, which the shared VDDV needs (see the note on the VDDV kick).
+| Measure | Before (schematic, first cut) | Now (extracted cell) |
+|---|---|---|
+| `signoff run signoff/didtra.toml`, wall time on 8 cores | 19 min | 17.4 min |
+| the same, CPU time | 126 min | 103 min |
+| `signoff run signoff/didtra_cell.toml`, wall and CPU time | none | 1.0 min and 5.6 min |
+| `make run` on 8 cores, idle machine | 9.2 min | 7.1 min |
+
+Both configurations together take about 109 CPU minutes, against an aim of 100, and `make run` takes 7.1 minutes, against an aim of 3. The row bench dominates both. It clocks four of the kit's flip-flops and the co-simulated controller at 20 MHz, so every clock edge is a breakpoint (about 570 time points a microsecond), and its fine-range runs last 70 to 145 us of simulated time. A clock from a sine through a buffer, which sets no breakpoints, made the co-simulation fail with a time reversal in Icarus, so the breakpoints stay. The energy bench (5.5 min) runs two back-to-back conversions of two rows to the end of the second fine-range conversion. The contrast bench holds eight cells at a 10 ns step, which the shared VDDV needs (see the note on the VDDV kick).
 
 ## Sizing model
 
 `model/didtra_model` holds the closed form of equation 21 with unequal node capacitances, N1 = Cf + Cp0 + Cs + Cx and N2 = Cr + Cs + Cx, and a grid search that sizes Cx, Cs, Cr, Cp1 and the converter's k for the ratio rows and the Cp0 row together (`cd model && python3 -m didtra_model.sizing`). With alpha 1.5, gamma 0.5 and a slope factor of 1.4 it picks Cx 250 fF, Cs 8 fF, Cr 12 fF, Cp1 98 fF and k 0.5, and predicts R from 1.26 (hot_low) to 1.42 (cold_high) and a Cp0 move of at most 4.8% (cold_high).
 
-The transistor pair does not follow it at those sizes. A Cs of 8 fF is below the smallest MIM capacitor, and a charge step of about 50 mV leaves the pair in weak inversion, where the sign of the signal changes with supply and temperature. The pair was resized on its block bench to a step of about 0.4 V (Cs 53 fF, Cx 133 fF, 249 fF on each of N3 and N4), where the Cp0 move stays near 11% of ln R, against the linear floor of 6/65. The converter's k of about 0.43 then keeps ln R between 0.27 and 0.40 over the corners. Checking the model against the schematic's dVo (the model_dvo row) is not built yet.
+The transistor pair does not follow it at those sizes. A Cs of 8 fF is below the smallest MIM capacitor, and a charge step of about 50 mV leaves the pair in weak inversion, where the sign of the signal changes with supply and temperature. The pair was resized on its block bench to a step of 0.4 to 0.55 V, and then on the cell benches for corner margin and on the extracted cell (notes on the corner margin and on the extraction). The cell now has Cs 53 fF, Cx 77 fF, Cr 35 fF, 249 fF of Cp1 on each of N3 and N4, and 58 fF on G5, which sets k near 0.4 with Q5's gate and the wiring. Checking the model against the schematic's dVo (the model_dvo row) is not built yet.

@@ -49,3 +49,30 @@ N1 is the plate node PLATE. The transfer block's dummy load on N3 copies the con
 ## Timing
 
 At 20 MHz SE falls (t0) 2.5 us after RESET starts, the pair's drains reconnect 0.5 us later and HOLD rises 2.5 us after t0. Ts runs from SE falling through VDD/2 at the cell to OUT rising through VDD/2, and the counter counts from the same clock edge.
+
+## Layout
+
+The cell is drawn in Magic by one script a block under `layout/`, from the kit's device generators and painted shapes, and `make layout` writes `build/layout/didtra_cell.gds`. The cell measures 60.6 um by 46.6 um (2824 um^2), against an aim of 50 um by 50 um. The MIM capacitors set most of that area, since each plate must keep 1.34 um from unrelated metal3.
+
+| Part | Place | Size |
+|---|---|---|
+| didtra_transfer | right column, bottom | 26.6 um by 20.0 um |
+| didtra_precharge | right column, upside down above the transfer block, so their VDD rails merge and N1 to N4 join directly | 26.6 um by 16.3 um |
+| didtra_schmitt | left column, bottom | 17.5 um by 8.6 um |
+| didtra_converter | left column, above the Schmitt | 28.6 um by 30.6 um |
+| phase decode | left column, on the converter's top edge, where the converter takes its controls | 27.4 um by 6.0 um |
+
+Matching follows the circuit:
+- Q1 and Q2 are mirror images about the pair's centre line, drains towards it, with a shorted dummy on each outer side.
+- N1 and N2 are mirror images of each other (Cs, Cx, the reset switches and their wiring). Cr sits beside Cx of N2, and a bare plate mirrors it over the N1 trunk.
+- Cp1 of N3 and of N4, and the two drain switches, mirror each other. N4 runs from the pair to the converter in a channel between a VDD shield and the converter's VDD strap, and N3 carries a dummy wire of the same layer, width and length between two VSS shields, so both nodes see equal routing.
+- The dummy of the converter's load on N3 copies the HOLD switch, Cc (same plate order) and the MIM on G5.
+- The mirror is interdigitated in two rows of 12 units, with a shorted dummy at each end of each row.
+- The load units and the fine bank are one array of equal 4 um MIM units on one VSS plate.
+- Every sensitive node (N1 to N4, G5, VL, BANK, VDDV) is on a MIM's top plate.
+
+Every port is labelled on metal in the top cell. PLATE leaves the top edge on metal4 from the top plate of Cx of N1, for the sensor plate above in top metal, and PRE, SE, HOLD, FINE and EN enter on metal2 at the top edge.
+
+![didtra_cell layout](figures/didtra_cell_layout.png)
+
+The figure is written by `make layout-png` (layout/render.py) from the cell's GDS.
