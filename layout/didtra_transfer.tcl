@@ -4,8 +4,10 @@ source [file join [file dirname [info script]] devices.tcl]
 load didtra_transfer
 
 # Everything that belongs to N1 and N4 on the left mirrors N2 and N3 on the right about x = 13.3 um.
-# The pair row is DL Q1 | Q2 DR: Q1 and Q2 are mirror images with their drains at the centre line,
-# and the shorted dummies DL and DR close the row on the outer sides.
+# The pair row is DL Q1a Q2a Q2b Q1b DR, common-centroid: the two halves of each of Q1 and Q2 are
+# mirror images about the centre line, so both devices have their centroid on it, and the shorted
+# dummies DL and DR close the row on the outer sides. The pair's wiring is balanced instead of
+# mirrored: N3 and N4, and drain1 and drain2, each run on tracks of equal length with equal drops.
 set axis 13.3
 set width 26.6
 set height 20.0
@@ -25,12 +27,18 @@ place_device xcd2 $mim 3.8 1.4 {w 5.2 l 5.2} 1
 place_device xcd1 $mim 14.4 0.6 {w 5.33 l 5.33}
 
 # TRANSISTORS
-set pair {w 4 l 2 nf 1 topc 0 botc 1 viagt 100}
+# The end dummies have L 1 um: beside Q1a and Q1b they show the same diffusion, contacts and gate
+# edge as a half would, and the shorter row stays clear of MD1's n-well
+set row_y 15.6
+set half {w 2 l 2 nf 1 topc 0 botc 1 viagt 100}
+set end_dummy {w 2 l 1 nf 1 topc 0 botc 1 viagt 100}
 set drain_switch {w 1 l 0.3 nf 1 topc 0 botc 1 viagt 100}
-place_device xdl sky130_fd_pr__nfet_01v8 6.44 13.6 $pair
-place_device xq1 sky130_fd_pr__nfet_01v8 9.87 13.6 $pair
-place_device xq2 sky130_fd_pr__nfet_01v8 13.3 13.6 $pair
-place_device xdr sky130_fd_pr__nfet_01v8 16.73 13.6 $pair
+place_device xdl sky130_fd_pr__nfet_01v8 4.01 $row_y $end_dummy
+place_device xq1a sky130_fd_pr__nfet_01v8 6.44 $row_y $half
+place_device xq2a sky130_fd_pr__nfet_01v8 9.87 $row_y $half
+place_device xq2b sky130_fd_pr__nfet_01v8 13.3 $row_y $half
+place_device xq1b sky130_fd_pr__nfet_01v8 16.73 $row_y $half
+place_device xdr sky130_fd_pr__nfet_01v8 20.16 $row_y $end_dummy
 place_device xms1 sky130_fd_pr__pfet_01v8 11.57 10.5 $drain_switch
 place_device xms2 sky130_fd_pr__pfet_01v8 13.3 10.5 $drain_switch
 place_device xmd1 sky130_fd_pr__pfet_01v8 23.6 17.7 {w 0.42 l 0.25 nf 1 topc 0 botc 1 viagt 100}
@@ -46,31 +54,59 @@ select clear
 
 # PAIR ROW
 # Neighbouring guard rings share a side; their metal1 tops are joined into one VSS strip
-paint_rect metal1 6.465 18.745 [expr {$mirror - 6.465}] 18.975
-paint_mirrored metal1 $axis 6.895 18.3 7.125 18.9
-paint_mirrored metal1 $axis 9.185 18.3 9.415 18.9
-paint_mirrored metal1 $axis 6.895 13.995 7.3 14.5
-paint_mirrored metal1 $axis 9.0 13.995 9.415 14.5
+paint_rect metal1 4.035 18.745 [expr {$mirror - 4.035}] 18.975
+paint_mirrored metal1 $axis 4.465 18.3 4.695 18.9
+paint_mirrored metal1 $axis 5.755 18.3 5.985 18.9
+paint_mirrored metal1 $axis 4.465 15.995 4.87 16.5
+paint_mirrored metal1 $axis 5.58 15.995 5.985 16.5
 
-# Sources of Q1 and Q2 straight up to N1 and N2
-paint_mirrored metal1 $axis 10.28 17.5 10.6 18.0
-paint_mirrored via1 $axis 10.31 17.62 10.57 17.88
-paint_mirrored metal2 $axis 10.28 17.5 10.6 19.7
-paint_mirrored metal2 $axis 5.99 19.4 10.6 19.7
-paint_mirrored metal2 $axis 5.99 19.4 6.29 $height
+# Sources: N1 on the inner columns of Q1a and Q1b, N2 on those of Q2a and Q2b
+# Their metal2 tracks over the row are mirror images, each with a stub beyond its last column.
+foreach x {9.30 17.30} {
+    via1_at $x 17.95
+}
+foreach x {12.73 13.87} {
+    via1_at $x 17.3
+}
+paint_rect metal2 5.99 17.8 17.46 18.1
+paint_rect metal2 5.99 17.8 6.29 $height
+paint_rect metal2 9.14 17.15 20.61 17.45
+paint_rect metal2 20.31 17.15 20.61 $height
 
-# Drains of Q1 and Q2 down to MS1 and MS2
-paint_mirrored metal1 $axis 12.615 14.8 12.935 15.3
-paint_mirrored via1 $axis 12.645 14.92 12.905 15.18
+# Drains: drain1 on the outer columns of Q1a and Q1b, drain2 on those of Q2a and Q2b
+# Every drain column reaches down to the lower drain track and both switch links up to the upper one,
+# so the two nets carry the same metal. drain1 runs under the row next to N4, drain2 at the bottom next to N3.
+set drain1_y 15.5
+set drain2_y 13.55
+paint_rect metal1 6.6 [expr {$drain1_y - 0.1}] [expr {$mirror - 6.6}] [expr {$drain1_y + 0.1}]
+paint_rect metal1 6.6 [expr {$drain2_y - 0.1}] [expr {$mirror - 6.6}] [expr {$drain2_y + 0.1}]
+foreach x {7.01 10.44 16.16 19.59} {
+    via1_at $x 16.55
+    paint_rect metal2 [expr {$x - 0.16}] [expr {$drain2_y - 0.16}] [expr {$x + 0.16}] 16.71
+}
+foreach x {7.01 19.59} {
+    via1_at $x $drain1_y
+}
+foreach x {10.44 16.16} {
+    via1_at $x $drain2_y
+}
 paint_mirrored metal1 $axis 12.615 11.6 12.935 12.1
 paint_mirrored via1 $axis 12.645 11.72 12.905 11.98
-paint_mirrored metal2 $axis 12.615 11.6 12.935 15.3
+paint_mirrored metal2 $axis 12.615 11.6 12.935 [expr {$drain1_y + 0.16}]
+via1_at 12.775 $drain1_y
+via1_at 13.825 $drain2_y
 
 # DRAIN SWITCHES
+# Their n-well ties climb the centre line on metal2 up to the row and on metal1 between Q2a and Q2b,
+# which leaves metal2 over the row to the source tracks
 paint_rect metal1 11.595 12.695 [expr {$mirror - 11.595}] 12.925
 paint_rect metal1 [expr {$axis - 0.16}] 12.65 [expr {$axis + 0.16}] 12.97
 paint_rect via1 [expr {$axis - 0.13}] 12.68 [expr {$axis + 0.13}] 12.94
-paint_rect metal2 [expr {$axis - 0.15}] 12.62 [expr {$axis + 0.15}] 19.5
+paint_rect metal2 [expr {$axis - 0.15}] 12.62 [expr {$axis + 0.15}] 16.11
+via1_at $axis 16.11
+paint_rect metal1 [expr {$axis - 0.15}] 16.11 [expr {$axis + 0.15}] 18.44
+via1_at $axis 18.44
+paint_rect metal2 [expr {$axis - 0.15}] 18.44 [expr {$axis + 0.15}] 19.5
 via_stack $axis 19.5 metal1 metal2
 
 # SETTLE steps down on the right, closer to the source link of MS1, so that it couples
@@ -88,11 +124,24 @@ paint_mirrored metal2 $axis 0.85 6.0 1.15 19.7
 paint_mirrored metal2 $axis 0.85 19.4 3.89 19.7
 paint_mirrored metal2 $axis 3.59 19.4 3.89 $height
 
-# Gates of Q1 and Q2
-via_stack 1.0 13.2 metal1 metal2
-via_stack [expr {$mirror - 1.0}] 13.2 metal1 metal2
-paint_mirrored metal1 $axis 1.0 13.05 11.3 13.35
-paint_mirrored metal1 $axis 10.8 13.05 11.3 14.225
+# Gates: Q1's on N4 along the upper track, Q2's on N3 along the lower one
+# The two tracks are mirror images, and every gate drop runs on metal2 down to the lower track.
+set n4_y 14.85
+set n3_y 14.2
+paint_rect metal1 0.75 [expr {$n4_y - 0.1}] [expr {$mirror - 7.905}] [expr {$n4_y + 0.1}]
+paint_rect metal1 7.905 [expr {$n3_y - 0.1}] [expr {$mirror - 0.75}] [expr {$n3_y + 0.1}]
+via_stack 1.0 $n4_y metal1 metal2
+via_stack [expr {$mirror - 1.0}] $n3_y metal1 metal2
+foreach x {8.155 11.585 15.015 18.445} {
+    via1_at $x 16.11
+    paint_rect metal2 [expr {$x - 0.16}] [expr {$n3_y - 0.16}] [expr {$x + 0.16}] 16.27
+}
+foreach x {8.155 18.445} {
+    via1_at $x $n4_y
+}
+foreach x {11.585 15.015} {
+    via1_at $x $n3_y
+}
 
 # Sources of MS2 (N4) and MS1 (N3) cross the centre on metal1 at two heights
 via_stack 1.0 9.55 metal1 metal2
@@ -124,9 +173,9 @@ paint_rect metal1 2.6 18.745 6.5 18.975
 # MD1 taps N3 where N4 leaves the block on the other side, so N3 and N4 run the same length
 paint_rect metal1 24.595 18.55 25.6 18.85
 via_stack 25.6 18.7 metal1 metal2
-paint_rect metal1 20.9 18.1 24.585 18.33
-paint_rect metal1 20.9 18.1 21.2 18.975
-paint_rect metal1 20.1 18.745 21.2 18.975
+
+# MD1's gate to VSS through DR's outer column
+paint_rect metal1 21.905 18.1 24.585 18.33
 
 # An n-well strip along the top edge over MD1, wide enough to merge with the precharge block's
 # n-well across the abutment

@@ -63,7 +63,7 @@ The cell is drawn in Magic by one script a block under `layout/`, from the kit's
 | phase decode | left column, on the converter's top edge, where the converter takes its controls | 27.4 um by 6.0 um |
 
 Matching follows the circuit:
-- Q1 and Q2 are mirror images about the pair's centre line, drains towards it, with a shorted dummy on each outer side.
+- Q1 and Q2 share one centroid. Each is drawn as two halves of W 2 um in the row Q1a Q2a Q2b Q1b, the halves of each device mirror each other about the pair's centre line, and a shorted dummy closes each end. The gates of Q1 (N4) and Q2 (N3) run on two tracks of equal length with equal drops, and so do the two drains.
 - N1 and N2 are mirror images of each other (Cs, Cx, the reset switches and their wiring). Cr sits beside Cx of N2, and a bare plate mirrors it over the N1 trunk.
 - Cp1 of N3 and of N4, and the two drain switches, mirror each other. N4 runs from the pair to the converter in a channel between a VDD shield and the converter's VDD strap, and N3 carries a dummy wire of the same layer, width and length between two VSS shields, so both nodes see equal routing.
 - The dummy of the converter's load on N3 copies the HOLD switch, Cc (same plate order) and the MIM on G5.
