@@ -14,7 +14,7 @@ set unit_size 4
 set array_columns 4
 
 # COUPLING SIZES
-set cg5_size 5.2
+set cg5_size 4.5
 set cc_size 5.33
 
 load didtra_converter

@@ -23,7 +23,7 @@ set mim sky130_fd_pr__cap_mim_m3_1
 place_device xcp4 $mim 0.3 8.15 {w 11 l 11}
 place_device xcp3 $mim 13.44 8.15 {w 11 l 11} 1
 paint_rect metal3 13.16 8.15 13.44 19.55
-place_device xcd2 $mim 3.8 1.4 {w 5.2 l 5.2} 1
+place_device xcd2 $mim 4.5 2.1 {w 4.5 l 4.5} 1
 place_device xcd1 $mim 14.4 0.6 {w 5.33 l 5.33}
 
 # TRANSISTORS

@@ -37,10 +37,10 @@ C {devices/lab_pin.sym} 60 30 0 1 {name=l2 sig_type=std_logic lab=D5}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l3 sig_type=std_logic lab=G5}
 C {devices/lab_pin.sym} 60 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {W/L 16, deep weak inversion at tens of nA} 180 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 40 110 0 0 {name=CG5 model=cap_mim_m3_1 W=5.2 L=5.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 110 0 0 {name=CG5 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 40 80 0 1 {name=l5 sig_type=std_logic lab=G5}
 C {devices/lab_pin.sym} 40 140 0 1 {name=l6 sig_type=std_logic lab=VDD}
-T {58 fF, k about 0.4 with Q5 gate and the wiring, sets ln R against the Cp0 move on the extracted cell} 180 100 0 0 0.2 0.2 {}
+T {44 fF, k about 0.45 with Q5 gate and the wiring, sets ln R against the Cp0 move on the extracted cell} 180 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 40 220 0 0 {name=CC model=cap_mim_m3_1 W=5.33 L=5.33 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 40 190 0 1 {name=l7 sig_type=std_logic lab=G5}
 C {devices/lab_pin.sym} 40 250 0 1 {name=l8 sig_type=std_logic lab=X}

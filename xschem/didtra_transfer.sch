@@ -118,10 +118,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 300 0 0 {name=CD1 model=cap_mim_m3_1 W=5.3
 C {devices/lab_pin.sym} 500 270 0 1 {name=l32 lab=dummy_gate}
 C {devices/lab_pin.sym} 500 330 0 1 {name=l33 lab=dummy_input}
 T {CD1: copy of Cc with the same plate order, 60 fF} 540 240 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 300 0 0 {name=CD2 model=cap_mim_m3_1 W=5.2 L=5.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 300 0 0 {name=CD2 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 270 0 1 {name=l34 lab=dummy_gate}
 C {devices/lab_pin.sym} 1000 330 0 1 {name=l35 lab=VDD}
-T {CD2: copy of the MIM on G5, 58 fF} 1040 240 0 0 0.25 0.25 {}
+T {CD2: copy of the MIM on G5, 44 fF} 1040 240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=MD2
 L=0.5
 W=8

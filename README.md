@@ -153,4 +153,4 @@ Both configurations together take about 109 CPU minutes, against an aim of 100, 
 
 `model/didtra_model` holds the closed form of equation 21 with unequal node capacitances, N1 = Cf + Cp0 + Cs + Cx and N2 = Cr + Cs + Cx, and a grid search that sizes Cx, Cs, Cr, Cp1 and the converter's k for the ratio rows and the Cp0 row together (`cd model && python3 -m didtra_model.sizing`). With alpha 1.5, gamma 0.5 and a slope factor of 1.4 it picks Cx 250 fF, Cs 8 fF, Cr 12 fF, Cp1 98 fF and k 0.5, and predicts R from 1.26 (hot_low) to 1.42 (cold_high) and a Cp0 move of at most 4.8% (cold_high).
 
-The transistor pair does not follow it at those sizes. A Cs of 8 fF is below the smallest MIM capacitor, and a charge step of about 50 mV leaves the pair in weak inversion, where the sign of the signal changes with supply and temperature. The pair was resized on its block bench to a step of 0.4 to 0.55 V, and then on the cell benches for corner margin and on the extracted cell (notes on the corner margin and on the extraction). The cell now has Cs 53 fF, Cx 77 fF, Cr 35 fF, 249 fF of Cp1 on each of N3 and N4, and 58 fF on G5, which sets k near 0.4 with Q5's gate and the wiring. Checking the model against the schematic's dVo (the model_dvo row) is not built yet.
+The transistor pair does not follow it at those sizes. A Cs of 8 fF is below the smallest MIM capacitor, and a charge step of about 50 mV leaves the pair in weak inversion, where the sign of the signal changes with supply and temperature. The pair was resized on its block bench to a step of 0.4 to 0.55 V, and then on the cell benches for corner margin and on the extracted cell (notes on the corner margin and on the extraction). The cell now has Cs 53 fF, Cx 77 fF, Cr 35 fF, 249 fF of Cp1 on each of N3 and N4, and 44 fF on G5, which sets k near 0.45 with Q5's gate and the wiring. Checking the model against the schematic's dVo (the model_dvo row) is not built yet.

@@ -18,3 +18,5 @@ Both rows scale with k, so we raised k again with a smaller MIM on G5, and the d
 | 51 fF (4.8 um) | 1.349 | 1.348 | 4.51% |
 
 We chose 58 fF. With the layout redrawn to it, the analog configuration's run on the extracted cell gave R from 1.327 (slow) to 1.444 (fast) and a Cp0 move from 2.79% to 4.18% (fast, fast range), which meets the aims of 1.30 and 4.5%.
+
+The pair was then redrawn common-centroid, each of Q1 and Q2 as two halves in the row Q1a Q2a Q2b Q1b. The longer gate and drain tracks added about 3.7 fF to N3 and N4 and 2 fF to N1 and N2, and coupled N3 to N4 by 1.3 fF instead of 0.4 fF. R fell to 1.289 at hot_low (analog configuration's run). The same edit of the extracted netlist as above gave 1.312 at hot_low with 50 fF on G5 and 1.326 with 44 fF, with a Cp0 move of 3.86% and 4.01% at fast. We chose 44 fF (4.5 um). With the layout redrawn to it, the analog configuration's run gave R from 1.328 (hot_low, fine range) to 1.453 (fast) and a Cp0 move from 2.98% to 4.14% (fast, fast range).

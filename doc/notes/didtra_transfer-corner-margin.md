@@ -25,4 +25,4 @@ A larger Cx, which the plan expected to flatten the pair's curve, made the trade
 
 We chose Cx 77 fF, Cr 35 fF and 92 fF on G5. Over the five corners the ratio bench gave R from 1.314 (slow, fast range) to 1.472 (fast, fine range) and the Cp0 bench a move from 2.72% to 4.36% (fast, fine range), which meets both aims. The smallest Cx would leave more margin on the Cp0 row but less on R, which extraction lowers.
 
-The extraction then moved both figures by about a fifth (note on the extraction and the ratio), and the MIM on G5 was cut to 58 fF to restore R on the extracted cell. With that size the bare schematic, which has no wire loads since the cell was drawn, gives R from 1.420 to 1.641 and a Cp0 move up to 5.69% at fast in the fine range (ratio and Cp0 benches with `--schematic`). The aims now hold on the extracted cell, where the specification holds the rows, and not on the bare schematic.
+The extraction then moved both figures by about a fifth (note on the extraction and the ratio), and the MIM on G5 was cut to 58 fF, and later to 44 fF with the common-centroid pair, to restore R on the extracted cell. With 58 fF the bare schematic, which has no wire loads since the cell was drawn, gives R from 1.420 to 1.641 and a Cp0 move up to 5.69% at fast in the fine range (ratio and Cp0 benches with `--schematic`). The aims now hold on the extracted cell, where the specification holds the rows, and not on the bare schematic.
