@@ -132,7 +132,7 @@ A reading of the built netlists, waveforms and controller against the specificat
    * - 18
      - About 40% of Ts(15 fF) in the fast range was dead time before VL moved, while the mirror's gate (24 units of W 1.5 um and L 4 um) charged from VSS on Q5's current. Contrast stretches only the ramp, so contrast_gain missed at hot_low (27.4%).
      - serious
-     - Mirror units of L 1 um and a third load unit on VL (note on the mirror's dead time).
+     - Mirror units of L 2 um instead of 4 um, which balances dead time against the mirror's mismatch, and a third load unit on VL (note on the mirror's dead time).
      - contrast bench at five corners in both ranges
    * - 19
      - BANK floated in the fast range, so the off transmission gate's leakage into VL at ff and 70 C depended on past conversions. The dummy Cc on N3 had its plates the other way round from Cc, so after extraction the bottom-plate parasitic landed on different nodes on the two sides.

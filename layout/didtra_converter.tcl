@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] devices.tcl]
 set diode_count 15
 set output_count 9
 set mirror_width 1.5
-set mirror_length 1
+set mirror_length 2
 
 # LOAD ARRAY SIZES
 set load_count 3

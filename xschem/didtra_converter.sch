@@ -239,7 +239,7 @@ T {holds the idle bank at VDD in the fast range, so the off gate's leakage into 
 T {MIRROR DIODE} 1320 -100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MDIODE1
 W=1.5
-L=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -255,10 +255,10 @@ C {devices/lab_pin.sym} 1420 -30 0 1 {name=l45 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l46 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l47 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {mirror unit, 15 to 9, L 1 keeps the gate charge and the start-up short} 1540 -10 0 0 0.2 0.2 {}
+T {mirror unit, 15 to 9, L 2 sets the gate charge against the mirror mismatch} 1540 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 110 0 0 {name=MDIODE2
 W=1.5
-L=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -274,10 +274,10 @@ C {devices/lab_pin.sym} 1420 80 0 1 {name=l49 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 1420 140 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1380 110 0 0 {name=l51 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 1420 110 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {mirror unit, 15 to 9, L 1 keeps the gate charge and the start-up short} 1540 100 0 0 0.2 0.2 {}
+T {mirror unit, 15 to 9, L 2 sets the gate charge against the mirror mismatch} 1540 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 220 0 0 {name=MDIODE3
 W=1.5
-L=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -293,10 +293,10 @@ C {devices/lab_pin.sym} 1420 190 0 1 {name=l53 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 1420 250 0 1 {name=l54 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1380 220 0 0 {name=l55 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 1420 220 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {mirror unit, 15 to 9, L 1 keeps the gate charge and the start-up short} 1540 210 0 0 0.2 0.2 {}
+T {mirror unit, 15 to 9, L 2 sets the gate charge against the mirror mismatch} 1540 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 330 0 0 {name=MDIODE4
 W=1.5
-L=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -312,10 +312,10 @@ C {devices/lab_pin.sym} 1420 300 0 1 {name=l57 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 1420 360 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1380 330 0 0 {name=l59 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 1420 330 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {mirror unit, 15 to 9, L 1 keeps the gate charge and the start-up short} 1540 320 0 0 0.2 0.2 {}
+T {mirror unit, 15 to 9, L 2 sets the gate charge against the mirror mismatch} 1540 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 440 0 0 {name=MDIODE5
 W=1.5
-L=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -331,10 +331,10 @@ C {devices/lab_pin.sym} 1420 410 0 1 {name=l61 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 1420 470 0 1 {name=l62 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1380 440 0 0 {name=l63 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 1420 440 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {mirror unit, 15 to 9, L 1 keeps the gate charge and the start-up short} 1540 430 0 0 0.2 0.2 {}
+T {mirror unit, 15 to 9, L 2 sets the gate charge against the mirror mismatch} 1540 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 550 0 0 {name=MDIODE6
 W=1.5
-L=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -350,10 +350,10 @@ C {devices/lab_pin.sym} 1420 520 0 1 {name=l65 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 1420 580 0 1 {name=l66 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1380 550 0 0 {name=l67 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 1420 550 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {mirror unit, 15 to 9, L 1 keeps the gate charge and the start-up short} 1540 540 0 0 0.2 0.2 {}
+T {mirror unit, 15 to 9, L 2 sets the gate charge against the mirror mismatch} 1540 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 660 0 0 {name=MDIODE7
 W=1.5
-L=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -369,10 +369,10 @@ C {devices/lab_pin.sym} 1420 630 0 1 {name=l69 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 1420 690 0 1 {name=l70 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1380 660 0 0 {name=l71 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 1420 660 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {mirror unit, 15 to 9, L 1 keeps the gate charge and the start-up short} 1540 650 0 0 0.2 0.2 {}
+T {mirror unit, 15 to 9, L 2 sets the gate charge against the mirror mismatch} 1540 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 770 0 0 {name=MDIODE8
 W=1.5
-L=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -388,10 +388,10 @@ C {devices/lab_pin.sym} 1420 740 0 1 {name=l73 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 1420 800 0 1 {name=l74 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1380 770 0 0 {name=l75 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 1420 770 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {mirror unit, 15 to 9, L 1 keeps the gate charge and the start-up short} 1540 760 0 0 0.2 0.2 {}
+T {mirror unit, 15 to 9, L 2 sets the gate charge against the mirror mismatch} 1540 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 880 0 0 {name=MDIODE9
 W=1.5
-L=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -407,10 +407,10 @@ C {devices/lab_pin.sym} 1420 850 0 1 {name=l77 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 1420 910 0 1 {name=l78 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1380 880 0 0 {name=l79 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 1420 880 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {mirror unit, 15 to 9, L 1 keeps the gate charge and the start-up short} 1540 870 0 0 0.2 0.2 {}
+T {mirror unit, 15 to 9, L 2 sets the gate charge against the mirror mismatch} 1540 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 990 0 0 {name=MDIODE10
 W=1.5
-L=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -426,10 +426,10 @@ C {devices/lab_pin.sym} 1420 960 0 1 {name=l81 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 1420 1020 0 1 {name=l82 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1380 990 0 0 {name=l83 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 1420 990 0 1 {name=l84 sig_type=std_logic lab=VSS}
-T {mirror unit, 15 to 9, L 1 keeps the gate charge and the start-up short} 1540 980 0 0 0.2 0.2 {}
+T {mirror unit, 15 to 9, L 2 sets the gate charge against the mirror mismatch} 1540 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1100 0 0 {name=MDIODE11
 W=1.5
-L=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -445,10 +445,10 @@ C {devices/lab_pin.sym} 1420 1070 0 1 {name=l85 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 1420 1130 0 1 {name=l86 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1380 1100 0 0 {name=l87 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 1420 1100 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {mirror unit, 15 to 9, L 1 keeps the gate charge and the start-up short} 1540 1090 0 0 0.2 0.2 {}
+T {mirror unit, 15 to 9, L 2 sets the gate charge against the mirror mismatch} 1540 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1210 0 0 {name=MDIODE12
 W=1.5
-L=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -464,10 +464,10 @@ C {devices/lab_pin.sym} 1420 1180 0 1 {name=l89 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 1420 1240 0 1 {name=l90 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1380 1210 0 0 {name=l91 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 1420 1210 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {mirror unit, 15 to 9, L 1 keeps the gate charge and the start-up short} 1540 1200 0 0 0.2 0.2 {}
+T {mirror unit, 15 to 9, L 2 sets the gate charge against the mirror mismatch} 1540 1200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1320 0 0 {name=MDIODE13
 W=1.5
-L=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -483,10 +483,10 @@ C {devices/lab_pin.sym} 1420 1290 0 1 {name=l93 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 1420 1350 0 1 {name=l94 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1380 1320 0 0 {name=l95 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 1420 1320 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {mirror unit, 15 to 9, L 1 keeps the gate charge and the start-up short} 1540 1310 0 0 0.2 0.2 {}
+T {mirror unit, 15 to 9, L 2 sets the gate charge against the mirror mismatch} 1540 1310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1430 0 0 {name=MDIODE14
 W=1.5
-L=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -502,10 +502,10 @@ C {devices/lab_pin.sym} 1420 1400 0 1 {name=l97 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 1420 1460 0 1 {name=l98 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1380 1430 0 0 {name=l99 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 1420 1430 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {mirror unit, 15 to 9, L 1 keeps the gate charge and the start-up short} 1540 1420 0 0 0.2 0.2 {}
+T {mirror unit, 15 to 9, L 2 sets the gate charge against the mirror mismatch} 1540 1420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1540 0 0 {name=MDIODE15
 W=1.5
-L=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -521,11 +521,11 @@ C {devices/lab_pin.sym} 1420 1510 0 1 {name=l101 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 1420 1570 0 1 {name=l102 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1380 1540 0 0 {name=l103 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 1420 1540 0 1 {name=l104 sig_type=std_logic lab=VSS}
-T {mirror unit, 15 to 9, L 1 keeps the gate charge and the start-up short} 1540 1530 0 0 0.2 0.2 {}
+T {mirror unit, 15 to 9, L 2 sets the gate charge against the mirror mismatch} 1540 1530 0 0 0.2 0.2 {}
 T {MIRROR OUTPUT} 2000 -100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 0 0 0 {name=MOUT1
 W=1.5
-L=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -541,10 +541,10 @@ C {devices/lab_pin.sym} 2100 -30 0 1 {name=l105 sig_type=std_logic lab=VL}
 C {devices/lab_pin.sym} 2100 30 0 1 {name=l106 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2060 0 0 0 {name=l107 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 2100 0 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {mirror unit, gain 0.6 in both ranges, L 1 as the diode} 2220 -10 0 0 0.2 0.2 {}
+T {mirror unit, gain 0.6 in both ranges, L 2 as the diode} 2220 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 110 0 0 {name=MOUT2
 W=1.5
-L=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -560,10 +560,10 @@ C {devices/lab_pin.sym} 2100 80 0 1 {name=l109 sig_type=std_logic lab=VL}
 C {devices/lab_pin.sym} 2100 140 0 1 {name=l110 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2060 110 0 0 {name=l111 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 2100 110 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {mirror unit, gain 0.6 in both ranges, L 1 as the diode} 2220 100 0 0 0.2 0.2 {}
+T {mirror unit, gain 0.6 in both ranges, L 2 as the diode} 2220 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 220 0 0 {name=MOUT3
 W=1.5
-L=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -579,10 +579,10 @@ C {devices/lab_pin.sym} 2100 190 0 1 {name=l113 sig_type=std_logic lab=VL}
 C {devices/lab_pin.sym} 2100 250 0 1 {name=l114 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2060 220 0 0 {name=l115 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 2100 220 0 1 {name=l116 sig_type=std_logic lab=VSS}
-T {mirror unit, gain 0.6 in both ranges, L 1 as the diode} 2220 210 0 0 0.2 0.2 {}
+T {mirror unit, gain 0.6 in both ranges, L 2 as the diode} 2220 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 330 0 0 {name=MOUT4
 W=1.5
-L=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -598,10 +598,10 @@ C {devices/lab_pin.sym} 2100 300 0 1 {name=l117 sig_type=std_logic lab=VL}
 C {devices/lab_pin.sym} 2100 360 0 1 {name=l118 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2060 330 0 0 {name=l119 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 2100 330 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {mirror unit, gain 0.6 in both ranges, L 1 as the diode} 2220 320 0 0 0.2 0.2 {}
+T {mirror unit, gain 0.6 in both ranges, L 2 as the diode} 2220 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 440 0 0 {name=MOUT5
 W=1.5
-L=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -617,10 +617,10 @@ C {devices/lab_pin.sym} 2100 410 0 1 {name=l121 sig_type=std_logic lab=VL}
 C {devices/lab_pin.sym} 2100 470 0 1 {name=l122 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2060 440 0 0 {name=l123 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 2100 440 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {mirror unit, gain 0.6 in both ranges, L 1 as the diode} 2220 430 0 0 0.2 0.2 {}
+T {mirror unit, gain 0.6 in both ranges, L 2 as the diode} 2220 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 550 0 0 {name=MOUT6
 W=1.5
-L=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -636,10 +636,10 @@ C {devices/lab_pin.sym} 2100 520 0 1 {name=l125 sig_type=std_logic lab=VL}
 C {devices/lab_pin.sym} 2100 580 0 1 {name=l126 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2060 550 0 0 {name=l127 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 2100 550 0 1 {name=l128 sig_type=std_logic lab=VSS}
-T {mirror unit, gain 0.6 in both ranges, L 1 as the diode} 2220 540 0 0 0.2 0.2 {}
+T {mirror unit, gain 0.6 in both ranges, L 2 as the diode} 2220 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 660 0 0 {name=MOUT7
 W=1.5
-L=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -655,10 +655,10 @@ C {devices/lab_pin.sym} 2100 630 0 1 {name=l129 sig_type=std_logic lab=VL}
 C {devices/lab_pin.sym} 2100 690 0 1 {name=l130 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2060 660 0 0 {name=l131 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 2100 660 0 1 {name=l132 sig_type=std_logic lab=VSS}
-T {mirror unit, gain 0.6 in both ranges, L 1 as the diode} 2220 650 0 0 0.2 0.2 {}
+T {mirror unit, gain 0.6 in both ranges, L 2 as the diode} 2220 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 770 0 0 {name=MOUT8
 W=1.5
-L=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -674,10 +674,10 @@ C {devices/lab_pin.sym} 2100 740 0 1 {name=l133 sig_type=std_logic lab=VL}
 C {devices/lab_pin.sym} 2100 800 0 1 {name=l134 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2060 770 0 0 {name=l135 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 2100 770 0 1 {name=l136 sig_type=std_logic lab=VSS}
-T {mirror unit, gain 0.6 in both ranges, L 1 as the diode} 2220 760 0 0 0.2 0.2 {}
+T {mirror unit, gain 0.6 in both ranges, L 2 as the diode} 2220 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 880 0 0 {name=MOUT9
 W=1.5
-L=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -693,7 +693,7 @@ C {devices/lab_pin.sym} 2100 850 0 1 {name=l137 sig_type=std_logic lab=VL}
 C {devices/lab_pin.sym} 2100 910 0 1 {name=l138 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2060 880 0 0 {name=l139 sig_type=std_logic lab=MD}
 C {devices/lab_pin.sym} 2100 880 0 1 {name=l140 sig_type=std_logic lab=VSS}
-T {mirror unit, gain 0.6 in both ranges, L 1 as the diode} 2220 870 0 0 0.2 0.2 {}
+T {mirror unit, gain 0.6 in both ranges, L 2 as the diode} 2220 870 0 0 0.2 0.2 {}
 T {LOAD BANK} 2680 -100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 0 0 0 {name=CLOAD1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2760 -30 0 1 {name=l141 sig_type=std_logic lab=VL}

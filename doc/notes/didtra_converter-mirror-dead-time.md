@@ -15,3 +15,9 @@ With L 1 um the ratio bench at hot_low gave a fine-to-fast ratio of 5.4, since t
 The smaller gate area raises the mirror's share of the mismatch. The kit's Vt mismatch gives about 1.2 mV for the pair of groups against 0.6 mV before, or about 3% of the conversion current in weak inversion. The mismatch goals had a margin of five to six times before the change, and the mismatch bench measures the result.
 
 While VL floats at the start of TRANSFER it rises about 15 mV above VDD (ratio bench at tt), against about 40 mV with the long units. The step of the VL hold pfet's gate and the rise of MD couple into VL through gate-drain overlap before the output units conduct. The delay is the same in both ranges, and 15 mV forward-biases no junction.
+
+## Mirror mismatch
+
+L 1 um cut the mirror's gate area to a quarter, and the mismatch bench then showed it. On the extracted cell the goal mean(Ts15 - Ts80) - 3 (sigma15 + sigma80) fell to 0.39 us at slow in the fine range, with a sigma of Ts of 4.2% and 5.1% for the 15 fF and 80 fF cells, against 2.2 us with the longer units. The kit's Vt mismatch of 3.36 mV um gives about 1.2 mV between the 15 diode and 9 output units of 1.5 um^2 each, or about 4% of a subthreshold current at 0 C, which is most of that sigma. Dead time and mismatch trade against each other through the gate area, since both scale with it.
+
+We took L 2 um, which halves the mismatch variance of the mirror. On the extracted cell the mismatch goals came out at 2.84 us (tt, fast range), 10.16 us (tt, fine), 2.88 us (slow, fast) and 7.61 us (slow, fine), and the contrast bench gave 39.6% at hot_low in the fast range, its worst corner. Ts(15 fF) in the fast range is 20.5 us at slow, under the limit of 25 us.
