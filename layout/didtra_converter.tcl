@@ -9,7 +9,7 @@ set mirror_length 2
 
 # LOAD ARRAY SIZES
 set load_count 3
-set fine_count 18
+set fine_count 20
 set unit_size 4
 set array_columns 4
 

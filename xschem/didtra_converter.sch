@@ -710,72 +710,80 @@ T {35 fF unit, sets fast Ts} 3340 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 220 0 0 {name=CFINE1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2760 190 0 1 {name=l145 sig_type=std_logic lab=BANK}
 C {devices/lab_pin.sym} 2760 250 0 1 {name=l146 sig_type=std_logic lab=VSS}
-T {35 fF unit, 18 set fine over fast} 2900 210 0 0 0.2 0.2 {}
+T {35 fF unit, 20 set fine over fast} 2900 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 330 0 0 {name=CFINE2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2760 300 0 1 {name=l147 sig_type=std_logic lab=BANK}
 C {devices/lab_pin.sym} 2760 360 0 1 {name=l148 sig_type=std_logic lab=VSS}
-T {35 fF unit, 18 set fine over fast} 2900 320 0 0 0.2 0.2 {}
+T {35 fF unit, 20 set fine over fast} 2900 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 440 0 0 {name=CFINE3 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2760 410 0 1 {name=l149 sig_type=std_logic lab=BANK}
 C {devices/lab_pin.sym} 2760 470 0 1 {name=l150 sig_type=std_logic lab=VSS}
-T {35 fF unit, 18 set fine over fast} 2900 430 0 0 0.2 0.2 {}
+T {35 fF unit, 20 set fine over fast} 2900 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 550 0 0 {name=CFINE4 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2760 520 0 1 {name=l151 sig_type=std_logic lab=BANK}
 C {devices/lab_pin.sym} 2760 580 0 1 {name=l152 sig_type=std_logic lab=VSS}
-T {35 fF unit, 18 set fine over fast} 2900 540 0 0 0.2 0.2 {}
+T {35 fF unit, 20 set fine over fast} 2900 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 660 0 0 {name=CFINE5 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2760 630 0 1 {name=l153 sig_type=std_logic lab=BANK}
 C {devices/lab_pin.sym} 2760 690 0 1 {name=l154 sig_type=std_logic lab=VSS}
-T {35 fF unit, 18 set fine over fast} 2900 650 0 0 0.2 0.2 {}
+T {35 fF unit, 20 set fine over fast} 2900 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 770 0 0 {name=CFINE6 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2760 740 0 1 {name=l155 sig_type=std_logic lab=BANK}
 C {devices/lab_pin.sym} 2760 800 0 1 {name=l156 sig_type=std_logic lab=VSS}
-T {35 fF unit, 18 set fine over fast} 2900 760 0 0 0.2 0.2 {}
+T {35 fF unit, 20 set fine over fast} 2900 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 880 0 0 {name=CFINE7 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2760 850 0 1 {name=l157 sig_type=std_logic lab=BANK}
 C {devices/lab_pin.sym} 2760 910 0 1 {name=l158 sig_type=std_logic lab=VSS}
-T {35 fF unit, 18 set fine over fast} 2900 870 0 0 0.2 0.2 {}
+T {35 fF unit, 20 set fine over fast} 2900 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 990 0 0 {name=CFINE8 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2760 960 0 1 {name=l159 sig_type=std_logic lab=BANK}
 C {devices/lab_pin.sym} 2760 1020 0 1 {name=l160 sig_type=std_logic lab=VSS}
-T {35 fF unit, 18 set fine over fast} 2900 980 0 0 0.2 0.2 {}
+T {35 fF unit, 20 set fine over fast} 2900 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 1100 0 0 {name=CFINE9 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2760 1070 0 1 {name=l161 sig_type=std_logic lab=BANK}
 C {devices/lab_pin.sym} 2760 1130 0 1 {name=l162 sig_type=std_logic lab=VSS}
-T {35 fF unit, 18 set fine over fast} 2900 1090 0 0 0.2 0.2 {}
+T {35 fF unit, 20 set fine over fast} 2900 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 1210 0 0 {name=CFINE10 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2760 1180 0 1 {name=l163 sig_type=std_logic lab=BANK}
 C {devices/lab_pin.sym} 2760 1240 0 1 {name=l164 sig_type=std_logic lab=VSS}
-T {35 fF unit, 18 set fine over fast} 2900 1200 0 0 0.2 0.2 {}
+T {35 fF unit, 20 set fine over fast} 2900 1200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 1320 0 0 {name=CFINE11 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2760 1290 0 1 {name=l165 sig_type=std_logic lab=BANK}
 C {devices/lab_pin.sym} 2760 1350 0 1 {name=l166 sig_type=std_logic lab=VSS}
-T {35 fF unit, 18 set fine over fast} 2900 1310 0 0 0.2 0.2 {}
+T {35 fF unit, 20 set fine over fast} 2900 1310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 1430 0 0 {name=CFINE12 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2760 1400 0 1 {name=l167 sig_type=std_logic lab=BANK}
 C {devices/lab_pin.sym} 2760 1460 0 1 {name=l168 sig_type=std_logic lab=VSS}
-T {35 fF unit, 18 set fine over fast} 2900 1420 0 0 0.2 0.2 {}
+T {35 fF unit, 20 set fine over fast} 2900 1420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 1540 0 0 {name=CFINE13 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2760 1510 0 1 {name=l169 sig_type=std_logic lab=BANK}
 C {devices/lab_pin.sym} 2760 1570 0 1 {name=l170 sig_type=std_logic lab=VSS}
-T {35 fF unit, 18 set fine over fast} 2900 1530 0 0 0.2 0.2 {}
+T {35 fF unit, 20 set fine over fast} 2900 1530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 1650 0 0 {name=CFINE14 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2760 1620 0 1 {name=l171 sig_type=std_logic lab=BANK}
 C {devices/lab_pin.sym} 2760 1680 0 1 {name=l172 sig_type=std_logic lab=VSS}
-T {35 fF unit, 18 set fine over fast} 2900 1640 0 0 0.2 0.2 {}
+T {35 fF unit, 20 set fine over fast} 2900 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 1760 0 0 {name=CFINE15 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2760 1730 0 1 {name=l173 sig_type=std_logic lab=BANK}
 C {devices/lab_pin.sym} 2760 1790 0 1 {name=l174 sig_type=std_logic lab=VSS}
-T {35 fF unit, 18 set fine over fast} 2900 1750 0 0 0.2 0.2 {}
+T {35 fF unit, 20 set fine over fast} 2900 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 1870 0 0 {name=CFINE16 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2760 1840 0 1 {name=l175 sig_type=std_logic lab=BANK}
 C {devices/lab_pin.sym} 2760 1900 0 1 {name=l176 sig_type=std_logic lab=VSS}
-T {35 fF unit, 18 set fine over fast} 2900 1860 0 0 0.2 0.2 {}
+T {35 fF unit, 20 set fine over fast} 2900 1860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 1980 0 0 {name=CFINE17 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2760 1950 0 1 {name=l177 sig_type=std_logic lab=BANK}
 C {devices/lab_pin.sym} 2760 2010 0 1 {name=l178 sig_type=std_logic lab=VSS}
-T {35 fF unit, 18 set fine over fast} 2900 1970 0 0 0.2 0.2 {}
+T {35 fF unit, 20 set fine over fast} 2900 1970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 2090 0 0 {name=CFINE18 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2760 2060 0 1 {name=l179 sig_type=std_logic lab=BANK}
 C {devices/lab_pin.sym} 2760 2120 0 1 {name=l180 sig_type=std_logic lab=VSS}
-T {35 fF unit, 18 set fine over fast} 2900 2080 0 0 0.2 0.2 {}
+T {35 fF unit, 20 set fine over fast} 2900 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 2200 0 0 {name=CFINE19 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2760 2170 0 1 {name=l220 sig_type=std_logic lab=BANK}
+C {devices/lab_pin.sym} 2760 2230 0 1 {name=l221 sig_type=std_logic lab=VSS}
+T {35 fF unit, 20 set fine over fast} 2900 2190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 2310 0 0 {name=CFINE20 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2760 2280 0 1 {name=l223 sig_type=std_logic lab=BANK}
+C {devices/lab_pin.sym} 2760 2340 0 1 {name=l224 sig_type=std_logic lab=VSS}
+T {35 fF unit, 20 set fine over fast} 2900 2300 0 0 0.2 0.2 {}

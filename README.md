@@ -41,51 +41,51 @@ Every figure below comes from the extracted didtra_cell (capacitance extracted b
 
 ### Drawn cell
 
-`signoff run signoff/didtra_cell.toml` (kind analog) ended SIGNOFF PASS: DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched (120 devices, 60 nets), and the rows below met on the extraction. The planted layout fault (a missing via on Q1's gate) failed LVS, as it must. The table is spec/table.md of that run, made on the tree of the commit that added this text.
+`signoff run signoff/didtra_cell.toml` (kind analog) ended SIGNOFF PASS in the CI run of the commit that added this text: DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched (120 devices once parallel halves are merged and shorted dummies dropped, 60 nets), and the rows below met on the extraction. The planted layout fault (a missing via on Q1's gate) failed LVS, as it must. The table is spec/table.md of that run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Ts(15 fF)/Ts(80 fF), fast range, extracted cell | at least 1.25 | 1.3265 |  | slow | 1.3265 | 1.444 | met |
-| Ts(15 fF)/Ts(80 fF), fine range, extracted cell | at least 1.25 | 1.3295 |  | slow | 1.3295 | 1.44 | met |
-| largest Ts move for Cp0 steps of -20% and +20%, Cf 15 and 80 fF, extracted cell | at most 5 | 4.1816 | % | fast fine=0 | 2.7945 | 4.1816 | met |
+| Ts(15 fF)/Ts(80 fF), fast range, extracted cell | at least 1.25 | 1.3272 |  | hot_low | 1.3272 | 1.4448 | met |
+| Ts(15 fF)/Ts(80 fF), fine range, extracted cell | at least 1.25 | 1.3377 |  | hot_low | 1.3377 | 1.4563 | met |
+| largest Ts move for Cp0 steps of -20% and +20%, Cf 15 and 80 fF, extracted cell | at most 5 | 4.0412 | % | fast fine=1 | 2.9264 | 4.0412 | met |
 
 ### Models configuration
 
-`signoff run signoff/didtra.toml` (kind models) simulates the same extraction in every bench, although its table labels the status "on the schematic". The table is spec/table.md of that run on the tree of the commit that added this text. That run voided the start-up bench, since its probes of the cell's phase lines used a name that signoff rewrites for an extracted cell. Its row here is from `signoff sim signoff/didtra.toml startup` after the probes were renamed. The planted circuit fault (Q2's gate on N4, drawn in the schematic and the layout alike) failed ratio_fast, as it must.
+`signoff run signoff/didtra.toml` (kind models) simulates the same extraction in every bench, although its table labels the status "on the schematic". The table is spec/table.md of the same CI run. The planted circuit fault (Q2's gate on N4, drawn in the schematic and the layout alike) failed ratio_fast, as it must.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Ts(15 fF)/Ts(80 fF), fast range, extracted cell | at least 1.25 | 1.3265 |  | slow | 1.3265 | 1.444 | met |
-| Ts(15 fF)/Ts(80 fF), fine range, extracted cell | at least 1.25 | 1.3295 |  | slow | 1.3295 | 1.44 | met |
-| Ts(15 fF), fast range | at most 25 | 19.253 | us | slow | 10.613 | 19.253 | met |
-| Ts(15 fF) fine range over fast range | at least 3.5, at most 6 | 4.0008 |  | hot_low | 4.0008 | 4.2649 | met |
-| largest Ts move for Cp0 steps of -20% and +20%, Cf 15 and 80 fF, extracted cell | at most 5 | 4.1816 | % | fast fine=0 | 2.7945 | 4.1816 | met |
-| energy per cell per conversion, fast range, largest cell of a row at 80, 80, 80 and 15 fF | at most 40 | 5.5132 | pJ | tt | 5.5132 | 5.5132 | met |
-| energy per cell per conversion, fine range, largest cell of a row at 80, 80, 80 and 15 fF | at most 40 | 10.36 | pJ | tt | 10.36 | 10.36 | met |
-| growth of a 15 fF cell's Ts with three 80 fF neighbours firing first | at least 30 | 45.289 | % | hot_low fine=1 | 45.289 | 197.93 | met |
-| mean of Ts(15 fF) - Ts(80 fF), fast range, feeds goal mismatch_tt_fast | no limit | 3.9533 | us | tt, mean of 30 samples | 3.9533 | 3.9533 | measured (stretch) |
-| sigma of Ts(15 fF), fast range, feeds goal mismatch_tt_fast | no limit | 0.38724 | us | tt, sigma of 30 samples | 0.38724 | 0.38724 | measured (stretch) |
-| sigma of Ts(80 fF), fast range, feeds goal mismatch_tt_fast | no limit | 0.28792 | us | tt, sigma of 30 samples | 0.28792 | 0.28792 | measured (stretch) |
-| mean of Ts(15 fF) - Ts(80 fF), fine range, feeds goal mismatch_tt_fine | no limit | 16.517 | us | tt, mean of 30 samples | 16.517 | 16.517 | measured (stretch) |
-| sigma of Ts(15 fF), fine range, feeds goal mismatch_tt_fine | no limit | 2.4246 | us | tt, sigma of 30 samples | 2.4246 | 2.4246 | measured (stretch) |
-| sigma of Ts(80 fF), fine range, feeds goal mismatch_tt_fine | no limit | 1.3805 | us | tt, sigma of 30 samples | 1.3805 | 1.3805 | measured (stretch) |
-| mean of Ts(15 fF) - Ts(80 fF), fast range, feeds goal mismatch_slow_fast | no limit | 4.6252 | us | slow, mean of 30 samples | 4.6252 | 4.6252 | measured (stretch) |
-| sigma of Ts(15 fF), fast range, feeds goal mismatch_slow_fast | no limit | 0.50882 | us | slow, sigma of 30 samples | 0.50882 | 0.50882 | measured (stretch) |
-| sigma of Ts(80 fF), fast range, feeds goal mismatch_slow_fast | no limit | 0.44974 | us | slow, sigma of 30 samples | 0.44974 | 0.44974 | measured (stretch) |
-| mean of Ts(15 fF) - Ts(80 fF), fine range, feeds goal mismatch_slow_fine | no limit | 19.887 | us | slow, mean of 30 samples | 19.887 | 19.887 | measured (stretch) |
-| sigma of Ts(15 fF), fine range, feeds goal mismatch_slow_fine | no limit | 3.6523 | us | slow, sigma of 30 samples | 3.6523 | 3.6523 | measured (stretch) |
-| sigma of Ts(80 fF), fine range, feeds goal mismatch_slow_fine | no limit | 2.2583 | us | slow, sigma of 30 samples | 2.2583 | 2.2583 | measured (stretch) |
-| whole row with logic, largest difference between a cell's code and its analog Ts at 20 MHz, fast range | at most 2 | 0.66296 | LSB | tt | 0.66296 | 0.66296 | met |
-| whole row with logic, Cf of 15, 22, 40 and 80 fF: least code step between neighbours in Cf, an overflow counting as 0 | at least 2 | 22 | LSB | fast fine=0 | 22 | 162 | met |
-| first conversion after a supply ramp against the second, Cf 15 fF, fast range | at most 2 | 0.26551 | % | hot_low | 0.10445 | 0.26551 | met (start-up rerun) |
+| Ts(15 fF)/Ts(80 fF), fast range, extracted cell | at least 1.25 | 1.3272 |  | hot_low | 1.3272 | 1.4448 | met |
+| Ts(15 fF)/Ts(80 fF), fine range, extracted cell | at least 1.25 | 1.3377 |  | hot_low | 1.3377 | 1.4563 | met |
+| Ts(15 fF), fast range | at most 25 | 20.483 | us | slow | 10.798 | 20.483 | met |
+| Ts(15 fF) fine range over fast range | at least 3.5, at most 6 | 3.6216 |  | hot_low | 3.6216 | 3.8603 | met |
+| largest Ts move for Cp0 steps of -20% and +20%, Cf 15 and 80 fF, extracted cell | at most 5 | 4.0412 | % | fast fine=1 | 2.9264 | 4.0412 | met |
+| energy per cell per conversion, fast range, largest cell of a row at 80, 80, 80 and 15 fF | at most 40 | 5.5883 | pJ | tt | 5.5883 | 5.5883 | met |
+| energy per cell per conversion, fine range, largest cell of a row at 80, 80, 80 and 15 fF | at most 40 | 10.396 | pJ | tt | 10.396 | 10.396 | met |
+| growth of a 15 fF cell's Ts with three 80 fF neighbours firing first | at least 30 | 39.631 | % | hot_low fine=0 | 39.631 | 183.09 | met |
+| mean of Ts(15 fF) - Ts(80 fF), fast range, feeds goal mismatch_tt_fast | no limit | 4.3237 | us | tt, mean of 30 samples | 4.3237 | 4.3237 | measured (stretch) |
+| sigma of Ts(15 fF), fast range, feeds goal mismatch_tt_fast | no limit | 0.2604 | us | tt, sigma of 30 samples | 0.2604 | 0.2604 | measured (stretch) |
+| sigma of Ts(80 fF), fast range, feeds goal mismatch_tt_fast | no limit | 0.23412 | us | tt, sigma of 30 samples | 0.23412 | 0.23412 | measured (stretch) |
+| mean of Ts(15 fF) - Ts(80 fF), fine range, feeds goal mismatch_tt_fine | no limit | 16.211 | us | tt, mean of 30 samples | 16.211 | 16.211 | measured (stretch) |
+| sigma of Ts(15 fF), fine range, feeds goal mismatch_tt_fine | no limit | 1.0622 | us | tt, sigma of 30 samples | 1.0622 | 1.0622 | measured (stretch) |
+| sigma of Ts(80 fF), fine range, feeds goal mismatch_tt_fine | no limit | 0.95377 | us | tt, sigma of 30 samples | 0.95377 | 0.95377 | measured (stretch) |
+| mean of Ts(15 fF) - Ts(80 fF), fast range, feeds goal mismatch_slow_fast | no limit | 5.3101 | us | slow, mean of 30 samples | 5.3101 | 5.3101 | measured (stretch) |
+| sigma of Ts(15 fF), fast range, feeds goal mismatch_slow_fast | no limit | 0.42419 | us | slow, sigma of 30 samples | 0.42419 | 0.42419 | measured (stretch) |
+| sigma of Ts(80 fF), fast range, feeds goal mismatch_slow_fast | no limit | 0.38569 | us | slow, sigma of 30 samples | 0.38569 | 0.38569 | measured (stretch) |
+| mean of Ts(15 fF) - Ts(80 fF), fine range, feeds goal mismatch_slow_fine | no limit | 20.689 | us | slow, mean of 30 samples | 20.689 | 20.689 | measured (stretch) |
+| sigma of Ts(15 fF), fine range, feeds goal mismatch_slow_fine | no limit | 2.0242 | us | slow, sigma of 30 samples | 2.0242 | 2.0242 | measured (stretch) |
+| sigma of Ts(80 fF), fine range, feeds goal mismatch_slow_fine | no limit | 2.3345 | us | slow, sigma of 30 samples | 2.3345 | 2.3345 | measured (stretch) |
+| whole row with logic, largest difference between a cell's code and its analog Ts at 20 MHz, fast range | at most 2 | 0.24036 | LSB | tt | 0.24036 | 0.24036 | met |
+| whole row with logic, Cf of 15, 22, 40 and 80 fF: least code step between neighbours in Cf, an overflow counting as 0 | at least 2 | 22 | LSB | fast fine=0 | 22 | 160 | met |
+| first conversion after a supply ramp against the second, Cf 15 fF, fast range | at most 2 | 0.19428 | % | slow | 0.12593 | 0.19428 | met |
 | closed-form dVo against the schematic, worst over Cf 15 to 80 fF | at most 10 |  | % |  |  |  | not measured |
 | real-number model against the transistors on Ts(15 fF) | at most 10 |  | % |  |  |  | not measured |
 | self-checking logic bench around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
 | outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | worst setup or hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | routing and antenna violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
-| separation of Ts(15 fF) and Ts(22 fF), fine range | at least 10 | 3.8855 | % | tt | 3.8855 | 3.8855 | missed (stretch) |
-| supply current of a disabled cell at 70 C | at most 5 | 0.20403 | nA | fast | 0.20403 | 0.20403 | met (stretch) |
+| separation of Ts(15 fF) and Ts(22 fF), fine range | at least 10 | 4.1773 | % | tt | 4.1773 | 4.1773 | missed (stretch) |
+| supply current of a disabled cell at 70 C | at most 5 | 0.2012 | nA | fast | 0.2012 | 0.2012 | met (stretch) |
 
 Margins of the binding rows on the extracted cell, worst corner against the limit:
 

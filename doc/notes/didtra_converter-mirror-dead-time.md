@@ -21,3 +21,5 @@ While VL floats at the start of TRANSFER it rises about 15 mV above VDD (ratio b
 L 1 um cut the mirror's gate area to a quarter, and the mismatch bench then showed it. On the extracted cell the goal mean(Ts15 - Ts80) - 3 (sigma15 + sigma80) fell to 0.39 us at slow in the fine range, with a sigma of Ts of 4.2% and 5.1% for the 15 fF and 80 fF cells, against 2.2 us with the longer units. The kit's Vt mismatch of 3.36 mV um gives about 1.2 mV between the 15 diode and 9 output units of 1.5 um^2 each, or about 4% of a subthreshold current at 0 C, which is most of that sigma. Dead time and mismatch trade against each other through the gate area, since both scale with it.
 
 We took L 2 um, which halves the mismatch variance of the mirror. On the extracted cell the mismatch goals came out at 2.84 us (tt, fast range), 10.16 us (tt, fine), 2.88 us (slow, fast) and 7.61 us (slow, fine), and the contrast bench gave 39.6% at hot_low in the fast range, its worst corner. Ts(15 fF) in the fast range is 20.5 us at slow, under the limit of 25 us.
+
+The longer dead time, which both ranges share, lowered the fine-to-fast ratio to 3.62 at hot_low, close to the specification's 3.5. The fine bank grew from 18 to 20 units, and the ratio bench on the extracted cell then gave 3.91 (hot_low) to 4.18 (slow).
