@@ -41,69 +41,69 @@ Every figure below comes from the extracted didtra_cell (capacitance extracted b
 
 ### Drawn cell
 
-`signoff run signoff/didtra_cell.toml` (kind analog) ended SIGNOFF PASS in the CI run of the commit that added this text: DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched (120 devices once parallel halves are merged and shorted dummies dropped, 60 nets), and the rows below met on the extraction. The planted layout fault (a missing via on Q1's gate) failed LVS, as it must. The table is spec/table.md of that run.
+`signoff run signoff/didtra_cell.toml` (kind analog) ended SIGNOFF PASS in the run of `.ci/run` on commit ae7e2d8, which differs from the commit of this text only in this README: DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched (120 devices once parallel halves are merged and shorted dummies dropped, 60 nets), and the rows below met on the extraction. The planted layout fault (a missing via on Q1's gate) failed LVS, as it must. The table is spec/table.md of that run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Ts(15 fF)/Ts(80 fF), fast range, extracted cell | at least 1.25 | 1.3272 |  | hot_low | 1.3272 | 1.4448 | met |
-| Ts(15 fF)/Ts(80 fF), fine range, extracted cell | at least 1.25 | 1.3377 |  | hot_low | 1.3377 | 1.4563 | met |
-| largest Ts move for Cp0 steps of -20% and +20%, Cf 15 and 80 fF, extracted cell | at most 5 | 4.0412 | % | fast fine=1 | 2.9264 | 4.0412 | met |
+| Ts(15 fF)/Ts(80 fF), fine range, extracted cell | at least 1.25 | 1.3374 |  | hot_low | 1.3374 | 1.4558 | met |
+| largest Ts move for Cp0 steps of -20% and +20%, Cf 15 and 80 fF, extracted cell | at most 5 | 4.0523 | % | fast fine=1 | 2.9229 | 4.0523 | met |
 
 ### Models configuration
 
-`signoff run signoff/didtra.toml` (kind models) simulates the same extraction in every bench, although its table labels the status "on the schematic". The table is spec/table.md of the same CI run. The planted circuit fault (Q2's gate on N4, drawn in the schematic and the layout alike) failed ratio_fast, as it must.
+`signoff run signoff/didtra.toml` (kind models) simulates the same extraction in every bench, although its table labels the status "on the schematic". The table is spec/table.md of the same run of `.ci/run`. The planted circuit fault (Q2's gate on N4, drawn in the schematic and the layout alike) failed ratio_fast, as it must.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Ts(15 fF)/Ts(80 fF), fast range, extracted cell | at least 1.25 | 1.3272 |  | hot_low | 1.3272 | 1.4448 | met |
-| Ts(15 fF)/Ts(80 fF), fine range, extracted cell | at least 1.25 | 1.3377 |  | hot_low | 1.3377 | 1.4563 | met |
+| Ts(15 fF)/Ts(80 fF), fine range, extracted cell | at least 1.25 | 1.3374 |  | hot_low | 1.3374 | 1.4558 | met |
 | Ts(15 fF), fast range | at most 25 | 20.483 | us | slow | 10.798 | 20.483 | met |
-| Ts(15 fF) fine range over fast range | at least 3.5, at most 6 | 3.6216 |  | hot_low | 3.6216 | 3.8603 | met |
-| largest Ts move for Cp0 steps of -20% and +20%, Cf 15 and 80 fF, extracted cell | at most 5 | 4.0412 | % | fast fine=1 | 2.9264 | 4.0412 | met |
-| energy per cell per conversion, fast range, largest cell of a row at 80, 80, 80 and 15 fF | at most 40 | 5.5883 | pJ | tt | 5.5883 | 5.5883 | met |
-| energy per cell per conversion, fine range, largest cell of a row at 80, 80, 80 and 15 fF | at most 40 | 10.396 | pJ | tt | 10.396 | 10.396 | met |
-| growth of a 15 fF cell's Ts with three 80 fF neighbours firing first | at least 30 | 39.631 | % | hot_low fine=0 | 39.631 | 183.09 | met |
-| mean of Ts(15 fF) - Ts(80 fF), fast range, feeds goal mismatch_tt_fast | no limit | 4.3237 | us | tt, mean of 30 samples | 4.3237 | 4.3237 | measured (stretch) |
-| sigma of Ts(15 fF), fast range, feeds goal mismatch_tt_fast | no limit | 0.2604 | us | tt, sigma of 30 samples | 0.2604 | 0.2604 | measured (stretch) |
-| sigma of Ts(80 fF), fast range, feeds goal mismatch_tt_fast | no limit | 0.23412 | us | tt, sigma of 30 samples | 0.23412 | 0.23412 | measured (stretch) |
-| mean of Ts(15 fF) - Ts(80 fF), fine range, feeds goal mismatch_tt_fine | no limit | 16.211 | us | tt, mean of 30 samples | 16.211 | 16.211 | measured (stretch) |
-| sigma of Ts(15 fF), fine range, feeds goal mismatch_tt_fine | no limit | 1.0622 | us | tt, sigma of 30 samples | 1.0622 | 1.0622 | measured (stretch) |
-| sigma of Ts(80 fF), fine range, feeds goal mismatch_tt_fine | no limit | 0.95377 | us | tt, sigma of 30 samples | 0.95377 | 0.95377 | measured (stretch) |
-| mean of Ts(15 fF) - Ts(80 fF), fast range, feeds goal mismatch_slow_fast | no limit | 5.3101 | us | slow, mean of 30 samples | 5.3101 | 5.3101 | measured (stretch) |
-| sigma of Ts(15 fF), fast range, feeds goal mismatch_slow_fast | no limit | 0.42419 | us | slow, sigma of 30 samples | 0.42419 | 0.42419 | measured (stretch) |
-| sigma of Ts(80 fF), fast range, feeds goal mismatch_slow_fast | no limit | 0.38569 | us | slow, sigma of 30 samples | 0.38569 | 0.38569 | measured (stretch) |
-| mean of Ts(15 fF) - Ts(80 fF), fine range, feeds goal mismatch_slow_fine | no limit | 20.689 | us | slow, mean of 30 samples | 20.689 | 20.689 | measured (stretch) |
-| sigma of Ts(15 fF), fine range, feeds goal mismatch_slow_fine | no limit | 2.0242 | us | slow, sigma of 30 samples | 2.0242 | 2.0242 | measured (stretch) |
-| sigma of Ts(80 fF), fine range, feeds goal mismatch_slow_fine | no limit | 2.3345 | us | slow, sigma of 30 samples | 2.3345 | 2.3345 | measured (stretch) |
-| whole row with logic, largest difference between a cell's code and its analog Ts at 20 MHz, fast range | at most 2 | 0.24036 | LSB | tt | 0.24036 | 0.24036 | met |
-| whole row with logic, Cf of 15, 22, 40 and 80 fF: least code step between neighbours in Cf, an overflow counting as 0 | at least 2 | 22 | LSB | fast fine=0 | 22 | 160 | met |
-| first conversion after a supply ramp against the second, Cf 15 fF, fast range | at most 2 | 0.19428 | % | slow | 0.12593 | 0.19428 | met |
+| Ts(15 fF) fine range over fast range | at least 3.5, at most 6 | 3.9099 |  | hot_low | 3.9099 | 4.1787 | met |
+| largest Ts move for Cp0 steps of -20% and +20%, Cf 15 and 80 fF, extracted cell | at most 5 | 4.0523 | % | fast fine=1 | 2.9229 | 4.0523 | met |
+| energy per cell per conversion, fast range, largest cell of a row at 80, 80, 80 and 15 fF | at most 40 | 5.5479 | pJ | tt | 5.5479 | 5.5479 | met |
+| energy per cell per conversion, fine range, largest cell of a row at 80, 80, 80 and 15 fF | at most 40 | 10.896 | pJ | tt | 10.896 | 10.896 | met |
+| growth of a 15 fF cell's Ts with three 80 fF neighbours firing first | at least 30 | 39.631 | % | hot_low fine=0 | 39.631 | 183.07 | met |
+| mean of Ts(15 fF) - Ts(80 fF), fast range, feeds goal mismatch_tt_fast | no limit | 4.3126 | us | tt, mean of 30 samples | 4.3126 | 4.3126 | measured (stretch) |
+| sigma of Ts(15 fF), fast range, feeds goal mismatch_tt_fast | no limit | 0.20233 | us | tt, sigma of 30 samples | 0.20233 | 0.20233 | measured (stretch) |
+| sigma of Ts(80 fF), fast range, feeds goal mismatch_tt_fast | no limit | 0.22389 | us | tt, sigma of 30 samples | 0.22389 | 0.22389 | measured (stretch) |
+| mean of Ts(15 fF) - Ts(80 fF), fine range, feeds goal mismatch_tt_fine | no limit | 18.066 | us | tt, mean of 30 samples | 18.066 | 18.066 | measured (stretch) |
+| sigma of Ts(15 fF), fine range, feeds goal mismatch_tt_fine | no limit | 1.5619 | us | tt, sigma of 30 samples | 1.5619 | 1.5619 | measured (stretch) |
+| sigma of Ts(80 fF), fine range, feeds goal mismatch_tt_fine | no limit | 1.0166 | us | tt, sigma of 30 samples | 1.0166 | 1.0166 | measured (stretch) |
+| mean of Ts(15 fF) - Ts(80 fF), fast range, feeds goal mismatch_slow_fast | no limit | 5.3084 | us | slow, mean of 30 samples | 5.3084 | 5.3084 | measured (stretch) |
+| sigma of Ts(15 fF), fast range, feeds goal mismatch_slow_fast | no limit | 0.32352 | us | slow, sigma of 30 samples | 0.32352 | 0.32352 | measured (stretch) |
+| sigma of Ts(80 fF), fast range, feeds goal mismatch_slow_fast | no limit | 0.34191 | us | slow, sigma of 30 samples | 0.34191 | 0.34191 | measured (stretch) |
+| mean of Ts(15 fF) - Ts(80 fF), fine range, feeds goal mismatch_slow_fine | no limit | 23.246 | us | slow, mean of 30 samples | 23.246 | 23.246 | measured (stretch) |
+| sigma of Ts(15 fF), fine range, feeds goal mismatch_slow_fine | no limit | 2.7014 | us | slow, sigma of 30 samples | 2.7014 | 2.7014 | measured (stretch) |
+| sigma of Ts(80 fF), fine range, feeds goal mismatch_slow_fine | no limit | 1.6777 | us | slow, sigma of 30 samples | 1.6777 | 1.6777 | measured (stretch) |
+| whole row with logic, largest difference between a cell's code and its analog Ts at 20 MHz, fast range | at most 2 | 0.82676 | LSB | tt | 0.82676 | 0.82676 | met |
+| whole row with logic, Cf of 15, 22, 40 and 80 fF: least code step between neighbours in Cf, an overflow counting as 0 | at least 2 | 22 | LSB | fast fine=0 | 22 | 174 | met |
+| first conversion after a supply ramp against the second, Cf 15 fF, fast range | at most 2 | 0.1919 | % | slow | 0.12593 | 0.1919 | met |
 | closed-form dVo against the schematic, worst over Cf 15 to 80 fF | at most 10 |  | % |  |  |  | not measured |
 | real-number model against the transistors on Ts(15 fF) | at most 10 |  | % |  |  |  | not measured |
 | self-checking logic bench around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
 | outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | worst setup or hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | routing and antenna violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
-| separation of Ts(15 fF) and Ts(22 fF), fine range | at least 10 | 4.1773 | % | tt | 4.1773 | 4.1773 | missed (stretch) |
+| separation of Ts(15 fF) and Ts(22 fF), fine range | at least 10 | 4.2096 | % | tt | 4.2096 | 4.2096 | missed (stretch) |
 | supply current of a disabled cell at 70 C | at most 5 | 0.2012 | nA | fast | 0.2012 | 0.2012 | met (stretch) |
 
-Margins of the binding rows on the extracted cell, worst corner against the limit:
+Margins of the binding rows on the extracted cell, worst corner against the limit, from the same run:
 
 | Row | Worst | Limit | Margin |
 |---|---|---|---|
-| ratio_fast | 1.327 (slow) | at least 1.25 | 6.1% |
-| ratio_fine | 1.330 (slow) | at least 1.25 | 6.4% |
-| ts15_fast | 19.3 us (slow) | at most 25 us | 23% |
-| fine_over_fast | 4.00 (hot_low) to 4.26 (cold_high) | 3.5 to 6 | 14% above the floor |
-| cp0_shift | 4.18% (fast, fast range) | at most 5% | 16% |
-| energy_fast, energy_fine | 5.5 pJ and 10.4 pJ (tt) | at most 40 pJ | 86% and 74% |
-| contrast_gain | 45.3% (hot_low, fine range) | at least 30% | 51% |
-| mismatch goals | mean(Ts15 - Ts80) - 3 (sigma15 + sigma80) of 1.75 us (slow, fast range) to 5.10 us (tt, fine range) | at least 0 | positive in all four |
-| row_code_error | 0.66 LSB (tt) | at most 2 LSB | 67% |
+| ratio_fast | 1.327 (hot_low) | at least 1.25 | 6.2% |
+| ratio_fine | 1.337 (hot_low) | at least 1.25 | 7.0% |
+| ts15_fast | 20.5 us (slow) | at most 25 us | 18% |
+| fine_over_fast | 3.91 (hot_low) to 4.18 (slow) | 3.5 to 6 | 12% above the floor |
+| cp0_shift | 4.05% (fast, fine range) | at most 5% | 19% |
+| energy_fast, energy_fine | 5.5 pJ and 10.9 pJ (tt) | at most 40 pJ | 86% and 73% |
+| contrast_gain | 39.6% (hot_low, fast range) | at least 30% | 32% |
+| mismatch goals, mean(Ts15 - Ts80) - 3 (sigma15 + sigma80) | 3.03 us (tt, fast range), 10.33 us (tt, fine), 3.31 us (slow, fast), 10.11 us (slow, fine) | at least 0 | positive in all four |
+| row_code_error | 0.83 LSB (tt) | at most 2 LSB | 59% |
 | row_code_step | 22 LSB (fast, fast range) | at least 2 LSB | 11 times |
-| startup_error | 0.27% (hot_low) | at most 2% | 87% |
+| startup_error | 0.19% (slow) | at most 2% | 90% |
 
-The longest conversion, a valley cell with three ridge neighbours in the fine range, lasts 144 us at slow (contrast bench), inside the 4095-count window of 204.75 us. The start-up bench also prints the order of the phase lines on the extracted cell: SENSE falls 0.52 to 1.1 ns after SETTLE rises, and DRAIN rises 0.37 to 0.79 ns after ZERO falls, the shortest at fast and the longest at slow. A conversion after 1 ms idle in RESET differs from a back-to-back one by at most 0.10%, and the idle cell draws 0.11 to 0.39 nA.
+The longest conversion, a valley cell with three ridge neighbours in the fine range, lasts 148 us at slow (contrast bench), inside the 4095-count window of 204.75 us. The start-up bench also prints the order of the phase lines on the extracted cell: SENSE falls 0.52 to 1.11 ns after SETTLE rises, and DRAIN rises 0.40 to 0.77 ns after ZERO falls, the shortest at fast and the longest at slow. A conversion after 1 ms idle in RESET differs from a back-to-back one by at most 0.02%, and the idle cell draws 0.11 to 0.40 nA.
 
 Rows not met, and every row, cell and fault not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -131,23 +131,24 @@ CPU time of each bench in the models configuration's run above, on the extracted
 
 | Bench | Runs | Longest run, min | All runs, min |
 |---|---|---|---|
-| ratio | 5 | 0.5 | 1.8 |
-| cp0 | 10 | 0.6 | 3.3 |
-| energy | 1 | 5.5 | 5.5 |
-| mismatch | 60 | 0.4 | 15.2 |
-| contrast | 10 | 3.6 | 17.2 |
-| row | 11 | 11.4 | 55.6 |
-| startup | 5 | 0.8 | 3.7 |
+| ratio | 5 | 0.5 | 2.0 |
+| cp0 | 10 | 0.7 | 4.4 |
+| energy | 1 | 5.4 | 5.4 |
+| mismatch | 60 | 0.4 | 15.5 |
+| contrast | 10 | 4.0 | 17.3 |
+| row | 11 | 13.5 | 61.0 |
+| startup | 5 | 0.8 | 3.8 |
 | disabled | 1 | 0.1 | 0.1 |
 
 | Measure | Before (schematic, first cut) | Now (extracted cell) |
 |---|---|---|
-| `signoff run signoff/didtra.toml`, wall time on 8 cores | 19 min | 17.4 min |
-| the same, CPU time | 126 min | 103 min |
-| `signoff run signoff/didtra_cell.toml`, wall and CPU time | none | 1.0 min and 5.6 min |
+| `signoff run signoff/didtra.toml`, wall time on 8 cores | 19 min | 19.9 min |
+| `signoff run signoff/didtra_cell.toml`, wall time | none | 0.9 min |
+| all simulations of both configurations, CPU time | 126 min | 115 min |
+| the whole of `.ci/run` on a clean clone, 8 cores, empty HOME | 25 min | 21.1 min |
 | `make run` on 8 cores, idle machine | 9.2 min | 7.1 min |
 
-Both configurations together take about 109 CPU minutes, against an aim of 100, and `make run` takes 7.1 minutes, against an aim of 3. The row bench dominates both. It clocks four of the kit's flip-flops and the co-simulated controller at 20 MHz, so every clock edge is a breakpoint (about 570 time points a microsecond), and its fine-range runs last 70 to 145 us of simulated time. A clock from a sine through a buffer, which sets no breakpoints, made the co-simulation fail with a time reversal in Icarus, so the breakpoints stay. The energy bench (5.5 min) runs two back-to-back conversions of two rows to the end of the second fine-range conversion. The contrast bench holds eight cells at a 10 ns step, which the shared VDDV needs (see the note on the VDDV kick).
+The simulation CPU time, 109 minutes in the models configuration and about 6 in the analog one, misses the aim of 100, and `make run` misses its aim of 3 minutes. The row bench dominates both, and after it the contrast and mismatch benches. The row bench clocks four of the kit's flip-flops and the co-simulated controller at 20 MHz, so every clock edge is a breakpoint (about 570 time points a microsecond), and its fine-range runs last 70 to 150 us of simulated time. A clock from a sine through a buffer, which sets no breakpoints, made the co-simulation fail with a time reversal in Icarus, so the breakpoints stay. The energy bench (5.4 min) runs two back-to-back conversions of two rows to the end of the second fine-range conversion. The contrast bench holds eight cells at a 10 ns step, which the shared VDDV needs (see the note on the VDDV kick). The `make run` time was taken before the mirror units grew to L 2 um and the fine bank to 20 units.
 
 ## Sizing model
 
