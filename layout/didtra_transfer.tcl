@@ -13,6 +13,21 @@ set width 26.6
 set height 20.0
 set mirror [expr {2 * $axis}]
 
+# Metal2 drops from the four devices of the pair row (taps at tap_y) down to the lower track.
+# The outer two join the upper track and the inner two the lower one.
+proc track_drops {xs tap_y upper_y lower_y} {
+    foreach x $xs {
+        via1_at $x $tap_y
+        paint_rect metal2 [expr {$x - 0.16}] [expr {$lower_y - 0.16}] [expr {$x + 0.16}] [expr {$tap_y + 0.16}]
+    }
+    foreach x [list [lindex $xs 0] [lindex $xs 3]] {
+        via1_at $x $upper_y
+    }
+    foreach x [lrange $xs 1 2] {
+        via1_at $x $lower_y
+    }
+}
+
 # RAILS
 paint_rect metal1 0 0 $width 0.6
 paint_rect metal1 0 19.4 $width $height
@@ -80,16 +95,7 @@ set drain1_y 15.5
 set drain2_y 13.55
 paint_rect metal1 6.6 [expr {$drain1_y - 0.1}] [expr {$mirror - 6.6}] [expr {$drain1_y + 0.1}]
 paint_rect metal1 6.6 [expr {$drain2_y - 0.1}] [expr {$mirror - 6.6}] [expr {$drain2_y + 0.1}]
-foreach x {7.01 10.44 16.16 19.59} {
-    via1_at $x 16.55
-    paint_rect metal2 [expr {$x - 0.16}] [expr {$drain2_y - 0.16}] [expr {$x + 0.16}] 16.71
-}
-foreach x {7.01 19.59} {
-    via1_at $x $drain1_y
-}
-foreach x {10.44 16.16} {
-    via1_at $x $drain2_y
-}
+track_drops {7.01 10.44 16.16 19.59} 16.55 $drain1_y $drain2_y
 paint_mirrored metal1 $axis 12.615 11.6 12.935 12.1
 paint_mirrored via1 $axis 12.645 11.72 12.905 11.98
 paint_mirrored metal2 $axis 12.615 11.6 12.935 [expr {$drain1_y + 0.16}]
@@ -132,16 +138,7 @@ paint_rect metal1 0.75 [expr {$n4_y - 0.1}] [expr {$mirror - 7.905}] [expr {$n4_
 paint_rect metal1 7.905 [expr {$n3_y - 0.1}] [expr {$mirror - 0.75}] [expr {$n3_y + 0.1}]
 via_stack 1.0 $n4_y metal1 metal2
 via_stack [expr {$mirror - 1.0}] $n3_y metal1 metal2
-foreach x {8.155 11.585 15.015 18.445} {
-    via1_at $x 16.11
-    paint_rect metal2 [expr {$x - 0.16}] [expr {$n3_y - 0.16}] [expr {$x + 0.16}] 16.27
-}
-foreach x {8.155 18.445} {
-    via1_at $x $n4_y
-}
-foreach x {11.585 15.015} {
-    via1_at $x $n3_y
-}
+track_drops {8.155 11.585 15.015 18.445} 16.11 $n4_y $n3_y
 
 # Sources of MS2 (N4) and MS1 (N3) cross the centre on metal1 at two heights
 via_stack 1.0 9.55 metal1 metal2
