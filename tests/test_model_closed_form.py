@@ -3,7 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from didtra_model.closed_form import (cp0_shift_pct, dvo, normalised_dvo, paper_normalised_dvo,
+from didtra_model.closed_form import (balance_gamma, cp0_shift_pct, dvo, normalised_dvo,
+                                      normalised_dvo_moving_nodes,
+                                      normalised_dvo_precharge_offset, paper_normalised_dvo,
                                       ratio_15_80, swing, thermal_voltage, ts_ratio,
                                       worst_shift_pct)
 from didtra_model.sizing import CORNERS, Design, Targets, evaluate, main, ratio_spread, size
@@ -152,6 +154,44 @@ def test_pair_that_cannot_move_raises():
 def test_bad_converter_raises(k, n, temp_c):
     with pytest.raises(ValueError):
         ts_ratio(0.0, 0.1, k, n, temp_c)
+
+
+# VARIANTS TRIED AGAINST THE EXTRACTED CELL
+
+def test_balance_gamma_by_hand():
+    assert balance_gamma(30.0, 3.0) == pytest.approx(10 / 11, abs=1e-12)  # the paper's 0.91
+    assert balance_gamma(261.0, 353.0) == pytest.approx(0.425081, abs=1e-6)  # 261/614
+    assert balance_gamma(353.0, 261.0) == pytest.approx(0.574919, abs=1e-6)
+
+
+def test_moving_nodes_by_hand():
+    # (200/250)^1.5 = 0.715542, weight 0.5 x 0.715542 = 0.357771,
+    # 1 - 0.357771 x 0.8/(1 + 0.357771 x 250/250) = 1 - 0.286217/1.357771 = 0.789201
+    assert normalised_dvo_moving_nodes(250.0, 200.0, 250.0, 1.5, 0.5) == pytest.approx(0.789201, abs=1e-6)
+    assert normalised_dvo_moving_nodes(250.0, 200.0, 1e-9, 1.5, 0.5) == \
+        pytest.approx(normalised_dvo(250.0, 200.0, 1.5, 0.5), abs=1e-9)
+    assert normalised_dvo_moving_nodes(250.0, 200.0, 500.0) > normalised_dvo_moving_nodes(250.0, 200.0, 250.0)
+
+
+def test_precharge_offset_by_hand():
+    # drives 0.2 and 0.3 V: 1 - 0.5 x 0.2^3/(0.3^2 x 0.4) = 1 - 0.5 x 0.008/0.036 = 0.888889
+    assert normalised_dvo_precharge_offset(0.3, 0.4, 0.1, 0.1, 2.0, 0.5) == pytest.approx(0.888889, abs=1e-6)
+    assert normalised_dvo_precharge_offset(0.3, 0.4, 0.0, 0.0, 1.5, 0.5) == \
+        pytest.approx(normalised_dvo(0.4, 0.3, 1.5, 0.5), abs=1e-12)  # dV = dQ/C
+
+
+@pytest.mark.parametrize("arguments", [(0.3, 0.4, 0.3, 0.1), (0.3, 0.4, 0.1, 0.45),
+                                       (-0.3, 0.4, 0.0, 0.0), (0.3, 0.4, float("nan"), 0.1),
+                                       (0.3, "0.4", 0.1, 0.1)])
+def test_precharge_offset_garbled_raises(arguments):
+    with pytest.raises(ValueError):
+        normalised_dvo_precharge_offset(*arguments)
+
+
+@pytest.mark.parametrize("c2, cp1", [(-1.0, 3.0), (30.0, 0.0), (float("nan"), 3.0), ("30", 3.0)])
+def test_balance_gamma_garbled_raises(c2, cp1):
+    with pytest.raises(ValueError):
+        balance_gamma(c2, cp1)
 
 
 # SIZING
