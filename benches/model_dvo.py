@@ -11,8 +11,8 @@ from didtra_model import spice  # noqa: E402
 from didtra_model.closed_form import (balance_gamma, normalised_dvo,  # noqa: E402
                                       normalised_dvo_moving_nodes, normalised_dvo_precharge_offset)
 from didtra_model.integration import integrate_transfer  # noqa: E402
-from didtra_model.measure import (MeasureError, alpha_law, injected_capacitance, transistors,  # noqa: E402
-                                  with_ports, worst_error_pct)
+from didtra_model.measure import (alpha_law, injected_capacitance, transistors, with_ports,  # noqa: E402
+                                  worst_error_pct)
 
 CELL = "didtra_cell"
 FINGERS_FF = (15, 22, 40, 80)
@@ -284,6 +284,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, MeasureError, ValueError, OSError) as error:
+    except (RuntimeError, ValueError, OSError) as error:
         print(f"model_dvo: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,4 +1,7 @@
 import importlib.util
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -217,3 +220,45 @@ def test_worst_error_unequal_values(order):
 def test_garbled_comparison_raises(model, simulated):
     with pytest.raises(ValueError):
         worst_error_pct(model, simulated)
+
+
+# BENCH EXIT STATUS
+
+def run_bench(environment):
+    clean = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    return subprocess.run([sys.executable, str(BENCH)], env=dict(clean, **environment),
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_bench_outside_signoff_fails():
+    result = run_bench({})
+    assert result.returncode == 1
+    assert "SIGNOFF_HEADER is not set" in result.stderr
+    assert "error_pct" not in result.stdout
+
+
+def test_bench_on_garbled_netlist_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* no models\n")
+    netlist.write_text(".subckt other a b\nr1 a b 1k\n.ends other\n")
+    result = run_bench({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                        "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"})
+    assert result.returncode == 1
+    assert "no subcircuit didtra_cell" in result.stderr
+    assert "error_pct" not in result.stdout
+
+
+def test_bench_fails_when_ngspice_fails(tmp_path):
+    # No models in the header, so ngspice cannot build the flop load and stops
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text(".param vdd=1.8\n")
+    netlist.write_text(".subckt didtra_cell VDD VSS PLATE PRE SE HOLD FINE EN VDDV OUT\n"
+                       "r2 n2 VSS 1meg\nr3 n3 VSS 1meg\nr4 n4 VSS 1meg\nr5 PLATE VSS 1meg\n"
+                       ".ends didtra_cell\n")
+    result = run_bench({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                        "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"})
+    assert result.returncode == 1
+    assert "model_dvo:" in result.stderr
+    assert "error_pct" not in result.stdout

@@ -1,0 +1,44 @@
+# Closed-form dVo against the extracted cell
+
+The model_dvo bench compares equation 21 of "A Novel Sensor Cell Architecture and Sensing Circuit Scheme for Capacitive Fingerprint Sensors" (Section III-A), carried with unequal node capacitances, with N4's drop on the extracted cell when HOLD rises. Every input of the closed form is measured by the bench at the corner: C1, C2 and Cp1 by charge injection on the cell, dQ as C2 times N2's step, and alpha from a DC sweep of the pair's own devices. Gamma is the paper's 0.5. At tt the closed form falls short of the cell by 14.2% at 15 fF, so the row (at most 10%) is missed.
+
+| Cf | C1/C2 - 1 | dVo, cell | Equation 21, gamma 0.5 | Gamma that fits the cell |
+|---|---|---|---|---|
+| 15 fF | 0.033 | 181.5 mV | 155.6 mV (-14.2%) | 0.40 |
+| 22 fF | 0.058 | 185.5 mV | 164.3 mV (-11.4%) | 0.41 |
+| 40 fF | 0.125 | 195.4 mV | 183.2 mV (-6.2%) | 0.44 |
+| 80 fF | 0.269 | 214.9 mV | 212.1 mV (-1.3%) | 0.48 |
+
+The bench measured C1 from 270 to 331 fF, C2 of 261 fF, 353 to 355 fF on each of N3 and N4, a packet of 101 fC (dQ/Cp1 of 285 mV), and alpha of 1.82 with the law's threshold at 0.77 V.
+
+## Cause
+
+The pair sized for strong inversion runs close to balance and with Cp1 above C1 and C2, which is where equation 21's fixed gamma does not hold.
+
+- Cr offsets Cp0, and Cs and Cx load both nodes alike, so C1/C2 - 1 is only 0.03 to 0.27 over the Cf range. This plays the part of Cf/Cp0 in the paper, which finds that equation 21 and the numerical integration part below 0.1, because gamma then depends on Cf. Our 15 fF and 22 fF points lie there.
+- The paper assumes Cp1 far below Cp0. Our Cp1 is 1.35 times C2, chosen so that a step of about 0.4 V keeps the pair in strong inversion while dQ/Cp1 stays below Vth. Near balance gamma tends to C2/(C2 + Cp1), which is the paper's 0.91 at Cp1 = Cp0/10 but 0.43 here.
+- The error falls from 14% to 1% as Cf grows, since the gamma term is weighted by (C2/C1)^(alpha+1), which drops from 0.91 to 0.51.
+
+Strong inversion itself is not the main cause. The sweep puts the alpha-power law's cut-off 0.17 V below the precharged sources, so only 0.22 V of the 0.39 V step on N2 lies in the law's range. The numerical integration of equations 2 to 11, which applies the law over the whole swing, still agrees with the cell within 4.9%. Body effect drops out of equation 21. With a threshold linear in the source voltage (slope eta), both the overdrive at t0 and Q2's stopping point scale by 1 + eta, so the result is unchanged. The sweep moves the source, so it folds eta into alpha and the cut-off in any case. We did not count it as an attempt.
+
+## Attempts
+
+No attempt uses a constant fitted to the cell. The bench prints each figure (error_moving_nodes_pct, error_precharge_offset_pct, error_balance_gamma_pct and error_integration_pct) beside error_pct.
+
+| Attempt | Change to equation 21 | 15 fF | 22 fF | 40 fF | 80 fF | Worst |
+|---|---|---|---|---|---|---|
+| Equation 21 | none, gamma 0.5 | -14.2% | -11.4% | -6.2% | -1.3% | 14.2% |
+| 1, moving nodes | Q1's charge raises N1 over t0 to t1, so Q1 stops once I2(0) t1/Cp1 + gamma I1(0) t1/C1 = dQ/C1 | +13.3% | +12.6% | +10.9% | +7.4% | 13.3% |
+| 2, threshold at the pair's operating point | the law's cut-off where the sweep puts it, 0.16 to 0.17 V below the precharged sources, so I1(0) and I2(0) see only the part of each step beyond it | +19.7% | +20.9% | +22.3% | +20.3% | 22.3% |
+| 3, gamma at balance | gamma = C2/(C2 + Cp1), the exact result for equal nodes | -3.4% | -1.6% | +1.7% | +3.9% | 3.9% |
+| Integration, for reference | equations 2 to 11 with the measured law and capacitances, the finger, SETTLE and 2 us of TRANSFER | -4.7% | -3.6% | -0.2% | +4.9% | 4.9% |
+
+- Attempt 1 keeps equation 12's constant I2 over t0 to t1. Near balance t1 comes close to t2 and I2 has already fallen, so the correction overshoots.
+- Attempt 2 stops Q1 once N4 has fallen by the part of N1's step beyond the cut-off, which roughly halves dVb (94 mV at 15 fF, against 163 mV on the cell's N3), while Q2 still runs through its whole step. The cell's Q1 keeps conducting below the law's cut-off just as Q2 does, so the offset belongs to neither device's stopping point.
+- Attempt 3 is the best closed form, at 3.9% (80 fF). The cell's own gamma still runs from 0.40 to 0.48 with Cf, against a fixed 0.425.
+
+The same bench at slow and fast, outside the row, which is judged at tt alone, gave 17.8% and 11.2% for equation 21, 6.1% and 3.8% for attempt 3, and 5.9% and 4.6% for the integration.
+
+## Status
+
+The row's figure is still equation 21 with the paper's gamma of 0.5, so it is missed at 14.2% and stands in the pending list with the best figure of the attempts. Taking gamma at balance into the closed form would also change the model that the sizing uses, so we have not adopted it.
