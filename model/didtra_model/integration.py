@@ -70,7 +70,7 @@ def _node_equations(cp0, cf, r_finger, c2, cp1_n3, cp1_n4, k, vth, alpha):
 
 
 # Cf holds its charge through the packet's step, then shares it with Cp0 through
-# the finger; v1_step is N1's step from its precharge level.
+# the finger. v1_step is N1's step from its precharge level.
 def _settle(cp0, cf, r_finger, settle_ns, v1_step):
     tau = r_finger * cf * cp0 / (cf + cp0)
     v_finger = v1_step * np.exp(-settle_ns / tau)

@@ -58,8 +58,9 @@ def _device(line):
                 model=model, parameters=parameters)
 
 
+# Every instance of model in cell with its gate on gate and a diffusion on source,
+# turned so that its source is that net
 def transistors(text, cell, gate, source, model="sky130_fd_pr__nfet_01v8"):
-    """Every instance of model in cell with its gate on gate and a diffusion on source."""
     _, body = _subckt_body(text, cell)
     found = []
     for line in body:
@@ -76,8 +77,8 @@ def transistors(text, cell, gate, source, model="sky130_fd_pr__nfet_01v8"):
     return found
 
 
-# Expose inner nets as extra ports, so that a bench can inject charge into them;
-# the devices and their nets stay exactly as extracted.
+# Expose inner nets as extra ports, so that a bench can inject charge into them.
+# The devices and their nets stay exactly as extracted.
 def with_ports(text, cell, nets, new_name):
     header, body = _subckt_body(text, cell)
     ports = header.split()[2:]
@@ -94,13 +95,11 @@ def with_ports(text, cell, nets, new_name):
 
 # ALPHA-POWER LAW
 
-def alpha_law(overdrive_side, current, window):
-    """Fit I = K (Vov)^alpha along a sweep where the current falls as the swept voltage rises.
-
-    For the alpha-power law I/gm = (V* - V)/alpha along the sweep, a straight line whose slope
-    gives alpha and whose root V* is the voltage where the law's current vanishes.
-    """
-    voltage = _numeric("swept voltage", overdrive_side)
+# Fit I = K (V* - V)^alpha along a sweep whose current falls as V rises. Under
+# the law I/gm = (V* - V)/alpha is a straight line, whose slope gives alpha and
+# whose root V* is where the law's current vanishes.
+def alpha_law(swept, current, window):
+    voltage = _numeric("swept voltage", swept)
     current = _numeric("current", current)
     if voltage.shape != current.shape or voltage.ndim != 1:
         raise MeasureError("the sweep's voltages and currents must be two equal 1-D arrays")
@@ -130,8 +129,8 @@ def alpha_law(overdrive_side, current, window):
 
 # CHARGE INJECTION
 
+# q over the node's step, less the reference cell's own move over the same interval
 def injected_capacitance(charge, injected, reference):
-    """C = q over the node's step, with the reference cell's own move over the same interval removed."""
     charge = float(_numeric("charge", charge))
     before, after = (float(value) for value in _numeric("injected node voltages", injected))
     reference_before, reference_after = (float(value) for value in
