@@ -1,5 +1,6 @@
 include rtl/build.mk
 include layout/layout.mk
+include flow/flow.mk
 
 # XSCHEM NETLISTS
 # xschem needs ~/.xschem to exist, or it may exit with no netlist where HOME is empty.
