@@ -119,6 +119,7 @@ Two commands do all the set-up on a fresh machine with the kit at `$PDK_ROOT`:
 |---|---|
 | `make run` | simulates the row with its controller at tt for Cf of 15, 22, 40 and 80 fF and prints each cell's Ts in counts and its code, in both ranges |
 | `make test` | builds the netlists, the cell's layout and the controller's co-simulation image, runs pytest, then `signoff run signoff/didtra.toml` and `signoff run signoff/didtra_cell.toml`, each whole |
+| `make flow` | takes the controller through the stock OpenROAD flow and prints its worst slack and violations (`make flow-png` renders the routed figure) |
 | `make layout` | draws the cell in Magic and writes build/layout/didtra_cell.gds (`make layout-NAME` draws one block alone, `make layout-png` renders the figure in doc/figures) |
 
 `.ci/run` installs what the tests use (make, patch, numpy, scipy and pytest) and calls `make test`. The simulators (ngspice, xschem, Icarus), Magic and `signoff` come with the machine, and the script stops if one is missing.
@@ -149,6 +150,12 @@ CPU time of each bench in the models configuration's run above, on the extracted
 | `make run` on 8 cores, idle machine | 9.2 min | 7.1 min |
 
 The simulation CPU time, 109 minutes in the models configuration and about 6 in the analog one, misses the aim of 100, and `make run` misses its aim of 3 minutes. The row bench dominates both, and after it the contrast and mismatch benches. The row bench clocks four of the kit's flip-flops and the co-simulated controller at 20 MHz, so every clock edge is a breakpoint (about 570 time points a microsecond), and its fine-range runs last 70 to 150 us of simulated time. A clock from a sine through a buffer, which sets no breakpoints, made the co-simulation fail with a time reversal in Icarus, so the breakpoints stay. The energy bench (5.4 min) runs two back-to-back conversions of two rows to the end of the second fine-range conversion. The contrast bench holds eight cells at a 10 ns step, which the shared VDDV needs (see the note on the VDDV kick). The `make run` time was taken before the mirror units grew to L 2 um and the fine bank to 20 units.
+
+## Controller flow
+
+The controller (rtl/didtra_control.sv) goes through the stock OpenROAD flow on sky130hd with `bash flow/run.sh` (or `make flow`), from RTL to a routed block under build/flow in about two minutes on 2 cores. The flow reads the SystemVerilog through Yosys's slang front end and repairs at two corners, ss at 100 C and 1.60 V and ff at -40 C and 1.95 V, under a 5% timing derate and a 0.2 ns hold margin. The clock is 50 ns (20 MHz). START, ENABLE, FINE_REQ and RST_N come from the host on CLK, and the asynchronous FIRED inputs have a 5 ns bound into their synchroniser. A fresh OpenROAD session then checks the final block for routing-rule and antenna violations and times both corners on the flow's extracted parasitics. The flow bench prints the results, and CI runs it.
+
+In the flow bench's run on branch work before this text, the routed block had 454 standard cells (94 flip-flops) in 5,567 um^2 on a 108.6 um square die, no routing or antenna violation, and a worst slack of 0.21 ns, a hold check between the two synchroniser stages at the fast corner. The worst setup slack was 4.37 ns, on the FIRED bound at the slow corner. Both corners use the flow's one nominal extraction. KLayout's DRC and LVS are not run on this block. `make flow-png` draws doc/figures/didtra_control_routed.png from the routed GDS.
 
 ## Sizing model
 
