@@ -155,7 +155,7 @@ The simulation CPU time, 109 minutes in the models configuration and about 6 in 
 
 The controller (rtl/didtra_control.sv) goes through the stock OpenROAD flow on sky130hd with `bash flow/run.sh` (or `make flow`), from RTL to a routed block under build/flow in about two minutes on 2 cores. The flow reads the SystemVerilog through Yosys's slang front end and repairs at two corners, ss at 100 C and 1.60 V and ff at -40 C and 1.95 V, under a 5% timing derate and a 0.2 ns hold margin. The clock is 50 ns (20 MHz). START, ENABLE, FINE_REQ and RST_N come from the host on CLK, and the asynchronous FIRED inputs have a 5 ns bound into their synchroniser. A fresh OpenROAD session then checks the final block for routing-rule and antenna violations and times both corners on the flow's extracted parasitics. The flow bench prints the results, and CI runs it.
 
-In the flow bench's run on branch work before this text, the routed block had 454 standard cells (94 flip-flops) in 5,567 um^2 on a 108.6 um square die, no routing or antenna violation, and a worst slack of 0.21 ns, a hold check between the two synchroniser stages at the fast corner. The worst setup slack was 4.37 ns, on the FIRED bound at the slow corner. Both corners use the flow's one nominal extraction. KLayout's DRC and LVS are not run on this block. `make flow-png` draws doc/figures/didtra_control_routed.png from the routed GDS.
+In the flow bench's run by `signoff sim` on commit 5d0930a, the routed block had 454 standard cells (94 flip-flops) in 5,567 um^2 on a 108.6 um square die, no routing or antenna violation, and a worst slack of 0.21 ns, a hold check between the two synchroniser stages at the fast corner. The worst setup slack was 4.37 ns, on the FIRED bound at the slow corner. Both corners use the flow's one nominal extraction. KLayout's DRC and LVS are not run on this block. `make flow-png` draws doc/figures/didtra_control_routed.png from the routed GDS.
 
 ## Sizing model
 
