@@ -19,6 +19,18 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 build/xschem/didtra_cell.spice: $(foreach name,$(BLOCKS),xschem/$(name).sch xschem/$(name).sym)
 
+# REAL-NUMBER MODEL PARAMETERS
+# The committed parameters of the model, from the block runs of the model_ts bench at tt in both ranges
+MODEL_PARAMS_RUNS    := build/model_params
+MODEL_PARAMS_COMMAND := signoff sim signoff/didtra.toml model_ts --corner tt -j 2 --out $(MODEL_PARAMS_RUNS)
+
+.PHONY: model-params
+model-params: netlists layout
+	$(MODEL_PARAMS_COMMAND)
+	PYTHONPATH=model python3 -m didtra_model.cell_parameters --svh model/didtra_cell_tt.svh \
+	  --command '$(MODEL_PARAMS_COMMAND)' \
+	  $(MODEL_PARAMS_RUNS)/spec/model_ts/tt_fine_0 $(MODEL_PARAMS_RUNS)/spec/model_ts/tt_fine_1
+
 # RUNS
 .PHONY: test signoff run
 test: cosim netlists layout

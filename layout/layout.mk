@@ -4,8 +4,9 @@
 MAGIC_RC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_BLOCKS := didtra_precharge didtra_transfer didtra_converter didtra_schmitt didtra_decode
 
+# The blocks' own GDS are extracted as cells of their own for the model's block runs.
 .PHONY: layout $(LAYOUT_BLOCKS:%=layout-%)
-layout: build/layout/didtra_cell.gds
+layout: build/layout/didtra_cell.gds $(LAYOUT_BLOCKS:%=build/layout/%.gds)
 $(LAYOUT_BLOCKS:%=layout-%): layout-%: build/layout/%.gds
 
 # One block alone, with its ports, for checking while drawing
