@@ -50,3 +50,18 @@ run: cosim netlists layout
 	  echo "fine = $$range: Cf of 15, 22, 40 and 80 fF on cells 0 to 3"; \
 	  grep '^cell' build/signoff/didtra.sim.row/spec/row/tt_fine_$$range/run.log || exit 1; \
 	done
+
+# DATASHEET
+# Runs too long for CI, recorded in doc/data: the Cf sweep, and the tables and mismatch samples
+# of a whole signoff run of both configurations (SIGNOFF names its build folder).
+SIGNOFF ?= build/signoff
+
+.PHONY: curves record plots
+curves: netlists layout
+	python3 doc/record.py curves tt slow fast
+
+record:
+	python3 doc/record.py signoff $(SIGNOFF)
+
+plots:
+	python3 doc/plots.py
