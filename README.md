@@ -26,6 +26,9 @@ DIDTRA is a dual-range capacitive sensing channel for a single-chip fingerprint 
 | didtra_cell layout | layout/didtra_cell.tcl and one script a block | the cell drawn in Magic, 60.6 um by 46.6 um (2824 um^2) |
 | didtra_row | spice/didtra_row.spice | four cells sharing PRE, SE, HOLD, FINE, EN and VDDV |
 | didtra_control | rtl/didtra_control.sv | sequencer, range latch, 12-bit counter, synchronisers, code capture |
+| controller layout | flow/ | the controller through the stock OpenROAD flow on sky130hd |
+| closed form and integration | model/didtra_model | equation 21 with unequal node capacitances, and the node equations integrated with scipy |
+| real-number model | model/didtra_cell_model.sv | one cell in SystemVerilog, with its parameters from block runs |
 
 Circuits use nfet_01v8, pfet_01v8 and cap_mim_m3_1 alone. Every device carries a short comment on its size in the schematic.
 
@@ -151,13 +154,22 @@ CPU time of each bench in the models configuration's run above, on the extracted
 
 The simulation CPU time, 109 minutes in the models configuration and about 6 in the analog one, misses the aim of 100, and `make run` misses its aim of 3 minutes. The row bench dominates both, and after it the contrast and mismatch benches. The row bench clocks four of the kit's flip-flops and the co-simulated controller at 20 MHz, so every clock edge is a breakpoint (about 570 time points a microsecond), and its fine-range runs last 70 to 150 us of simulated time. A clock from a sine through a buffer, which sets no breakpoints, made the co-simulation fail with a time reversal in Icarus, so the breakpoints stay. The energy bench (5.4 min) runs two back-to-back conversions of two rows to the end of the second fine-range conversion. The contrast bench holds eight cells at a 10 ns step, which the shared VDDV needs (see the note on the VDDV kick). The `make run` time was taken before the mirror units grew to L 2 um and the fine bank to 20 units.
 
+The row bench integrates with the trapezoidal rule and the others with Gear. We ran the row bench once each way at tt on the extracted cell, with the same tolerance, by `signoff sim` on a copy of the deck that differs only in its method, on the tree of commit 169fe59:
+
+| Range | Codes, trapezoidal | Codes, Gear | Code error, trapezoidal | Code error, Gear | Run, trapezoidal | Run, Gear |
+|---|---|---|---|---|---|---|
+| fast | 441, 290, 261, 217 | 445, 293, 263, 218 | 0.83 LSB | 1.03 LSB | 1.8 min | 2.7 min |
+| fine | 1769, 1164, 1045, 860 | 1784, 1174, 1053, 867 | 0.94 LSB | 0.99 LSB | 7.6 min | 10.4 min |
+
+Gear lengthens every Ts by 0.5% to 0.9%, and the codes follow, so the code error stays under 2 LSB both ways, since code and Ts come from the same run. The trapezoidal rule stays, for a run about 30% shorter.
+
 ## Controller flow
 
 The controller (rtl/didtra_control.sv) goes through the stock OpenROAD flow on sky130hd with `bash flow/run.sh` (or `make flow`), from RTL to a routed block under build/flow in about two minutes on 2 cores. The flow reads the SystemVerilog through Yosys's slang front end and repairs at two corners, ss at 100 C and 1.60 V and ff at -40 C and 1.95 V, under a 5% timing derate and a 0.2 ns hold margin. The clock is 50 ns (20 MHz). START, ENABLE, FINE_REQ and RST_N come from the host on CLK, and the asynchronous FIRED inputs have a 5 ns bound into their synchroniser. A fresh OpenROAD session then checks the final block for routing-rule and antenna violations and times both corners on the flow's extracted parasitics. The flow bench prints the results, and CI runs it.
 
 In the flow bench's run by `signoff sim` on commit 5d0930a, the routed block had 454 standard cells (94 flip-flops) in 5,567 um^2 on a 108.6 um square die, no routing or antenna violation, and a worst slack of 0.21 ns, a hold check between the two synchroniser stages at the fast corner. The worst setup slack was 4.37 ns, on the FIRED bound at the slow corner. Both corners use the flow's one nominal extraction. KLayout's DRC and LVS are not run on this block. `make flow-png` draws doc/figures/didtra_control_routed.png from the routed GDS.
 
-## Sizing model
+## Closed-form model
 
 `model/didtra_model` holds the closed form of equation 21 with unequal node capacitances, N1 = Cf + Cp0 + Cs + Cx and N2 = Cr + Cs + Cx, and a grid search that sizes Cx, Cs, Cr, Cp1 and the converter's k for the ratio rows and the Cp0 row together (`cd model && python3 -m didtra_model.sizing`). With alpha 1.5, gamma 0.5 and a slope factor of 1.4 it picks Cx 250 fF, Cs 8 fF, Cr 12 fF, Cp1 98 fF and k 0.5, and predicts R from 1.26 (hot_low) to 1.42 (cold_high) and a Cp0 move of at most 4.8% (cold_high).
 
@@ -166,3 +178,29 @@ The transistor pair does not follow it at those sizes. A Cs of 8 fF is below the
 `model/didtra_model/integration.py` integrates the node equations (equations 2 to 11) with the finger's 500 kOhm and the SETTLE phase. At alpha 1.5 and gamma 0.5, with Cp1 a tenth of Cp0, pytest holds it to equation 21 from Cf/Cp0 of 0.1 to 3 within (0.5 - 1/(alpha + 1)) (1 + Cf/Cp0)^-(alpha + 1) of dQ/Cp1, which means that the integration's effective gamma stays within 0.5 +- 0.1. Gamma cannot fall below 1/(alpha + 1) = 0.4, its value when I2 stays at I2(0) so that Q1's overdrive falls linearly to zero. It rises as Cf falls, to 1/(1 + Cp1/Cp0) = 0.91 at Cf = 0, and the paper finds that the two curves part below Cf/Cp0 of 0.1. There the test checks that they do part.
 
 The model_dvo bench holds equation 21 against the extracted cell at tt, with C1, C2 and Cp1 measured by charge injection on the cell and alpha (1.82) from a DC sweep of the pair's own devices. The closed form falls short by 14.2% at 15 fF and by 1.3% at 80 fF, so the row is missed. The pair, sized for strong inversion, runs near balance (C1/C2 - 1 of 0.03 to 0.27, since Cr offsets Cp0) with Cp1 1.35 times C2, whereas the paper assumes Cp1 far below Cp0. Gamma near balance is then C2/(C2 + Cp1) = 0.43 rather than 0.5. Strong inversion itself is not the main cause, since the integration with the same measured figures agrees with the cell within 4.9%. With gamma at balance the closed form agrees within 3.9%, but the specification fixes gamma at 0.5, so the row keeps that figure. The note on the closed form against the extracted cell keeps the three attempts.
+
+## Real-number model
+
+`model/didtra_cell_model.sv` is a real-number model of one cell for Icarus. It takes the pins PRE, SE, HOLD, FINE and EN, the finger capacitance CF in fF and the row's VDDV as inputs, and gives OUT and the cell's own step on VDDV (KICK), so a row is four models with VDDV the sum of their kicks. At TRANSFER it takes N4's drop for CF, turns it into Q5's current through G5, and waits for the mirror's start-up charge. It then ramps VL down at the range's load, bent by G5 following VL (see the note on that coupling). OUT rises one Schmitt delay after VL crosses a trip point that falls as cells of the row fire.
+
+The model_ts bench (`benches/model_ts.py`) measures every parameter at the corner of its run on the extracted blocks, which signoff extracts as cells of their own. It runs the pair with the converter on N4 at 15, 40 and 80 fF, the converter driven by the pair's own N4 waveform and loaded by the Schmitt block, a row of Schmitt blocks for VDDV's step, and the Schmitt block on ramps of both ranges' slopes at four VDDV levels. It then compares the model's Ts(15 fF) with the extracted cell's. In the runs of `signoff sim` at each corner on commit e8f68ef the model agreed within 1.2% to 2.7% at every corner and range, always a little early, and each run took about one CPU minute. `make model-params` writes `model/didtra_cell_tt.svh` from both tt runs for the logic bench.
+
+## Logic bench
+
+`benches/logic.sv` holds the controller, four real-number cells with the tt parameters, the row's four flip-flops and VDDV. It checks every code against the model's own Ts (the count of the first clock edge after OUT rises), in both ranges, the contrast case (a valley cell's code grows with three ridges), a cell that never fires (4095 with OVERFLOW, the others unchanged), ENABLE falling and rising in each of the five phases, a back-to-back conversion after those cases, and a reset in the middle of a conversion. The reset test counts unknown bits on every output of the controller and the cells at time zero, in reset and after it, and again around the mid-conversion reset. The flip-flops between OUT and FIRED have no reset, as the kit's, so they are left out of that count. The logic bench prints failures (188 checks) and reset_unknowns, and the controller's own bench (tests/rtl) still runs in pytest with its cases at counts 4093 to 4096.
+
+## Measurement tests
+
+The measurement lines that the benches write themselves are tested in pytest on known-answer stand-ins under tests/cases, which replace the cell and keep the bench's own lines:
+- The energy bench's integration gets a stand-in that charges its plate from VDD with 100 times the plate's current, and a load on HOLD. It must read 100 (Cp0 + Cf) VDD^2 plus the HOLD driver's 2 C VDD^2 within 3%, with the largest cell first in one row and last in the other. The bench's 10 ns step integrates the 110 ns charging edges about 1% high, and 1 ns steps bring that to 0.2%.
+- The row bench's read-out gets cells whose OUT rises a set time after SE falls, with the real co-simulated controller and XSPICE flip-flops. Each code must equal its count rounded up, the code error must equal the largest fraction left over (a different cell in each range), and the least code step must come out at either end of the row.
+- The ngspice runner of the command benches, the model_dvo and model_ts measurements and the flow's report reader have tests of their own, each with a known answer and a missing or garbled input that must fail.
+
+## Planted faults
+
+| Fault | Kind | Caught by |
+|---|---|---|
+| Q2's gate on N4, in the schematic and the layout | circuit | ratio_fast |
+| the HOLD line gated by the SE request, in the schematic and the layout | circuit, moves the model's figure | model_ts15 (the cell's Ts falls by a third, the ratio rows still hold at tt) |
+| the via from Q1's gate to N4 left out | layout | LVS of the drawn cell |
+| the code capture without its guard on cells already seen | logic | logic_failures |
