@@ -11,6 +11,9 @@ $(FLOW_GDS): rtl/didtra_control.sv flow/config.mk flow/constraint.sdc flow/final
 	bash flow/run.sh
 
 # FIGURE
-# The committed doc/figures/didtra_control_routed.png is written by this rule from the routed GDS.
+# The committed doc/figures/didtra_control_routed.png is written by this rule from the routed GDS,
+# showing metals 1 to 5 and the block's outline.
 flow-png: $(FLOW_GDS)
-	klayout -zz -rd input=$< -rd output=doc/figures/didtra_control_routed.png -r flow/render.py
+	klayout -zz -rd input=$< -rd output=doc/figures/didtra_control_routed.png \
+	  -rd properties=$(FLOW_HOME)/platforms/sky130hd/sky130hd.lyp \
+	  -rd layers=68/20,69/20,70/20,71/20,72/20,235/4 -rd size=600x600 -rd labels=0 -r layout/render.py

@@ -29,7 +29,11 @@ build/layout/didtra_cell.gds: $(wildcard layout/*.tcl)
 	@test -s $@ || { echo "no GDS for didtra_cell, see build/layout/didtra_cell.run/magic.log"; exit 1; }
 
 # FIGURE
-# The committed doc/figures/didtra_cell_layout.png is written by this rule from the cell's GDS.
+# The committed doc/figures/didtra_cell_layout.png is written by this rule from the cell's GDS,
+# showing wells, diffusion, poly, li, metals 1 to 4 and the MIM.
 .PHONY: layout-png
 layout-png: build/layout/didtra_cell.gds
-	klayout -zz -rd input=$< -rd output=doc/figures/didtra_cell_layout.png -r layout/render.py
+	klayout -zz -rd input=$< -rd output=doc/figures/didtra_cell_layout.png \
+	  -rd properties=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
+	  -rd layers=64/20,65/20,66/20,67/20,68/20,69/20,70/20,71/20,89/44 -rd size=800x640 -rd labels=1 \
+	  -r layout/render.py

@@ -1,29 +1,25 @@
-# Render the drawn cell to a PNG for the documents: klayout -zz -r layout/render.py
-# with $input (GDS) and $output (PNG) set by -rd.
-import os
-
+# Render a GDS to a PNG for the documents: klayout -zz -r layout/render.py with -rd input=GDS,
+# output=PNG, properties=LYP, layers=L/D,L/D,..., size=WIDTHxHEIGHT and labels=0 or 1.
 import pya
 
-LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
-
-# Layers shown, by GDS layer and datatype: wells, diffusion, poly, li, metals 1 to 4 and the MIM
-SHOWN = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
+width, height = (int(number) for number in size.split("x"))
+shown = {tuple(int(part) for part in item.split("/")) for item in layers.split(",")}
 
 view = pya.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
-index = view.load_layout(input, 0)
-view.load_layer_props(LAYER_PROPERTIES)
+view.set_config("text-visible", "true" if labels == "1" else "false")
+view.load_layout(input, 0)
+view.load_layer_props(properties)
 
 # HIDE EVERYTHING ELSE
 layer = view.begin_layers()
 while not layer.at_end():
-    properties = layer.current()
-    properties.visible = (properties.source_layer, properties.source_datatype) in SHOWN
-    view.set_layer_properties(layer, properties)
+    layer_properties = layer.current()
+    layer_properties.visible = (layer_properties.source_layer, layer_properties.source_datatype) in shown
+    view.set_layer_properties(layer, layer_properties)
     layer.next()
 
 view.max_hier()
 view.zoom_fit()
-view.save_image(output, 800, 640)
+view.save_image(output, width, height)
