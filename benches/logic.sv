@@ -17,6 +17,7 @@ module didtra_logic_tb;
     logic        PRE, SE, HOLD, FINE, EN, BUSY, DONE;
     logic [11:0] CODE0, CODE1, CODE2, CODE3;
     logic [3:0]  OVERFLOW;
+    logic [11:0] code [4];
 
     real  cf [4] = '{15.0, 22.0, 40.0, 80.0};
     real  kick [4];
@@ -48,6 +49,11 @@ module didtra_logic_tb;
 
     assign vddv = kick[0] + kick[1] + kick[2] + kick[3];
 
+    assign code[0] = CODE0;
+    assign code[1] = CODE1;
+    assign code[2] = CODE2;
+    assign code[3] = CODE3;
+
     always #(PERIOD / 2) CLK = ~CLK;
 
     // EXTERNAL FLOPS
@@ -76,15 +82,6 @@ module didtra_logic_tb;
             $display("FAIL at %.3f us: %s", $realtime / 1000.0, what);
         end
     endtask
-
-    function automatic int code_of(input int i);
-        case (i)
-            0: return CODE0;
-            1: return CODE1;
-            2: return CODE2;
-            default: return CODE3;
-        endcase
-    endfunction
 
     // FIRED is left out: the row's flops have no reset, and the controller synchronises them.
     function automatic int unknown_outputs;
@@ -127,21 +124,21 @@ module didtra_logic_tb;
 
     // A fired cell's code is the clock edge that first follows its OUT edge, counted from SE falling.
     task automatic check_conversion(input string name, input bit fine_range);
-        int code;
         int expected;
+        bit late;
         check(FINE === fine_range, $sformatf("%s: FINE is %b", name, FINE));
         for (int i = 0; i < 4; i++) begin
-            code = code_of(i);
             if (stuck[i]) begin
-                check(code == CODE_MAX && OVERFLOW[i] === 1'b1,
-                      $sformatf("%s: cell %0d held low reads %0d, overflow %b", name, i, code, OVERFLOW[i]));
+                check(code[i] == CODE_MAX && OVERFLOW[i] === 1'b1,
+                      $sformatf("%s: cell %0d held low reads %0d, overflow %b", name, i, code[i], OVERFLOW[i]));
             end else begin
                 check(t_fired[i] > t_sense_end, $sformatf("%s: cell %0d fired", name, i));
                 expected = $ceil((t_fired[i] - t_sense_end) / PERIOD);
-                if (expected > CODE_MAX) expected = CODE_MAX;
-                check(code == expected && OVERFLOW[i] === (expected == CODE_MAX),
+                late = expected > CODE_MAX;
+                if (late) expected = CODE_MAX;
+                check(code[i] == expected && OVERFLOW[i] === late,
                       $sformatf("%s: cell %0d code %0d, overflow %b, Ts %.1f ns gives %0d",
-                                name, i, code, OVERFLOW[i], t_fired[i] - t_sense_end, expected));
+                                name, i, code[i], OVERFLOW[i], t_fired[i] - t_sense_end, expected));
             end
         end
     endtask
@@ -150,7 +147,7 @@ module didtra_logic_tb;
         start_conversion(fine_range);
         wait_done(name);
         check_conversion(name, fine_range);
-        for (int i = 0; i < 4; i++) codes[run][i] = code_of(i);
+        for (int i = 0; i < 4; i++) codes[run][i] = code[i];
         wait_idle(name);
     endtask
 
@@ -171,7 +168,7 @@ module didtra_logic_tb;
         t_enable_fall = rising ? -1.0 : $realtime;
         wait_done(name);
         for (int i = 0; i < 4; i++) begin
-            check(code_of(i) == CODE_MAX, $sformatf("%s: cell %0d code %0d", name, i, code_of(i)));
+            check(code[i] == CODE_MAX, $sformatf("%s: cell %0d code %0d", name, i, code[i]));
             if (!rising) check(rises_after_enable[i] == 0,
                                $sformatf("%s: cell %0d fired after ENABLE fell", name, i));
         end
