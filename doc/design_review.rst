@@ -96,7 +96,7 @@ Simulating the first cut found one more fault of the plan, and the fix changed t
      - The pair decides within tens of ns of the charge step, while the finger's 500 kOhm keeps Cf out of N1 for 40 ns at 80 fF. On the pair bench dVo differed by 1.6 mV between 15 and 80 fF at tt (R near 1.02), while a Cp0 step of 6 fF moved it by 2.9 mV.
      - serious
      - A SETTLE phase of 10 clocks (PRE high, SE low, HOLD high, an unused code) replaces RELEASE. SE falls at its start while N3 and N4 are held and PMOS switches between the pair's drains and N3 and N4 are open, and the pair reconnects at its end. The pair was resized for a step of about 0.4 V, where the signal keeps its sign over the corners.
-     - ratio and cp0 benches at five corners, the pair block bench, the controller's Icarus bench (phase lengths and codes)
+     - ratio and cp0 benches at five corners, the pair run of the model_ts bench (N4's drop at 15, 40 and 80 fF on the extracted blocks), the controller's Icarus bench (phase lengths and codes)
    * - 15
      - The first SETTLE switches sat in the pair's sources. At the end of PRECHARGE their threshold with body effect, not that of Q1 and Q2, set the levels of N1 and N2, so the pair's own threshold offset was no longer cancelled. In 30 mismatch samples at tt sigma of Ts(15 fF) was 9% in the fast range against the plan's 3%.
      - serious
