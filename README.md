@@ -40,57 +40,9 @@ The cell is drawn in Magic, block by block, and the whole cell passes DRC in the
 
 ## Results
 
-Every figure below comes from the extracted didtra_cell (capacitance extracted by Magic from the drawn layout), at the five corners tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C), fast (ff, 1.98 V, 70 C), hot_low (ff, 1.62 V, 70 C) and cold_high (ss, 1.98 V, 0 C). The Where column names the corner of the worst figure.
+The datasheet ("DIDTRA datasheet") holds the table of every row, with its corner and netlist, from the run of `.ci/run` on a clean clone of commit 85f208b. In that run `signoff run signoff/didtra_cell.toml` (kind analog) ended SIGNOFF PASS: the drawn cell is DRC clean in the kit's KLayout deck and Magic's full rules, matches its schematic in LVS (120 devices once parallel halves are merged and shorted dummies dropped, 60 nets), and meets ratio_fast, ratio_fine and cp0_shift on its extraction at all five corners. `signoff run signoff/didtra.toml` (kind models) ended SIGNOFF OPEN, with model_dvo missed (14.2% at tt, limit 10%) and the stretch row resolution_fine missed. Every other row is met, and all four planted faults were caught. That configuration simulates the same extraction in every cell bench, although its table labels the status "on the schematic".
 
-### Drawn cell
-
-`signoff run signoff/didtra_cell.toml` (kind analog) ended SIGNOFF PASS in the run of `.ci/run` on commit ae7e2d8, which differs from the commit of this text only in this README: DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched (120 devices once parallel halves are merged and shorted dummies dropped, 60 nets), and the rows below met on the extraction. The planted layout fault (a missing via on Q1's gate) failed LVS, as it must. The table is spec/table.md of that run.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Ts(15 fF)/Ts(80 fF), fast range, extracted cell | at least 1.25 | 1.3272 |  | hot_low | 1.3272 | 1.4448 | met |
-| Ts(15 fF)/Ts(80 fF), fine range, extracted cell | at least 1.25 | 1.3374 |  | hot_low | 1.3374 | 1.4558 | met |
-| largest Ts move for Cp0 steps of -20% and +20%, Cf 15 and 80 fF, extracted cell | at most 5 | 4.0523 | % | fast fine=1 | 2.9229 | 4.0523 | met |
-
-### Models configuration
-
-`signoff run signoff/didtra.toml` (kind models) simulates the same extraction in every bench, although its table labels the status "on the schematic". The table is spec/table.md of the same run of `.ci/run`. The planted circuit fault (Q2's gate on N4, drawn in the schematic and the layout alike) failed ratio_fast, as it must.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Ts(15 fF)/Ts(80 fF), fast range, extracted cell | at least 1.25 | 1.3272 |  | hot_low | 1.3272 | 1.4448 | met |
-| Ts(15 fF)/Ts(80 fF), fine range, extracted cell | at least 1.25 | 1.3374 |  | hot_low | 1.3374 | 1.4558 | met |
-| Ts(15 fF), fast range | at most 25 | 20.483 | us | slow | 10.798 | 20.483 | met |
-| Ts(15 fF) fine range over fast range | at least 3.5, at most 6 | 3.9099 |  | hot_low | 3.9099 | 4.1787 | met |
-| largest Ts move for Cp0 steps of -20% and +20%, Cf 15 and 80 fF, extracted cell | at most 5 | 4.0523 | % | fast fine=1 | 2.9229 | 4.0523 | met |
-| energy per cell per conversion, fast range, largest cell of a row at 80, 80, 80 and 15 fF | at most 40 | 5.5479 | pJ | tt | 5.5479 | 5.5479 | met |
-| energy per cell per conversion, fine range, largest cell of a row at 80, 80, 80 and 15 fF | at most 40 | 10.896 | pJ | tt | 10.896 | 10.896 | met |
-| growth of a 15 fF cell's Ts with three 80 fF neighbours firing first | at least 30 | 39.631 | % | hot_low fine=0 | 39.631 | 183.07 | met |
-| mean of Ts(15 fF) - Ts(80 fF), fast range, feeds goal mismatch_tt_fast | no limit | 4.3126 | us | tt, mean of 30 samples | 4.3126 | 4.3126 | measured (stretch) |
-| sigma of Ts(15 fF), fast range, feeds goal mismatch_tt_fast | no limit | 0.20233 | us | tt, sigma of 30 samples | 0.20233 | 0.20233 | measured (stretch) |
-| sigma of Ts(80 fF), fast range, feeds goal mismatch_tt_fast | no limit | 0.22389 | us | tt, sigma of 30 samples | 0.22389 | 0.22389 | measured (stretch) |
-| mean of Ts(15 fF) - Ts(80 fF), fine range, feeds goal mismatch_tt_fine | no limit | 18.066 | us | tt, mean of 30 samples | 18.066 | 18.066 | measured (stretch) |
-| sigma of Ts(15 fF), fine range, feeds goal mismatch_tt_fine | no limit | 1.5619 | us | tt, sigma of 30 samples | 1.5619 | 1.5619 | measured (stretch) |
-| sigma of Ts(80 fF), fine range, feeds goal mismatch_tt_fine | no limit | 1.0166 | us | tt, sigma of 30 samples | 1.0166 | 1.0166 | measured (stretch) |
-| mean of Ts(15 fF) - Ts(80 fF), fast range, feeds goal mismatch_slow_fast | no limit | 5.3084 | us | slow, mean of 30 samples | 5.3084 | 5.3084 | measured (stretch) |
-| sigma of Ts(15 fF), fast range, feeds goal mismatch_slow_fast | no limit | 0.32352 | us | slow, sigma of 30 samples | 0.32352 | 0.32352 | measured (stretch) |
-| sigma of Ts(80 fF), fast range, feeds goal mismatch_slow_fast | no limit | 0.34191 | us | slow, sigma of 30 samples | 0.34191 | 0.34191 | measured (stretch) |
-| mean of Ts(15 fF) - Ts(80 fF), fine range, feeds goal mismatch_slow_fine | no limit | 23.246 | us | slow, mean of 30 samples | 23.246 | 23.246 | measured (stretch) |
-| sigma of Ts(15 fF), fine range, feeds goal mismatch_slow_fine | no limit | 2.7014 | us | slow, sigma of 30 samples | 2.7014 | 2.7014 | measured (stretch) |
-| sigma of Ts(80 fF), fine range, feeds goal mismatch_slow_fine | no limit | 1.6777 | us | slow, sigma of 30 samples | 1.6777 | 1.6777 | measured (stretch) |
-| whole row with logic, largest difference between a cell's code and its analog Ts at 20 MHz, fast range | at most 2 | 0.82676 | LSB | tt | 0.82676 | 0.82676 | met |
-| whole row with logic, Cf of 15, 22, 40 and 80 fF: least code step between neighbours in Cf, an overflow counting as 0 | at least 2 | 22 | LSB | fast fine=0 | 22 | 174 | met |
-| first conversion after a supply ramp against the second, Cf 15 fF, fast range | at most 2 | 0.1919 | % | slow | 0.12593 | 0.1919 | met |
-| closed-form dVo against the schematic, worst over Cf 15 to 80 fF | at most 10 |  | % |  |  |  | not measured |
-| real-number model against the transistors on Ts(15 fF) | at most 10 |  | % |  |  |  | not measured |
-| self-checking logic bench around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| worst setup or hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| routing and antenna violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
-| separation of Ts(15 fF) and Ts(22 fF), fine range | at least 10 | 4.2096 | % | tt | 4.2096 | 4.2096 | missed (stretch) |
-| supply current of a disabled cell at 70 C | at most 5 | 0.2012 | nA | fast | 0.2012 | 0.2012 | met (stretch) |
-
-Margins of the binding rows on the extracted cell, worst corner against the limit, from the same run:
+Margins of the binding rows on the extracted cell, worst corner against the limit, from the same run (the same figures as the run on commit ae7e2d8, since no circuit has changed since):
 
 | Row | Worst | Limit | Margin |
 |---|---|---|---|
@@ -123,36 +75,44 @@ Two commands do all the set-up on a fresh machine with the kit at `$PDK_ROOT`:
 | `make run` | simulates the row with its controller at tt for Cf of 15, 22, 40 and 80 fF and prints each cell's Ts in counts and its code, in both ranges |
 | `make test` | builds the netlists, the cell's layout and the controller's co-simulation image, runs pytest, then `signoff run signoff/didtra.toml` and `signoff run signoff/didtra_cell.toml`, each whole |
 | `make flow` | takes the controller through the stock OpenROAD flow and prints its worst slack and violations (`make flow-png` renders the routed figure) |
+| `make model-params` | runs the model_ts bench at tt in both ranges and writes the real-number model's parameters for the logic bench (model/didtra_cell_tt.svh) |
+| `make curves` | sweeps Cf from 10 to 100 fF in both ranges at tt, slow and fast on the extracted cell and records Ts in doc/data/ts_vs_cf.csv |
+| `make record SIGNOFF=DIR` | copies the tables, values and mismatch samples of a whole signoff run of both configurations (in DIR) into doc/data |
+| `make plots` | draws the datasheet's curves in doc/figures from doc/data (needs matplotlib) |
 | `make layout` | draws the cell in Magic and writes build/layout/didtra_cell.gds (`make layout-NAME` draws one block alone, `make layout-png` renders the figure in doc/figures) |
 
-`.ci/run` installs what the tests use (make, patch, numpy, scipy and pytest) and calls `make test`. The simulators (ngspice, xschem, Icarus), Magic and `signoff` come with the machine, and the script stops if one is missing.
+`.ci/run` installs what the tests use (make, patch, numpy, scipy and pytest) and calls `make test`. The simulators (ngspice, xschem, Icarus), Magic, Yosys, OpenROAD with its flow scripts ($FLOW_HOME), KLayout and `signoff` come with the machine, and the script stops if one is missing. Only `make plots` needs matplotlib, and CI does not run it.
 
 ## Bench times
 
 The benches of the cell end their transients once the last measured edge has passed (ngspice's `stop when`), and the row bench already stopped shortly after DONE. The row bench also runs with a relative tolerance of 3e-3, which took 45% off its fine-range run at tt and moved its codes by at most 0.8%.
 
-CPU time of each bench in the models configuration's run above, on the extracted cell, with eight simulations at once on 8 cores, as the file times of each run folder give it:
+Time of each bench in the models configuration's run above, as the file times of each run folder give it, with up to eight simulations at once on 8 cores. The command benches model_ts and model_dvo run two simulations at once, and a run's figure includes any time it waited for a core, so the sum exceeds the CPU time:
 
 | Bench | Runs | Longest run, min | All runs, min |
 |---|---|---|---|
-| ratio | 5 | 0.5 | 2.0 |
-| cp0 | 10 | 0.7 | 4.4 |
-| energy | 1 | 5.4 | 5.4 |
-| mismatch | 60 | 0.4 | 15.5 |
-| contrast | 10 | 4.0 | 17.3 |
-| row | 11 | 13.5 | 61.0 |
-| startup | 5 | 0.8 | 3.8 |
+| ratio | 5 | 0.7 | 2.8 |
+| cp0 | 10 | 0.9 | 5.2 |
+| energy | 1 | 6.0 | 6.0 |
+| mismatch | 60 | 0.4 | 17.8 |
+| contrast | 10 | 4.7 | 21.8 |
+| row | 11 | 19.3 | 148.6 |
+| startup | 5 | 0.8 | 3.7 |
 | disabled | 1 | 0.1 | 0.1 |
+| model_dvo | 1 | 0.3 | 0.3 |
+| model_ts | 10 | 1.0 | 8.2 |
+| logic | 1 | under 0.1 | under 0.1 |
+| flow | 1 | 1.9 | 1.9 |
 
-| Measure | Before (schematic, first cut) | Now (extracted cell) |
-|---|---|---|
-| `signoff run signoff/didtra.toml`, wall time on 8 cores | 19 min | 19.9 min |
-| `signoff run signoff/didtra_cell.toml`, wall time | none | 0.9 min |
-| all simulations of both configurations, CPU time | 126 min | 115 min |
-| the whole of `.ci/run` on a clean clone, 8 cores, empty HOME | 25 min | 21.1 min |
-| `make run` on 8 cores, idle machine | 9.2 min | 7.1 min |
+| Measure | Schematic, first cut | Extracted cell, commit ae7e2d8 | With the models, logic and flow, commit 85f208b |
+|---|---|---|---|
+| `signoff run signoff/didtra.toml`, wall time on 8 cores | 19 min | 19.9 min | 22.9 min (spec 18.8, faults 4.1) |
+| `signoff run signoff/didtra_cell.toml`, wall time | none | 0.9 min | 0.9 min |
+| the whole of `.ci/run` on a clean clone, 8 cores, empty HOME, wall time | 25 min | 21.1 min | 24.2 min |
+| the whole of `.ci/run`, CPU time (user and system) | not taken | about 116 min | 144 min |
+| `make run` on 8 cores, idle machine | 9.2 min | 7.1 min | not taken again |
 
-The simulation CPU time, 109 minutes in the models configuration and about 6 in the analog one, misses the aim of 100, and `make run` misses its aim of 3 minutes. The row bench dominates both, and after it the contrast and mismatch benches. The row bench clocks four of the kit's flip-flops and the co-simulated controller at 20 MHz, so every clock edge is a breakpoint (about 570 time points a microsecond), and its fine-range runs last 70 to 150 us of simulated time. A clock from a sine through a buffer, which sets no breakpoints, made the co-simulation fail with a time reversal in Icarus, so the breakpoints stay. The energy bench (5.4 min) runs two back-to-back conversions of two rows to the end of the second fine-range conversion. The contrast bench holds eight cells at a 10 ns step, which the shared VDDV needs (see the note on the VDDV kick). The `make run` time was taken before the mirror units grew to L 2 um and the fine bank to 20 units.
+The CPU time misses the plan's aim of 100 minutes for the simulations, and `make run` misses its aim of 3 minutes. The row bench dominates both, and after it the contrast and mismatch benches. The row bench clocks four of the kit's flip-flops and the co-simulated controller at 20 MHz, so every clock edge is a breakpoint (about 570 time points a microsecond), and its fine-range runs last 70 to 150 us of simulated time. A clock from a sine through a buffer, which sets no breakpoints, made the co-simulation fail with a time reversal in Icarus, so the breakpoints stay. The energy bench (6 min) runs two back-to-back conversions of two rows to the end of the second fine-range conversion. The contrast bench holds eight cells at a 10 ns step, which the shared VDDV needs (see the note on the VDDV kick). The `make run` time was taken before the mirror units grew to L 2 um and the fine bank to 20 units.
 
 The row bench integrates with the trapezoidal rule and the others with Gear. We ran the row bench once each way at tt on the extracted cell, with the same tolerance, by `signoff sim` on a copy of the deck that differs only in its method, on the tree of commit 169fe59:
 

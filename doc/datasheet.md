@@ -1,0 +1,136 @@
+# DIDTRA datasheet
+
+DIDTRA is a dual-range capacitive sensing channel for a single-chip fingerprint sensor, on SKY130 at 1.8 V. One row holds four sensing cells and a controller. Each cell turns the finger capacitance Cf on its sensor plate (15 to 80 fF) into a pulse width Ts, and the controller counts each Ts at 20 MHz into a 12-bit code. The sensing circuit is the cross-coupled differential charge-transfer amplifier of "A Novel Sensor Cell Architecture and Sensing Circuit Scheme for Capacitive Fingerprint Sensors" (Section III-A), so Ts depends little on the plate's own parasitic Cp0. The four cells share a contrast node VDDV, so ridge cells that fire first lengthen Ts of the valley cells still sensing (Section III-C of the same paper).
+
+| Item | Value |
+|---|---|
+| Process and devices | SKY130, nfet_01v8, pfet_01v8 and cap_mim_m3_1 (cells), sky130_fd_sc_hd (controller) |
+| Supply, temperature | 1.62 to 1.98 V, 0 to 70 C |
+| Input range | Cf of 15 to 80 fF through the finger's 500 kOhm, beside Cp0 of 30 fF |
+| Ranges | fast (navigation) and fine (enrollment), selected at each conversion |
+| Output | one 12-bit code and one overflow flag a cell, 50 ns a count |
+| Cell area | 60.6 um by 46.6 um (2824 um^2), drawn in Magic |
+| Controller area | 5,567 um^2 of standard cells on a 108.6 um square die, routed by the stock OpenROAD flow |
+| Trim | none, every figure is taken before trim |
+
+## Pins
+
+The row (spice/didtra_row.spice) and the controller (rtl/didtra_control.sv) are joined by four flip-flops of the kit (sky130_fd_sc_hd__dfxtp_1), one on each OUT, clocked with the controller.
+
+| Row pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| PLATE0 to PLATE3 | analog | sensor plate of each cell, on metal4 at the cell's top edge |
+| PRE, SE, HOLD | input | phase lines from the controller, through 1 kOhm in the benches |
+| FINE | input | fine range when high, fast range when low |
+| EN | input | cells enabled when high; low holds every cell in RESET |
+| VDDV | analog | contrast node shared by the four cells, reset to VSS in every RESET |
+| OUT0 to OUT3 | output | rises when the cell's Ts has elapsed, falls at the next RESET |
+
+| Controller port | Direction | Function |
+|---|---|---|
+| CLK | input | 20 MHz counting clock |
+| RST_N | input | asynchronous reset, low active |
+| START | input | starts a conversion when sampled high in idle |
+| FINE_REQ | input | range of the next conversion, latched at START |
+| ENABLE | input | latched at START as EN; falling while busy ends the conversion |
+| FIRED[3:0] | input | the four flip-flops' outputs, synchronised inside |
+| PRE, SE, HOLD, FINE, EN | output | phase lines of the row |
+| CODE0 to CODE3 | output | 12-bit codes, valid while DONE is high |
+| OVERFLOW[3:0] | output | set for a cell that did not fire inside the window, whose code reads 4095 |
+| BUSY, DONE | output | high during a conversion, and high from its end to the next START |
+
+## Timing
+
+A conversion runs five phases, counted in clock periods of 50 ns.
+
+| Phase | PRE | SE | HOLD | Clocks | What happens |
+|---|---|---|---|---|---|
+| RESET | 1 | 0 | 0 | 10 | the nodes are cleared and the pair's drains are open, so no DC path remains |
+| PRECHARGE | 1 | 1 | 0 | 40 | N1 and N2 charge through the pair, and Q5 auto-zeroes |
+| SETTLE | 1 | 0 | 1 | 10 | SE falls (t0), the charge packet leaves N1 and N2, and Cf settles into N1 through the finger |
+| TRANSFER | 0 | 0 | 0 | 40 | the pair reconnects and moves N4 by dVo, which G5 follows |
+| CONVERT | 0 | 0 | 1 | to the end of the window | G5 is frozen and the mirror discharges VL until the Schmitt trigger fires |
+
+Ts runs from SE falling through VDD/2 at the cell to OUT rising through VDD/2. The counter counts from the clock edge where SE falls, and a cell's code is the first count at which its flip-flop holds OUT high, taken through two synchroniser stages, so the code is Ts in counts rounded up. The window closes 4098 counts after t0, so a code of 4095 (204.75 us) is the last one that a firing cell can give, and a cell that has not fired by then reads 4095 with OVERFLOW set. The conversion ends when every cell has fired or the window has closed, and DONE then rises with the codes.
+
+## Operation
+
+In the fast range the mirror discharges a small load on VL, so Ts(15 fF) lies near 15 us at tt. The fine range switches in a bank of 20 more load units, which makes Ts about four times longer, so the codes resolve Cf about four times finer for enrollment. FINE_REQ is latched at START, so the range cannot change during a conversion.
+
+ENABLE is latched at START with FINE_REQ and held to DONE. With EN low the cells stay in RESET and draw only leakage, and the controller idles with EN low. If ENABLE falls during a conversion, the conversion ends at once with every code at 4095 and every OVERFLOW set, since a cell cut off mid-conversion would otherwise give a wrong code with no flag.
+
+## Results
+
+Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 85f208b, on 8 cores with an empty HOME, which `make record` copied into doc/data. In that run `signoff run signoff/didtra_cell.toml` (kind analog) ended SIGNOFF PASS, with the cell clean in DRC (the kit's KLayout deck and Magic's full rules), matched in LVS, and its three rows met on the extraction at every corner. `signoff run signoff/didtra.toml` (kind models) ended SIGNOFF OPEN, since only rows of the pending list failed. Its table labels the cell's rows "on the schematic", but every cell bench of that configuration simulates the extracted cell, since the cell's layout is listed.
+
+The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C), fast (ff, 1.98 V, 70 C), hot_low (ff, 1.62 V, 70 C) and cold_high (ss, 1.98 V, 0 C), with fine=0 and fine=1 naming the fast and fine range. Where names the corner of the worst figure.
+
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| Ts(15 fF)/Ts(80 fF), fast range | at least 1.25 | 1.3272 | hot_low | extracted cell | met |
+| Ts(15 fF)/Ts(80 fF), fine range | at least 1.25 | 1.3374 | hot_low | extracted cell | met |
+| Ts(15 fF), fast range | at most 25 us | 20.483 us | slow | extracted cell | met |
+| Ts(15 fF) fine range over fast range | 3.5 to 6 | 3.9099 | hot_low | extracted cell | met |
+| largest Ts move for Cp0 steps of -20% and +20%, Cf 15 and 80 fF | at most 5% | 4.0523% | fast fine=1 | extracted cell | met |
+| energy per cell per conversion, fast range, largest cell of a row at 80, 80, 80 and 15 fF | at most 40 pJ | 5.5479 pJ | tt | extracted cell | met |
+| energy per cell per conversion, fine range, same row | at most 40 pJ | 10.896 pJ | tt | extracted cell | met |
+| growth of a 15 fF cell's Ts with three 80 fF neighbours firing first | at least 30% | 39.631% | hot_low fine=0 | extracted cell | met |
+| mismatch, mean(Ts15 - Ts80) - 3 (sigma15 + sigma80), 30 samples | at least 0 | 3.03 us | tt fine=0 | extracted cell | met (table below) |
+| whole row with logic, largest difference between a code and its Ts at 20 MHz, fast range | at most 2 LSB | 0.82676 LSB | tt | extracted cells, co-simulated controller RTL | met |
+| whole row with logic, least code step between neighbours in Cf of 15, 22, 40 and 80 fF | at least 2 LSB | 22 LSB | fast fine=0 | extracted cells, co-simulated controller RTL | met |
+| first conversion after a supply ramp against the second, Cf 15 fF, fast range | at most 2% | 0.1919% | slow | extracted cell | met |
+| closed-form dVo against the cell, worst over Cf 15 to 80 fF | at most 10% | 14.239% | tt | closed form against the extracted cell | missed |
+| real-number model against the transistors on Ts(15 fF) | at most 10% | 2.692% | fast fine=1 | model with parameters from the extracted blocks, against the extracted cell | met |
+| self-checking logic bench around the model, failed checks | at most 0 | 0 | Icarus | controller RTL and four models | met |
+| outputs unknown after reset | at most 0 | 0 | Icarus | controller RTL and four models | met |
+| worst setup or hold slack of the routed logic, 5% derate | at least 0 ns | 0.2077 ns | ff, -40 C, 1.95 V (hold) | routed controller | met |
+| routing and antenna violations of the routed logic | at most 0 | 0 | routed once | routed controller | met |
+| separation of Ts(15 fF) and Ts(22 fF), fine range (stretch) | at least 10% | 4.2096% | tt | extracted cell | missed |
+| supply current of a disabled cell at 70 C (stretch) | at most 5 nA | 0.2012 nA | fast | extracted cell | met |
+
+The mismatch criterion of the specification is judged as four goals over the 30 fixed-seed samples at tt and at slow, each of the rows below being printed as a stretch figure.
+
+| Corner, range | mean(Ts15 - Ts80) | sigma15 | sigma80 | mean - 3 (sigma15 + sigma80) |
+|---|---|---|---|---|
+| tt, fast | 4.3126 us | 0.20233 us | 0.22389 us | 3.03 us |
+| tt, fine | 18.066 us | 1.5619 us | 1.0166 us | 10.33 us |
+| slow, fast | 5.3084 us | 0.32352 us | 0.34191 us | 3.31 us |
+| slow, fine | 23.246 us | 2.7014 us | 1.6777 us | 10.11 us |
+
+The planted faults of the same run were all caught: Q2's gate on N4 failed ratio_fast, the HOLD line gated by the SE request failed model_ts15, the code capture without its guard on cells already seen failed logic_failures, and the missing via on Q1's gate failed LVS of the drawn cell.
+
+## Curves
+
+Ts against Cf in both ranges at tt, slow and fast, on the extracted cell, from `make curves` (benches/sweep.sp, eight cells from 10 to 100 fF, recorded in doc/data/ts_vs_cf.csv). The grey line is the 25 us limit on Ts(15 fF) in the fast range.
+
+![Ts against Cf](figures/ts_vs_cf.png)
+
+The largest Ts move for Cp0 steps of -20% and +20% at Cf of 15 and 80 fF, at every corner (cp0 bench), against the 5% limit.
+
+![Cp0 move](figures/cp0_shift.png)
+
+The growth of a 15 fF cell's Ts with three 80 fF neighbours firing first, at every corner (contrast bench), against the 30% limit. At slow in the fast range the valley cell's Ts nearly triples, since the starved trigger is most sensitive to VDDV there.
+
+![Contrast growth](figures/contrast_gain.png)
+
+Ts(15 fF) and Ts(80 fF) of the 30 mismatch samples at tt and slow, in both ranges (mismatch bench). The two groups stay apart in every sample.
+
+![Mismatch spread](figures/mismatch.png)
+
+The cell as drawn (wells, diffusion, poly, li, metals 1 to 4 and the MIM plates), 60.6 um by 46.6 um, and the routed controller (metals 1 to 5), 108.6 um square.
+
+![Cell layout](figures/didtra_cell_layout.png)
+
+![Routed controller](figures/didtra_control_routed.png)
+
+`make plots` draws the four curves from doc/data, `make layout-png` and `make flow-png` the two layouts.
+
+## Not met
+
+| Item | Figure | Reason |
+|---|---|---|
+| closed-form dVo against the cell (model_dvo) | 14.2% at tt, limit 10% | Equation 21 with the paper's gamma of 0.5 falls short at 15 fF, where the pair runs near balance with Cp1 above C2. Three attempts at a better closed form are recorded in the note on the closed form against the extracted cell, the best at 3.9% with gamma at balance, which the specification's gamma of 0.5 leaves unadopted. |
+| separation of 15 and 22 fF in the fine range (stretch) | 4.2% at tt, aim 10% | The Cx that holds the Cp0 move under 5% also flattens Ts against Cf, and the plan expects this row unmet beside the Cp0 row. |
+| cell area (aim of the plan) | 2824 um^2, aim 2500 um^2 | The MIM plates must keep 1.34 um from unrelated metal3, which sets most of the area. |
+| CPU time of all simulations (aim of the plan) | about 140 CPU minutes for the whole of `.ci/run`, aim 100 for the simulations | The row bench clocks four flip-flops and the co-simulated controller at 20 MHz, so every clock edge is a breakpoint. |
