@@ -127,7 +127,7 @@ Gear lengthens every Ts by 0.5% to 0.9%, and the codes follow, so the code error
 
 The controller (rtl/didtra_control.sv) goes through the stock OpenROAD flow on sky130hd with `bash flow/run.sh` (or `make flow`), from RTL to a routed block under build/flow in about two minutes on 2 cores. The flow reads the SystemVerilog through Yosys's slang front end and repairs at two corners, ss at 100 C and 1.60 V and ff at -40 C and 1.95 V, under a 5% timing derate and a 0.2 ns hold margin. The clock is 50 ns (20 MHz). START, ENABLE, FINE_REQ and RST_N come from the host on CLK, and the asynchronous FIRED inputs have a 5 ns bound into their synchroniser. A fresh OpenROAD session then checks the final block for routing-rule and antenna violations and times both corners on the flow's extracted parasitics. The flow bench prints the results, and CI runs it.
 
-In the flow bench's run by `signoff sim` on commit 5d0930a, the routed block had 454 standard cells (94 flip-flops) in 5,567 um^2 on a 108.6 um square die, no routing or antenna violation, and a worst slack of 0.21 ns, a hold check between the two synchroniser stages at the fast corner. The worst setup slack was 4.37 ns, on the FIRED bound at the slow corner. Both corners use the flow's one nominal extraction. KLayout's DRC and LVS are not run on this block. `make flow-png` draws doc/figures/didtra_control_routed.png from the routed GDS.
+In the run of `.ci/run` on commit 85f208b, the routed block had 454 standard cells (94 flip-flops) in 5,567 um^2 on a 108.6 um square die, no routing or antenna violation, and a worst slack of 0.21 ns, a hold check between the two synchroniser stages at the fast corner. The worst setup slack was 4.37 ns, on the FIRED bound at the slow corner. Both corners use the flow's one nominal extraction. KLayout's DRC and LVS are not run on this block. `make flow-png` draws doc/figures/didtra_control_routed.png from the routed GDS.
 
 ## Closed-form model
 
@@ -143,7 +143,7 @@ The model_dvo bench holds equation 21 against the extracted cell at tt, with C1,
 
 `model/didtra_cell_model.sv` is a real-number model of one cell for Icarus. It takes the pins PRE, SE, HOLD, FINE and EN, the finger capacitance CF in fF and the row's VDDV as inputs, and gives OUT and the cell's own step on VDDV (KICK), so a row is four models with VDDV the sum of their kicks. At TRANSFER it takes N4's drop for CF, turns it into Q5's current through G5, and waits for the mirror's start-up charge. It then ramps VL down at the range's load, bent by G5 following VL (see the note on that coupling). OUT rises one Schmitt delay after VL crosses a trip point that falls as cells of the row fire.
 
-The model_ts bench (`benches/model_ts.py`) measures every parameter at the corner of its run on the extracted blocks, which signoff extracts as cells of their own. It runs the pair with the converter on N4 at 15, 40 and 80 fF, the converter driven by the pair's own N4 waveform and loaded by the Schmitt block, a row of Schmitt blocks for VDDV's step, and the Schmitt block on ramps of both ranges' slopes at four VDDV levels. It then compares the model's Ts(15 fF) with the extracted cell's. In the runs of `signoff sim` at each corner on commit e8f68ef the model agreed within 1.2% to 2.7% at every corner and range, always a little early, and each run took about one CPU minute. `make model-params` writes `model/didtra_cell_tt.svh` from both tt runs for the logic bench.
+The model_ts bench (`benches/model_ts.py`) measures every parameter at the corner of its run on the extracted blocks, which signoff extracts as cells of their own. It runs the pair with the converter on N4 at 15, 40 and 80 fF, the converter driven by the pair's own N4 waveform and loaded by the Schmitt block, a row of Schmitt blocks for VDDV's step, and the Schmitt block on ramps of both ranges' slopes at four VDDV levels. It then compares the model's Ts(15 fF) with the extracted cell's. In the run of `.ci/run` on commit 85f208b the model agreed with the extracted cell within 1.2% to 2.7% at every corner and range (the worst at fast in the fine range), always a little early, and each run took about one CPU minute. `make model-params` writes `model/didtra_cell_tt.svh` from both tt runs for the logic bench.
 
 ## Logic bench
 

@@ -98,6 +98,16 @@ The mismatch criterion of the specification is judged as four goals over the 30 
 | slow, fast | 5.3084 us | 0.32352 us | 0.34191 us | 3.31 us |
 | slow, fine | 23.246 us | 2.7014 us | 1.6777 us | 10.11 us |
 
+The real-number model's Ts(15 fF) against the extracted cell's, from the model_ts bench of the same run, with the model's parameters taken at each corner from block runs on the extracted blocks:
+
+| Corner | Fast range, model | Fast range, cell | Error | Fine range, model | Fine range, cell | Error |
+|---|---|---|---|---|---|---|
+| tt | 14.82 us | 15.02 us | 1.36% | 59.76 us | 60.50 us | 1.23% |
+| slow | 20.17 us | 20.48 us | 1.52% | 84.41 us | 85.62 us | 1.41% |
+| fast | 10.56 us | 10.80 us | 2.27% | 41.14 us | 42.27 us | 2.69% |
+| hot_low | 15.59 us | 15.81 us | 1.43% | 60.91 us | 61.83 us | 1.49% |
+| cold_high | 13.20 us | 13.44 us | 1.78% | 55.08 us | 55.92 us | 1.50% |
+
 The planted faults of the same run were all caught: Q2's gate on N4 failed ratio_fast, the HOLD line gated by the SE request failed model_ts15, the code capture without its guard on cells already seen failed logic_failures, and the missing via on Q1's gate failed LVS of the drawn cell.
 
 ## Curves
