@@ -53,6 +53,7 @@ def read_sweep(log):
 
 
 def record_curves(corners):
+    note = generated_note("make curves")
     configuration = sweep_configuration()
     rows = []
     for corner in corners:
@@ -65,7 +66,7 @@ def record_curves(corners):
 
     DATA.mkdir(parents=True, exist_ok=True)
     with open(DATA / "ts_vs_cf.csv", "w", newline="") as handle:
-        handle.write(generated_note("make curves"))
+        handle.write(note)
         writer = csv.writer(handle)
         writer.writerow(["corner", "range", "cf_ff", "ts_us"])
         writer.writerows(rows)
