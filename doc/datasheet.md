@@ -23,7 +23,7 @@ The row (spice/didtra_row.spice) and the controller (rtl/didtra_control.sv) are 
 | PLATE0 to PLATE3 | analog | sensor plate of each cell, on metal4 at the cell's top edge |
 | PRE, SE, HOLD | input | phase lines from the controller, through 1 kOhm in the benches |
 | FINE | input | fine range when high, fast range when low |
-| EN | input | cells enabled when high; low holds every cell in RESET |
+| EN | input | cells enabled when high, every cell held in RESET when low |
 | VDDV | analog | contrast node shared by the four cells, reset to VSS in every RESET |
 | OUT0 to OUT3 | output | rises when the cell's Ts has elapsed, falls at the next RESET |
 
@@ -33,7 +33,7 @@ The row (spice/didtra_row.spice) and the controller (rtl/didtra_control.sv) are 
 | RST_N | input | asynchronous reset, low active |
 | START | input | starts a conversion when sampled high in idle |
 | FINE_REQ | input | range of the next conversion, latched at START |
-| ENABLE | input | latched at START as EN; falling while busy ends the conversion |
+| ENABLE | input | latched at START as EN, and ends the conversion if it falls while busy |
 | FIRED[3:0] | input | the four flip-flops' outputs, synchronised inside |
 | PRE, SE, HOLD, FINE, EN | output | phase lines of the row |
 | CODE0 to CODE3 | output | 12-bit codes, valid while DONE is high |
@@ -52,7 +52,7 @@ A conversion runs five phases, counted in clock periods of 50 ns.
 | TRANSFER | 0 | 0 | 0 | 40 | the pair reconnects and moves N4 by dVo, which G5 follows |
 | CONVERT | 0 | 0 | 1 | to the end of the window | G5 is frozen and the mirror discharges VL until the Schmitt trigger fires |
 
-Ts runs from SE falling through VDD/2 at the cell to OUT rising through VDD/2. The counter counts from the clock edge where SE falls, and a cell's code is the first count at which its flip-flop holds OUT high, taken through two synchroniser stages, so the code is Ts in counts rounded up. The window closes 4098 counts after t0, so a code of 4095 (204.75 us) is the last one that a firing cell can give, and a cell that has not fired by then reads 4095 with OVERFLOW set. The conversion ends when every cell has fired or the window has closed, and DONE then rises with the codes.
+Ts runs from SE falling through VDD/2 at the cell to OUT rising through VDD/2. The counter counts from the clock edge where SE falls. A cell's code is the count of the first clock edge after its OUT rises, since the controller takes off the delay of the flip-flop and its two synchroniser stages, so the code is Ts in counts rounded up. The window closes 4098 counts after t0, so that a cell firing at count 4095 (204.75 us) still reads 4095 with OVERFLOW clear, and a cell that has not fired by then reads 4095 with OVERFLOW set. The conversion ends when every cell has fired or the window has closed, and DONE then rises with the codes.
 
 ## Operation
 
@@ -89,7 +89,7 @@ The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C), fast (ff, 1.98 V, 70 C
 | separation of Ts(15 fF) and Ts(22 fF), fine range (stretch) | at least 10% | 4.2096% | tt | extracted cell | missed |
 | supply current of a disabled cell at 70 C (stretch) | at most 5 nA | 0.2012 nA | fast | extracted cell | met |
 
-The mismatch criterion of the specification is judged as four goals over the 30 fixed-seed samples at tt and at slow, each of the rows below being printed as a stretch figure.
+The mismatch criterion of the specification is judged as four goals over the 30 fixed-seed samples at tt and at slow. The figures below feed them, and each is printed as a stretch row.
 
 | Corner, range | mean(Ts15 - Ts80) | sigma15 | sigma80 | mean - 3 (sigma15 + sigma80) |
 |---|---|---|---|---|
@@ -112,23 +112,23 @@ The planted faults of the same run were all caught: Q2's gate on N4 failed ratio
 
 ## Curves
 
-Ts against Cf in both ranges at tt, slow and fast, on the extracted cell, from `make curves` (benches/sweep.sp, eight cells from 10 to 100 fF, recorded in doc/data/ts_vs_cf.csv). The grey line is the 25 us limit on Ts(15 fF) in the fast range.
+The first figure shows Ts against Cf in both ranges at tt, slow and fast, on the extracted cell. `make curves` recorded it in doc/data/ts_vs_cf.csv with benches/sweep.sp, which holds eight cells from 10 to 100 fF. The grey line is the 25 us limit on Ts(15 fF) in the fast range.
 
 ![Ts against Cf](figures/ts_vs_cf.png)
 
-The largest Ts move for Cp0 steps of -20% and +20% at Cf of 15 and 80 fF, at every corner (cp0 bench), against the 5% limit.
+The next three come from the recorded run. The cp0 bench gives the largest Ts move for Cp0 steps of -20% and +20% at Cf of 15 and 80 fF, against the 5% limit.
 
 ![Cp0 move](figures/cp0_shift.png)
 
-The growth of a 15 fF cell's Ts with three 80 fF neighbours firing first, at every corner (contrast bench), against the 30% limit. At slow in the fast range the valley cell's Ts nearly triples, since the starved trigger is most sensitive to VDDV there.
+The contrast bench gives the growth of a 15 fF cell's Ts with three 80 fF neighbours firing first, against the 30% limit. At slow in the fast range the valley cell's Ts nearly triples, since the starved trigger is most sensitive to VDDV there.
 
 ![Contrast growth](figures/contrast_gain.png)
 
-Ts(15 fF) and Ts(80 fF) of the 30 mismatch samples at tt and slow, in both ranges (mismatch bench). The two groups stay apart in every sample.
+The mismatch bench gives Ts(15 fF) and Ts(80 fF) of 30 samples at tt and slow in both ranges. The two groups stay apart in every sample.
 
 ![Mismatch spread](figures/mismatch.png)
 
-The cell as drawn (wells, diffusion, poly, li, metals 1 to 4 and the MIM plates), 60.6 um by 46.6 um, and the routed controller (metals 1 to 5), 108.6 um square.
+The last two show the cell as drawn (wells, diffusion, poly, li, metals 1 to 4 and the MIM plates), 60.6 um by 46.6 um, and the routed controller (metals 1 to 5), 108.6 um square.
 
 ![Cell layout](figures/didtra_cell_layout.png)
 
