@@ -237,13 +237,17 @@ def test_bench_outside_signoff_fails():
     assert "error_pct" not in result.stdout
 
 
+def run_bench_on(folder, header_text, netlist_text):
+    header = folder / "header.spice"
+    netlist = folder / "cells.spice"
+    header.write_text(header_text)
+    netlist.write_text(netlist_text)
+    return run_bench({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                      "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.8"})
+
+
 def test_bench_on_garbled_netlist_fails(tmp_path):
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
-    header.write_text("* no models\n")
-    netlist.write_text(".subckt other a b\nr1 a b 1k\n.ends other\n")
-    result = run_bench({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
-                        "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"})
+    result = run_bench_on(tmp_path, "* no models\n", ".subckt other a b\nr1 a b 1k\n.ends other\n")
     assert result.returncode == 1
     assert "no subcircuit didtra_cell" in result.stderr
     assert "error_pct" not in result.stdout
@@ -251,14 +255,10 @@ def test_bench_on_garbled_netlist_fails(tmp_path):
 
 def test_bench_fails_when_ngspice_fails(tmp_path):
     # No models in the header, so ngspice cannot build the flop load and stops
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
-    header.write_text(".param vdd=1.8\n")
-    netlist.write_text(".subckt didtra_cell VDD VSS PLATE PRE SE HOLD FINE EN VDDV OUT\n"
-                       "r2 n2 VSS 1meg\nr3 n3 VSS 1meg\nr4 n4 VSS 1meg\nr5 PLATE VSS 1meg\n"
-                       ".ends didtra_cell\n")
-    result = run_bench({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
-                        "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"})
+    result = run_bench_on(tmp_path, ".param vdd=1.8\n",
+                          ".subckt didtra_cell VDD VSS PLATE PRE SE HOLD FINE EN VDDV OUT\n"
+                          "r2 n2 VSS 1meg\nr3 n3 VSS 1meg\nr4 n4 VSS 1meg\nr5 PLATE VSS 1meg\n"
+                          ".ends didtra_cell\n")
     assert result.returncode == 1
     assert "model_dvo:" in result.stderr
     assert "error_pct" not in result.stdout

@@ -161,6 +161,6 @@ The measurement lines that the benches write themselves are tested in pytest on 
 | Fault | Kind | Caught by |
 |---|---|---|
 | Q2's gate on N4, in the schematic and the layout | circuit | ratio_fast |
-| the HOLD line gated by the SE request, in the schematic and the layout | circuit, moves the model's figure | model_ts15 (the cell's Ts falls by a third, the ratio rows still hold at tt) |
+| the HOLD line gated by the SE request, in the schematic and the layout | circuit, moves the model's figure | model_ts15 (at tt the cell's Ts(15 fF) falls by 28% in the fast range and 36% in the fine range, and the ratio rows still hold) |
 | the via from Q1's gate to N4 left out | layout | LVS of the drawn cell |
 | the code capture without its guard on cells already seen | logic | logic_failures |
