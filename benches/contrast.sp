@@ -18,8 +18,8 @@ xridge_plate2 ridge_plate2 didtra_plate cf=80f
 xridge_plate3 ridge_plate3 didtra_plate cf=15f
 rridge_pre pre_drive ridge_pre 1k
 rridge_se se_drive ridge_se 1k
-rridge_hold hold_drive ridge_hold 1k
-xridge vdd 0 ridge_plate0 ridge_plate1 ridge_plate2 ridge_plate3 ridge_pre ridge_se ridge_hold fine en
+rridge_track track_drive ridge_track 1k
+xridge vdd 0 ridge_plate0 ridge_plate1 ridge_plate2 ridge_plate3 ridge_pre ridge_se ridge_track fine en
 + ridge_vddv ridge_out0 ridge_out1 ridge_out2 ridge_out3 didtra_row
 xridge_flop0 clk ridge_out0 0 0 vdd vdd ridge_q0 sky130_fd_sc_hd__dfxtp_1
 xridge_flop1 clk ridge_out1 0 0 vdd vdd ridge_q1 sky130_fd_sc_hd__dfxtp_1
@@ -33,8 +33,8 @@ xvalley_plate2 valley_plate2 didtra_plate cf=15f
 xvalley_plate3 valley_plate3 didtra_plate cf=15f
 rvalley_pre pre_drive valley_pre 1k
 rvalley_se se_drive valley_se 1k
-rvalley_hold hold_drive valley_hold 1k
-xvalley vdd 0 valley_plate0 valley_plate1 valley_plate2 valley_plate3 valley_pre valley_se valley_hold fine en
+rvalley_track track_drive valley_track 1k
+xvalley vdd 0 valley_plate0 valley_plate1 valley_plate2 valley_plate3 valley_pre valley_se valley_track fine en
 + valley_vddv valley_out0 valley_out1 valley_out2 valley_out3 didtra_row
 xvalley_flop0 clk valley_out0 0 0 vdd vdd valley_q0 sky130_fd_sc_hd__dfxtp_1
 xvalley_flop1 clk valley_out1 0 0 vdd vdd valley_q1 sky130_fd_sc_hd__dfxtp_1

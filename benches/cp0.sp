@@ -11,12 +11,12 @@ vfine fine 0 {fine*vdd}
 vclk clk 0 0
 
 * CELLS
-xc15_24 vdd fine out_c15_24 pre_drive se_drive hold_drive clk bench_cell cf=15f cp0=24f
-xc15_30 vdd fine out_c15_30 pre_drive se_drive hold_drive clk bench_cell cf=15f cp0=30f
-xc15_36 vdd fine out_c15_36 pre_drive se_drive hold_drive clk bench_cell cf=15f cp0=36f
-xc80_24 vdd fine out_c80_24 pre_drive se_drive hold_drive clk bench_cell cf=80f cp0=24f
-xc80_30 vdd fine out_c80_30 pre_drive se_drive hold_drive clk bench_cell cf=80f cp0=30f
-xc80_36 vdd fine out_c80_36 pre_drive se_drive hold_drive clk bench_cell cf=80f cp0=36f
+xc15_24 vdd fine out_c15_24 pre_drive se_drive track_drive clk bench_cell cf=15f cp0=24f
+xc15_30 vdd fine out_c15_30 pre_drive se_drive track_drive clk bench_cell cf=15f cp0=30f
+xc15_36 vdd fine out_c15_36 pre_drive se_drive track_drive clk bench_cell cf=15f cp0=36f
+xc80_24 vdd fine out_c80_24 pre_drive se_drive track_drive clk bench_cell cf=80f cp0=24f
+xc80_30 vdd fine out_c80_30 pre_drive se_drive track_drive clk bench_cell cf=80f cp0=30f
+xc80_36 vdd fine out_c80_36 pre_drive se_drive track_drive clk bench_cell cf=80f cp0=36f
 
 .control
 set num_threads=1

@@ -12,13 +12,13 @@ vclk clk 0 0
 ven_drive en_drive 0 pwl(0 {vdd} 40u {vdd} 40.001u 0)
 rpre pre_drive pre 1k
 rse se_drive se 1k
-rhold hold_drive hold 1k
+rtrack track_drive track 1k
 ren en_drive en 1k
 
 * CELL
 vcell vdd cell_vdd 0
 xplate plate didtra_plate cf=15f
-xcell cell_vdd 0 plate pre se hold 0 en vddv out didtra_cell
+xcell cell_vdd 0 plate pre se track 0 en vddv out didtra_cell
 xflop clk out 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 
 .control

@@ -11,10 +11,10 @@ vclk clk 0 0
 * CELLS
 vfast fast 0 0
 vfine fine 0 {vdd}
-xfast15 vdd fast out_fast15 pre_drive se_drive hold_drive clk bench_cell cf=15f
-xfast80 vdd fast out_fast80 pre_drive se_drive hold_drive clk bench_cell cf=80f
-xfine15 vdd fine out_fine15 pre_drive se_drive hold_drive clk bench_cell cf=15f
-xfine80 vdd fine out_fine80 pre_drive se_drive hold_drive clk bench_cell cf=80f
+xfast15 vdd fast out_fast15 pre_drive se_drive track_drive clk bench_cell cf=15f
+xfast80 vdd fast out_fast80 pre_drive se_drive track_drive clk bench_cell cf=80f
+xfine15 vdd fine out_fine15 pre_drive se_drive track_drive clk bench_cell cf=15f
+xfine80 vdd fine out_fine80 pre_drive se_drive track_drive clk bench_cell cf=80f
 
 .control
 set num_threads=1

@@ -11,14 +11,14 @@ vfine fine 0 {fine*vdd}
 vclk clk 0 0
 
 * CELLS
-xc10 vdd fine out_c10 pre_drive se_drive hold_drive clk bench_cell cf=10f
-xc15 vdd fine out_c15 pre_drive se_drive hold_drive clk bench_cell cf=15f
-xc22 vdd fine out_c22 pre_drive se_drive hold_drive clk bench_cell cf=22f
-xc30 vdd fine out_c30 pre_drive se_drive hold_drive clk bench_cell cf=30f
-xc40 vdd fine out_c40 pre_drive se_drive hold_drive clk bench_cell cf=40f
-xc55 vdd fine out_c55 pre_drive se_drive hold_drive clk bench_cell cf=55f
-xc80 vdd fine out_c80 pre_drive se_drive hold_drive clk bench_cell cf=80f
-xc100 vdd fine out_c100 pre_drive se_drive hold_drive clk bench_cell cf=100f
+xc10 vdd fine out_c10 pre_drive se_drive track_drive clk bench_cell cf=10f
+xc15 vdd fine out_c15 pre_drive se_drive track_drive clk bench_cell cf=15f
+xc22 vdd fine out_c22 pre_drive se_drive track_drive clk bench_cell cf=22f
+xc30 vdd fine out_c30 pre_drive se_drive track_drive clk bench_cell cf=30f
+xc40 vdd fine out_c40 pre_drive se_drive track_drive clk bench_cell cf=40f
+xc55 vdd fine out_c55 pre_drive se_drive track_drive clk bench_cell cf=55f
+xc80 vdd fine out_c80 pre_drive se_drive track_drive clk bench_cell cf=80f
+xc100 vdd fine out_c100 pre_drive se_drive track_drive clk bench_cell cf=100f
 
 .control
 set num_threads=1

@@ -29,8 +29,8 @@ def energy_deck(cell_text, fine_last_cf="120f"):
                         f".param vdd={VDD}\n.include known_cell.inc")
 
     # A larger last cell in the fine row puts the largest energy last there and first in the fast row
-    deck = deck.replace("fine_out3 pre_drive se_drive hold_drive clk vdd energy_cell cf=15f",
-                        f"fine_out3 pre_drive se_drive hold_drive clk vdd energy_cell cf={fine_last_cf}")
+    deck = deck.replace("fine_out3 pre_drive se_drive track_drive clk vdd energy_cell cf=15f",
+                        f"fine_out3 pre_drive se_drive track_drive clk vdd energy_cell cf={fine_last_cf}")
     return absolute_includes(deck), cell_text
 
 
@@ -40,19 +40,19 @@ def run_energy(folder, cell_text, **options):
     return spice.run(deck, folder, "energy", ["fast_pj", "fine_pj"])
 
 
-# The stand-in draws 100 (Cp0 + Cf) VDD^2 from its supply and C VDD^2 from the HOLD driver twice.
+# The stand-in draws 100 (Cp0 + Cf) VDD^2 from its supply and C VDD^2 from the TRACK driver once.
 # The bench's 10 ns step integrates the 110 ns charging edges about 1% high, so 3% is kept.
 def test_energy_of_known_charges(tmp_path):
     figures = run_energy(tmp_path, ENERGY_CELL.read_text())
-    hold_pj = 2 * 0.5 * VDD ** 2
-    assert figures["fast_pj"] == pytest.approx(100 * (30 + 80) * 1e-3 * VDD ** 2 + hold_pj, rel=0.03)
-    assert figures["fine_pj"] == pytest.approx(100 * (30 + 120) * 1e-3 * VDD ** 2 + hold_pj, rel=0.03)
+    track_pj = 0.5 * VDD ** 2
+    assert figures["fast_pj"] == pytest.approx(100 * (30 + 80) * 1e-3 * VDD ** 2 + track_pj, rel=0.03)
+    assert figures["fine_pj"] == pytest.approx(100 * (30 + 120) * 1e-3 * VDD ** 2 + track_pj, rel=0.03)
 
 
 def test_energy_picks_the_largest_cell_in_either_order(tmp_path):
     figures = run_energy(tmp_path, ENERGY_CELL.read_text(), fine_last_cf="40f")
-    hold_pj = 2 * 0.5 * VDD ** 2
-    assert figures["fine_pj"] == pytest.approx(100 * (30 + 80) * 1e-3 * VDD ** 2 + hold_pj, rel=0.03)
+    track_pj = 0.5 * VDD ** 2
+    assert figures["fine_pj"] == pytest.approx(100 * (30 + 80) * 1e-3 * VDD ** 2 + track_pj, rel=0.03)
 
 
 def test_energy_fails_without_a_second_conversion(tmp_path):

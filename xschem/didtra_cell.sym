@@ -26,9 +26,9 @@ T {PRE} -95 56 0 0 0.2 0.2 {}
 B 5 -122.5 77.5 -117.5 82.5 {name=SE dir=in}
 L 4 -120 80 -100 80 {}
 T {SE} -95 76 0 0 0.2 0.2 {}
-B 5 -122.5 97.5 -117.5 102.5 {name=HOLD dir=in}
+B 5 -122.5 97.5 -117.5 102.5 {name=TRACK dir=in}
 L 4 -120 100 -100 100 {}
-T {HOLD} -95 96 0 0 0.2 0.2 {}
+T {TRACK} -95 96 0 0 0.2 0.2 {}
 B 5 -122.5 117.5 -117.5 122.5 {name=FINE dir=in}
 L 4 -120 120 -100 120 {}
 T {FINE} -95 116 0 0 0.2 0.2 {}

@@ -14,7 +14,7 @@ C {devices/ipin.sym} -400 -420 0 0 {name=p7 lab=PRE_B}
 C {devices/ipin.sym} -400 -390 0 0 {name=p8 lab=ZERO}
 C {devices/ipin.sym} -400 -360 0 0 {name=p9 lab=ZERO_B}
 C {devices/ipin.sym} -400 -330 0 0 {name=p10 lab=DRAIN}
-C {devices/ipin.sym} -400 -300 0 0 {name=p11 lab=HOLD}
+C {devices/ipin.sym} -400 -300 0 0 {name=p11 lab=FREEZE}
 C {devices/ipin.sym} -400 -270 0 0 {name=p12 lab=FINE}
 C {devices/ipin.sym} -400 -240 0 0 {name=p13 lab=FINE_B}
 T {Q5 AND COUPLING} -40 -100 0 0 0.4 0.4 {}
@@ -61,7 +61,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 60 300 0 1 {name=l9 sig_type=std_logic lab=N4}
 C {devices/lab_pin.sym} 60 360 0 1 {name=l10 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 20 330 0 0 {name=l11 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 20 330 0 0 {name=l11 sig_type=std_logic lab=FREEZE}
 C {devices/lab_pin.sym} 60 330 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {L 0.25, X leakage against HOLD kick} 180 320 0 0 0.2 0.2 {}
 T {SWITCHES} 640 -100 0 0 0.4 0.4 {}

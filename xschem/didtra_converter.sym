@@ -41,9 +41,9 @@ T {ZERO_B} -95 136 0 0 0.2 0.2 {}
 B 5 -122.5 157.5 -117.5 162.5 {name=DRAIN dir=in}
 L 4 -120 160 -100 160 {}
 T {DRAIN} -95 156 0 0 0.2 0.2 {}
-B 5 -122.5 177.5 -117.5 182.5 {name=HOLD dir=in}
+B 5 -122.5 177.5 -117.5 182.5 {name=FREEZE dir=in}
 L 4 -120 180 -100 180 {}
-T {HOLD} -95 176 0 0 0.2 0.2 {}
+T {FREEZE} -95 176 0 0 0.2 0.2 {}
 B 5 -122.5 197.5 -117.5 202.5 {name=FINE dir=in}
 L 4 -120 200 -100 200 {}
 T {FINE} -95 196 0 0 0.2 0.2 {}
