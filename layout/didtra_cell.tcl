@@ -125,7 +125,7 @@ foreach x [list [expr {$right_lane - 0.5}] [expr {$right_lane + 0.5}]] {
 }
 
 # CONTROLS INTO THE STACK
-# Decode tracks: PRE_B 0, CHARGE_B 2, SETTLE 5, SENSE 7, RESET 8, OUT 9. PRE_B, SENSE and SETTLE
+# Decode tracks: PRE_B 0, SENSE 1, RESET 3, CHARGE_B 4, SETTLE 5, OUT 6. PRE_B, SENSE and SETTLE
 # enter the stack on its left side, RESET through the precharge's top edge and CHARGE_B through its
 # right side, both along the top of the stack.
 set pre_b_entry [precharge_y 15.395]
@@ -136,9 +136,9 @@ lane2 31.15 [decode_y 0] $pre_b_entry
 via1_at 31.15 [decode_y 0]
 via1_at 31.15 $pre_b_entry
 paint_rect metal1 31.15 [expr {$pre_b_entry - 0.115}] $stack_x [expr {$pre_b_entry + 0.115}]
-exit_m1 7 31.81
-lane2 31.65 [decode_y 7] $sense_entry
-via1_at 31.65 [decode_y 7]
+exit_m1 1 31.81
+lane2 31.65 [decode_y 1] $sense_entry
+via1_at 31.65 [decode_y 1]
 via1_at 31.65 $sense_entry
 paint_rect metal1 31.65 [expr {$sense_entry - 0.15}] $stack_x [expr {$sense_entry + 0.15}]
 exit_m1 5 30.99
@@ -147,17 +147,17 @@ paint_rect metal1 30.83 [expr {$settle_entry - 0.115}] $stack_x [expr {$settle_e
 
 set reset_track [expr {$stack_top + 0.3}]
 set reset_port [expr {$stack_x + 13.3}]
-exit_m1 8 30.36
-lane2 30.2 [decode_y 8] $reset_track
-via1_at 30.2 [decode_y 8]
+exit_m1 3 30.36
+lane2 30.2 [decode_y 3] $reset_track
+via1_at 30.2 [decode_y 3]
 paint_rect metal2 30.05 [expr {$reset_track - 0.15}] [expr {$reset_port + 0.15}] [expr {$reset_track + 0.15}]
 paint_rect metal2 [expr {$reset_port - 0.15}] [expr {$stack_top - 0.3}] [expr {$reset_port + 0.15}] $reset_track
 
 set charge_track [expr {$stack_top + 0.75}]
 set charge_entry [precharge_y 15.395]
-exit_m1 2 29.16
-lane2 29.0 [decode_y 2] $charge_track
-via1_at 29.0 [decode_y 2]
+exit_m1 4 29.16
+lane2 29.0 [decode_y 4] $charge_track
+via1_at 29.0 [decode_y 4]
 paint_rect metal2 28.85 [expr {$charge_track - 0.15}] [expr {$right_lane + 0.15}] [expr {$charge_track + 0.15}]
 lane2 $right_lane $charge_track $charge_entry
 via1_at $right_lane $charge_entry
@@ -170,10 +170,10 @@ paint_rect metal1 [expr {$stack_right - 0.2}] [expr {$charge_entry - 0.115}] $ri
 paint_rect metal2 $column_x 6.59 [expr {$column_x + 0.3}] [expr {$converter_y + 1.395}]
 set out_y 5.05
 paint_rect metal2 [expr {$column_x + 17.2}] [expr {$out_y - 0.15}] 31.645 [expr {$out_y + 0.15}]
-exit_m1 9 31.62
-lane3 31.46 $out_y [decode_y 9]
+exit_m1 6 31.62
+lane3 31.46 $out_y [decode_y 6]
 paint_rect metal2 24.9 0 25.2 $out_y
-set pre_line_y [decode_y 3]
+set pre_line_y [decode_y 2]
 paint_rect metal1 0.05 [expr {$pre_line_y - 0.145}] [expr {$column_x + 0.3}] [expr {$pre_line_y + 0.145}]
 lane3 0.3 4.495 $pre_line_y
 paint_rect metal2 0.3 4.345 [expr {$column_x + 0.3}] 4.645
@@ -185,7 +185,7 @@ paint_rect metal4 [expr {$stack_x + 8.9}] [precharge_y 5.5] [expr {$stack_x + 9.
 
 # CELL INPUTS
 # From the decode's top edge to the cell's top edge
-set inputs {EN 0.685 PRE 1.405 SE 3.565 HOLD 6.445 FINE 14.3}
+set inputs {PRE 0.685 TRACK 1.405 SE 4.285 EN 5.725 FINE 14.3}
 foreach {name x} $inputs {
     set x [expr {$column_x + $x}]
     paint_rect metal2 [expr {$x - 0.1}] [expr {$converter_top + 5.96}] [expr {$x + 0.1}] $height

@@ -331,7 +331,7 @@ mcon_at $x [expr {$p_y + 0.21}]
 via1_at $x [expr {$p_y + 0.21}]
 set inputs [list FINE [lindex $bank_n 2] FINE [lindex $bank_hold 2] PRE [lindex $mirror_reset 2] \
     DRAIN [lindex $drain_switch 2] ZERO [lindex $zero_n 2] RESET [lindex $reset_switch 2] \
-    FINE_B [lindex $bank_p 2] PRE_B [lindex $vl_hold 2] ZERO_B [lindex $zero_p 2] HOLD [lindex $hold 2] \
+    FINE_B [lindex $bank_p 2] PRE_B [lindex $vl_hold 2] ZERO_B [lindex $zero_p 2] FREEZE [lindex $hold 2] \
     N4 [list $x [expr {$p_y + 0.21}]]]
 foreach {name pad} $inputs {
     lassign $pad x y

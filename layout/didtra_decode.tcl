@@ -30,55 +30,68 @@ proc track_y {track} {
 # series node without contact) and {input W [L]} a gate of length 0.3 unless given.
 # Neighbouring gates share a VDD and VSS column where both edges are supplies.
 set gates {
-    0   {enable_b {EN 0.84} VDD}
-        {enable_b {EN 0.42} VSS}
-    2   {VDD {PRE 1.68} - {enable_b 1.68} PRE_B}
-        {VSS {PRE 0.42} PRE_B {enable_b 0.42} VSS}
-    8   {VDD {SE 0.84} sense_request_b {EN 0.84} VDD}
-        {sense_request_b {SE 0.84} - {EN 0.84} VSS}
-    12  {VDD {PRE_B 0.84} PRE_LINE}
+    0   {settle_stack {PRE 1.68} VDD {TRACK 1.68} settle_stack {RESET 1.68} settle_b}
+        {settle_b {PRE 0.84} - {TRACK 0.84} VSS {RESET 0.42} settle_b}
+    8   {PRE_B {enable_b 2.52} - {SE 2.52} - {PRE 2.52} VDD}
+        {PRE_B {enable_b 0.42} VSS {SE 0.42} PRE_B {PRE 0.42} VSS}
+    14  {VDD {EN 0.84} enable_b}
+        {VSS {EN 0.42} enable_b}
+    18  {track_b {TRACK 0.84} VDD}
+        {track_b {TRACK 0.42} VSS}
+    20  {VDD {SE 0.84} - {track_b 0.84} - {enable_b 0.84} settle_or_transfer}
+        {VSS {SE 0.42} settle_or_transfer {track_b 0.42} VSS {enable_b 0.42} settle_or_transfer}
+    28  {CHARGE_B {TRACK 1.68} - {SE 1.68} VDD {PRE 0.84} CHARGE_B {EN 0.84} VDD}
+        {charge_stack {TRACK 0.84} CHARGE_B {SE 0.84} charge_stack {PRE 0.84} - {EN 0.84} VSS}
+    36  {VDD {PRE_B 0.84} PRE_LINE}
         {VSS {PRE_B 0.42} PRE_LINE}
-    16  {VDD {HOLD 0.84} hold_enabled_b {EN 0.84} VDD}
-        {hold_enabled_b {HOLD 0.84} - {EN 0.84} VSS}
-    20  {VDD {hold_enabled_b 0.84} hold_enabled}
-        {VSS {hold_enabled_b 0.42} hold_enabled}
-    24  {VDD {PRE_LINE 0.84} settle_b {sense_request_b 0.84} VDD}
-        {settle_b {PRE_LINE 0.84} - {sense_request_b 0.84} VSS}
-    28  {VDD {settle_b 0.84} SETTLE}
-        {VSS {settle_b 0.42} SETTLE}
-    32  {settled_b {SETTLE 0.84} VDD}
-        {settled_b {SETTLE 0.42} VSS}
-    34  {VDD {PRE_LINE 1.68} - {hold_enabled_b 1.68} HOLD_LINE}
-        {VSS {PRE_LINE 0.42} HOLD_LINE {hold_enabled_b 0.42} VSS}
-    40  {VDD {PRE_LINE 0.84} SENSE_B {settled_b 0.84} VDD}
-        {SENSE_B {PRE_LINE 0.84} - {settled_b 0.84} VSS}
-    44  {VDD {SENSE_B 2} SENSE}
-        {VSS {SENSE_B 1 0.15} SENSE}
-    48  {FINE_B {FINE 0.84} VDD}
-        {FINE_B {FINE 0.42} VSS}
-    50  {VDD {PRE_B 2.52} - {SENSE 2.52} - {hold_enabled 2.52} RESET}
-        {VSS {PRE_B 0.42} RESET {SENSE 0.42} VSS {hold_enabled 0.42} RESET}
-    58  {ZERO {CHARGE_B 0.84} VDD}
+    40  {RESET {settle_or_transfer 2.52} - {PRE_B 2.52} - {ZERO 2.52} VDD}
+        {RESET {settle_or_transfer 0.42} VSS {PRE_B 0.42} RESET {ZERO 0.42} VSS}
+    46  {VDD {FINE 0.84} FINE_B}
+        {VSS {FINE 0.42} FINE_B}
+    50  {ZERO {CHARGE_B 0.84} VDD}
         {ZERO {CHARGE_B 0.42} VSS}
-    60  {VDD {PRE_LINE 2.52} - {ZERO 2.52} - {OUT 2.52} DRAIN}
-        {VSS {PRE_LINE 0.42} DRAIN {ZERO 0.42} VSS {OUT 0.42} DRAIN}
-    68  {CHARGE_B {hold_enabled 1.68} - {SENSE 1.68} VDD {PRE_LINE 0.84} CHARGE_B}
-        {stack_down {hold_enabled 0.84} VSS {SENSE 0.84} stack_down {PRE_LINE 0.84} CHARGE_B}
+    52  {VDD {SE 0.84} SENSE_B {ZERO 0.84} VDD}
+        {VSS {SE 0.84} - {ZERO 0.84} SENSE_B}
+    58  {DRAIN {OUT 2.52} - {ZERO 2.52} - {PRE_LINE 2.52} VDD}
+        {DRAIN {OUT 0.42} VSS {ZERO 0.42} DRAIN {PRE_LINE 0.42} VSS}
+    64  {VDD {settle_b 0.84} SETTLE}
+        {VSS {settle_b 0.42} SETTLE}
+    68  {SENSE {SENSE_B 2} VDD}
+        {SENSE {SENSE_B 1 0.15} VSS}
+    70  {VDD {PRE_LINE 1.68} - {TRACK 1.68} FREEZE}
+        {VSS {PRE_LINE 0.42} FREEZE {TRACK 0.42} VSS}
 }
 
-# Metal1 track of each signal net, counted up from the VDD rail
+# Metal1 track of each decoded net, counted up from the VDD rail
 set tracks {
-    PRE_B 0  EN 1  HOLD_LINE 1  enable_b 2  SE 2  HOLD 2  settled_b 2  CHARGE_B 2
-    PRE_LINE 3  PRE 4  hold_enabled 4  SETTLE 5  hold_enabled_b 6  SENSE_B 6  DRAIN 6
-    stack_down 6  sense_request_b 7  SENSE 7  settle_b 8  FINE 8  RESET 8  FINE_B 9  ZERO 9
-    OUT 9
+    settle_stack 0  PRE_B 0  SENSE 1  PRE_LINE 2  RESET 3  enable_b 4  CHARGE_B 4  track_b 5
+    FINE 5  DRAIN 5  SETTLE 5  settle_or_transfer 6  FINE_B 6  OUT 6  ZERO 7  FREEZE 7
+    charge_stack 8  SENSE_B 8  settle_b 9
+}
+
+# A contact's li climbs its own column only on its own strip's side (tracks 0 to 6 over the pfets,
+# 7 to 9 over the nfets) wherever the other strip has a contact of another net in that column.
+# FREEZE's pfet contact sits over a VSS contact, so it climbs to a free low track and joins its
+# own track on metal2: net, slot and the track it climbs to.
+set climbs {FREEZE {74 2}}
+
+# The cell's inputs feed gates along the whole row, so each runs on a metal3 rail over the gates
+# and drops to every gate it drives: input, gate slot, metal1 track of the drop and the slot of
+# its vias, which moves off the gate where a converter control leaves on metal2 close by. The
+# first drop of each input also takes it up to the top edge.
+set rails {PRE 2.1 TRACK 2.9 SE 3.7 EN 4.5}
+set drops {
+    PRE 1 3 1  PRE 13 6 13  PRE 33 7 33
+    TRACK 3 4 3  TRACK 19 6 19  TRACK 29 7 29  TRACK 73 9 71
+    SE 11 5 11  SE 21 7 21  SE 31 1 31  SE 53 6 51
+    EN 15 5 15  EN 35 5 35
 }
 
 # Where nets leave the decode: on metal2 down to the converter's ports below, on metal2 up
 # from the top edge, or on their metal1 track to the right or left edge
 set down {FINE 14.3 FINE_B 16.0 PRE_LINE 16.5 PRE_B 17.5 DRAIN 18.0 CHARGE_B 19.2 ZERO 19.7
-    RESET 21.2 HOLD_LINE 25.3}
-set up {EN 0.685 PRE 1.405 SE 3.565 HOLD 6.445 FINE 14.3}
+    RESET 21.2 FREEZE 25.3}
+set up {FINE 14.3}
 set right {PRE_B CHARGE_B SETTLE SENSE RESET OUT}
 set left {PRE_LINE}
 
@@ -176,20 +189,43 @@ foreach terminal $terminals {
 # SIGNAL NETS
 # Every terminal climbs its own column on li to the net's track, where an mcon joins it
 set spans {}
+set drop_tracks {}
+foreach {net slot track via_slot} $drops {
+    dict set drop_tracks "$net $slot" $track
+}
 foreach terminal $terminals {
     lassign $terminal net slot kind y1 y2
-    if {![dict exists $tracks $net]} {
+    if {[dict exists $rails $net]} {
+        if {![dict exists $drop_tracks "$net $slot"]} {
+            error "no drop for $net at slot $slot"
+        }
+        set y [track_y [dict get $drop_tracks "$net $slot"]]
+    } elseif {[dict exists $climbs $net] && [lindex [dict get $climbs $net] 0] == $slot && $kind ne "g"} {
+        set y [track_y [lindex [dict get $climbs $net] 1]]
+        set own_y [track_y [dict get $tracks $net]]
+        set x [slot_x $slot]
+        paint_rect locali [expr {$x - 0.085}] [expr {min($y1, $y - 0.085)}] [expr {$x + 0.085}] [expr {max($y2, $y + 0.085)}]
+        mcon_at $x $y
+        via1_at $x $y
+        paint_rect metal2 [expr {$x - 0.16}] [expr {min($y, $own_y)}] [expr {$x + 0.16}] [expr {max($y, $own_y)}]
+        via1_at $x $own_y
+        dict lappend spans $net $x
+        continue
+    } elseif {[dict exists $tracks $net]} {
+        set y [track_y [dict get $tracks $net]]
+    } else {
         continue
     }
     set x [slot_x $slot]
-    set y [track_y [dict get $tracks $net]]
     if {$kind eq "g"} {
         set y1 [expr {$gap_y - 0.165}]
         set y2 [expr {$gap_y + 0.165}]
     }
     paint_rect locali [expr {$x - 0.085}] [expr {min($y1, $y - 0.085)}] [expr {$x + 0.085}] [expr {max($y2, $y + 0.085)}]
     paint_rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    dict lappend spans $net $x
+    if {![dict exists $rails $net]} {
+        dict lappend spans $net $x
+    }
 }
 foreach {net x} [concat $down $up] {
     dict lappend spans $net $x
@@ -204,6 +240,36 @@ dict for {net xs} $spans {
     set y [track_y [dict get $tracks $net]]
     paint_rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}] [expr {$y - 0.145}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.145}] [expr {$y + 0.145}]
+}
+
+# RAILS
+# Each drop: metal1 from the gate to its vias, via1 on the track, metal2 to the rail and via2
+set rail_spans {}
+foreach {net slot track via_slot} $drops {
+    set x [slot_x $slot]
+    set via_x [slot_x $via_slot]
+    set y [track_y $track]
+    set rail_y [dict get $rails $net]
+    paint_rect metal1 [expr {min($x, $via_x) - 0.145}] [expr {$y - 0.145}] [expr {max($x, $via_x) + 0.145}] [expr {$y + 0.145}]
+    via1_at $via_x $y
+    paint_rect metal2 [expr {$via_x - 0.185}] [expr {min($y, $rail_y)}] [expr {$via_x + 0.185}] [expr {max($y, $rail_y)}]
+    via2_at $via_x $rail_y
+    dict lappend rail_spans $net $via_x
+}
+dict for {net xs} $rail_spans {
+    set y [dict get $rails $net]
+    paint_rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$y - 0.15}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$y + 0.15}]
+}
+
+# Inputs up to the top edge from their first drop
+set inputs {}
+foreach net [dict keys $rails] {
+    set first [lsearch -exact $drops $net]
+    lassign [lrange $drops $first [expr {$first + 3}]] net slot track via_slot
+    set x [slot_x $via_slot]
+    paint_rect metal2 [expr {$x - 0.1}] [expr {min([track_y $track], [dict get $rails $net])}] [expr {$x + 0.1}] $height
+    lappend inputs $net $x
 }
 
 # Metal2 to the edges, with via1 on the track
@@ -224,7 +290,7 @@ port_label VSS metal1 0 5.36 0.6 $height
 foreach {net x} $down {
     port_label $net metal2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.3
 }
-foreach {net x} $up {
+foreach {net x} [concat $up $inputs] {
     port_label $net metal2 [expr {$x - 0.1}] [expr {$height - 0.3}] [expr {$x + 0.1}] $height
 }
 foreach net $right {
