@@ -144,3 +144,60 @@ A reading of the built netlists, waveforms and controller against the specificat
      - moderate
      - SENSE is decoded from the SETTLE line and DRAIN from the ZERO line, so each edge waits for the other line to have switched.
      - start-up bench, figures settle_to_sense_ns and zero_to_drain_ns at five corners
+
+Review of the drawn cell and of its repairs
+-------------------------------------------
+
+A reading of the drawn and extracted cell, its decode, benches and layout scripts, with a deck of six cells whose phase lines had skewed edges, found the faults below. A second reading of the planned repairs found findings 24 to 28. None eases a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - RESET decoded as PRE and not SE and not HOLD, and RESET (100) lay one line away from PRECHARGE (110) and SETTLE (101), while three boundaries changed two lines that the controller drives from separate registers. On the extracted cell at tt, fast range, 15 fF, HOLD falling 1 ns before PRE put 1.61 V on RESET and dVo read 301 mV instead of 181 mV. SE falling 2 ns before HOLD rose moved dVo by 33 mV, the whole 15 to 80 fF signal.
+     - serious
+     - Six phases in a cyclic Gray code on PRE, SE and TRACK (RESET 100, PRECHARGE 110, ISOLATE 111, SETTLE 101, TRANSFER 001, CONVERT 000), so every boundary changes one line. The unused codes and EN low decode as RESET, and every decoded line keeps a term on steady inputs across each boundary ("DIDTRA cell: ports and phase lines").
+     - edge bench at five corners (row edge_ts_change: 20 ns edges at every boundary, and a conversion after an abort and after a finish with EN 2 ns early and late, against a reference cell); the logic bench checks that each boundary at which EN stays high changes one line
+   * - 22
+     - The sensor plate lies in metal5 over the cell, but N2, N3, N4, G5, VL, BANK and VDDV sit on MIM top plates contacted in metal4. A metal5 plate over the cell couples 92 fF into nets other than PLATE and the supplies, and no extraction holds metal5.
+     - serious
+     - Shield every analog node but N1 from metal5, and run the ratio and Cp0 rows on a drawn wrapper with the plate over the cell.
+     - open: the shield and the wrapper are drawn next, and nothing covers this finding yet
+   * - 23
+     - The closed form with the paper's gamma of 0.5 missed the cell's dVo by 14.2% at 15 fF, while the cell's nodes sit at C1/C2 - 1 of 0.03 to 0.27, where gamma is a variable that rises to 0.91 at Cf = 0.
+     - decision
+     - Applied to the circuit, the closed form takes alpha from its devices' sweep and gamma = C2/(C2 + Cp1) from its measured capacitances, the exact result for equal nodes. Neither is fitted to dVo. The check at alpha 1.5 and gamma 0.5 stays against the numerical integration (note on the closed form against the extracted cell).
+     - model_dvo bench (row model_dvo), which still prints equation 21 with the paper's gamma as a side figure; the integration tests in pytest
+   * - 24
+     - A latch "packet taken" in the decode would hold its power-up state through RESET, since every bench ties EN high and ramps PRE with the supply. Coming up taken, RESET never asserts and the first conversion never fires.
+     - serious
+     - No state in the decode. The Gray code makes the latch unnecessary.
+     - start-up bench (row startup_error) on the new decode
+   * - 25
+     - A bound of 2 fF to any net and 5 fF in all cannot be met with cap_mim_m3_1, whose metal4 covers the top plate. A capacitor with two sensitive sides leaves one under the plate, at least 8.2 fF in all.
+     - serious
+     - Bound the analog nodes at 2 fF each, order the plates of Cs, Cc and its dummy and Cv as the review gives, and judge the whole effect by the ratio and Cp0 rows on the wrapper's extraction.
+     - open: drawn with the shield (finding 22)
+   * - 26
+     - Under a planted layout fault signoff can probe only nets labelled in the cell's top level, so a bench that prints an inner line's figure voids its run, and a void run is no catch.
+     - serious
+     - A fault's failing row takes its figure from the ports. The edge bench reads Ts from SE and OUT alone, and prints a failing Ts change when a cell does not fire.
+     - edge bench; the decode's planted faults (the FREEZE line on PRE_B, caught by model_ts15 from the cell's OUT, and the controller skipping ISOLATE, caught by the logic bench)
+   * - 27
+     - No code of five phases changes one line at every boundary, since each single change flips the parity of the code and five changes cannot return to the start.
+     - moderate
+     - A sixth phase, ISOLATE, one clock long.
+     - logic bench (row logic_failures), with the planted fault of a controller that goes from PRECHARGE straight to SETTLE
+   * - 28
+     - The latch of finding 24 would also make a static hazard at SETTLE to TRANSFER, widest at ss, 1.62 V, 0 C with a 20 ns PRE edge.
+     - moderate
+     - Removed with the latch. RESET keeps settle_or_transfer across that boundary.
+     - edge bench at 20 ns edges, five corners
+
+The Gray code also replaces the fix of finding 20 for SENSE. The drain switches now open at ISOLATE, one clock before SE falls, so the charge packet cannot leave N1 and N2 before the pair is cut off, whatever the gate depths. DRAIN is still decoded from the ZERO line.
