@@ -28,7 +28,7 @@ MODEL_PARAMS_COMMAND := signoff sim signoff/didtra.toml model_ts --corner tt -j 
 .PHONY: model-params
 model-params: netlists layout
 	$(MODEL_PARAMS_COMMAND)
-	PYTHONPATH=model python3 -m didtra_model.cell_parameters --svh model/didtra_cell_tt.svh \
+	PYTHONPATH=benches python3 -m didtra_bench.cell_parameters --svh model/didtra_cell_tt.svh \
 	  --command '$(MODEL_PARAMS_COMMAND)' \
 	  $(MODEL_PARAMS_RUNS)/spec/model_ts/tt_fine_0 $(MODEL_PARAMS_RUNS)/spec/model_ts/tt_fine_1
 

@@ -6,13 +6,14 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from didtra_model import spice  # noqa: E402
+from didtra_bench import spice  # noqa: E402
+from didtra_bench.measure import (alpha_law, injected_capacitance, transistors, with_ports,  # noqa: E402
+                                  worst_error_pct)
 from didtra_model.closed_form import (balance_gamma, normalised_dvo,  # noqa: E402
                                       normalised_dvo_moving_nodes, normalised_dvo_precharge_offset)
 from didtra_model.integration import integrate_transfer  # noqa: E402
-from didtra_model.measure import (alpha_law, injected_capacitance, transistors, with_ports,  # noqa: E402
-                                  worst_error_pct)
 
 CELL = "didtra_cell"
 FINGERS_FF = (15, 22, 40, 80)

@@ -6,10 +6,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from didtra_model import spice  # noqa: E402
-from didtra_model.cell_parameters import (MeasurementError, complete, converter_parameters,  # noqa: E402
+from didtra_bench import spice  # noqa: E402
+from didtra_bench.cell_parameters import (MeasurementError, complete, converter_parameters,  # noqa: E402
                                           error_pct, kick_levels, mirror_gain, pair_parameters,
                                           pwl_source, row_vddv_wire, svh_text, trip_parameters)
 

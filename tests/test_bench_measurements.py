@@ -2,7 +2,7 @@ import shutil
 
 import pytest
 
-from didtra_model import spice
+from didtra_bench import spice
 
 from conftest import ROOT
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from didtra_model import spice
+from didtra_bench import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model" / "didtra_cell_model.sv"

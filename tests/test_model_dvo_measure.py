@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from didtra_model import spice
-from didtra_model.measure import (MeasureError, alpha_law, injected_capacitance, transistors,
+from didtra_bench import spice
+from didtra_bench.measure import (MeasureError, alpha_law, injected_capacitance, transistors,
                                   with_ports, worst_error_pct)
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "model_dvo.py"

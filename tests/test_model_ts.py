@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from didtra_model.cell_parameters import (PARAMETERS, MeasurementError, agreeing, converter_parameters,
+from didtra_bench.cell_parameters import (PARAMETERS, MeasurementError, agreeing, converter_parameters,
                                           error_pct, kick_levels, main, mirror_gain, pair_parameters,
                                           pwl_source, row_vddv_wire, svh_text, trip_parameters)
 

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from didtra_model import spice
+from didtra_bench import spice
 
 RC_DECK = """RC step
 v1 in 0 pwl(0 0 1n 1)

@@ -2,13 +2,23 @@ import re
 
 import numpy as np
 
-from didtra_model.closed_form import _numeric
-
 INSTANCE = re.compile(r"^x\S*$", re.IGNORECASE)
 
 
 class MeasureError(ValueError):
     pass
+
+
+# INPUT CHECKING
+
+def _numeric(name, value):
+    array = np.asarray(value)
+    if array.dtype.kind not in "iuf":
+        raise MeasureError(f"{name} must be a real number, got {value!r}")
+    array = array.astype(float)
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} must be finite")
+    return array
 
 
 # EXTRACTED NETLIST

@@ -154,7 +154,7 @@ The model_ts bench (`benches/model_ts.py`) measures every parameter at the corne
 The measurement lines that the benches write themselves are tested in pytest on known-answer stand-ins under tests/cases, which replace the cell and keep the bench's own lines:
 - The energy bench's integration gets a stand-in that charges its plate from VDD with 100 times the plate's current, and a load on HOLD. It must read 100 (Cp0 + Cf) VDD^2 plus the HOLD driver's 2 C VDD^2 within 3%, with the largest cell first in one row and last in the other. The bench's 10 ns step integrates the 110 ns charging edges about 1% high, and 1 ns steps bring that to 0.2%.
 - The row bench's read-out gets cells whose OUT rises a set time after SE falls, with the real co-simulated controller and XSPICE flip-flops. Each code must equal its count rounded up, the code error must equal the largest fraction left over (a different cell in each range), and the least code step must come out at either end of the row.
-- The ngspice runner of the command benches, the model_dvo and model_ts measurements and the flow's report reader have tests of their own, each with a known answer and a missing or garbled input that must fail.
+- The ngspice runner of the command benches, the model_dvo and model_ts measurements (all three in `benches/didtra_bench`) and the flow's report reader have tests of their own, each with a known answer and a missing or garbled input that must fail.
 
 ## Planted faults
 
