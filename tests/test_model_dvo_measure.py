@@ -27,6 +27,23 @@ Cw2 n2 OUT 1e-16
 """
 
 
+# The schematic's hierarchy: the pair in a block whose ports take other names, xschem's quoted
+# expressions, and a cell net named as the block's inner drain
+HIERARCHY = """* pair inside a block
+.subckt pair VDD VSS N1 N2 N3 N4 SETTLE
+XQ1 drain1 N4 N1 VSS sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' mult=1 m=1
+XQ2 drain2 N3 N2 VSS sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' m=1
+XMS1 drain1 SETTLE N3 VDD sky130_fd_pr__pfet_01v8 l=0.3 w=1
+.ends pair
+.subckt cellh VDD VSS PLATE PRE
+XMN1 drain1 PRE VSS VSS sky130_fd_pr__nfet_01v8 l=0.3 w=0.42 ad='0.29 * W'
+XMN2 n3 drain1 PLATE VSS sky130_fd_pr__nfet_01v8 l=0.3 w=0.42
+xpair VDD VSS PLATE n2 n3 n4 settle pair
+.ends cellh
+"""
+
+
 def load_bench():
     specification = importlib.util.spec_from_file_location("model_dvo_bench", BENCH)
     module = importlib.util.module_from_spec(specification)
@@ -69,6 +86,31 @@ def test_inner_nets_become_ports():
     assert probed[-1] == ".ends cellx_probed"
     assert "X3 d2 n3 n2 VSS sky130_fd_pr__nfet_01v8 w=2 l=2" in probed
     assert len(probed) == 2 + 7  # seven devices and capacitors, the wrapped line joined
+
+
+def test_pair_found_inside_a_block():
+    q1 = transistors(HIERARCHY, "cellh", "n4", "plate")
+    assert len(q1) == 1
+    assert (q1[0]["drain"], q1[0]["gate"], q1[0]["source"]) == ("xpair.drain1", "n4", "plate")
+    assert q1[0]["parameters"]["ad"] == "'int((nf+1)/2) * W/nf * 0.29'"
+    assert q1[0]["parameters"]["as"] == "'int((nf+2)/2) * W/nf * 0.29'"
+    assert q1[0]["parameters"]["w"] == "4"
+    q2 = transistors(HIERARCHY, "cellh", "n3", "n2")
+    assert len(q2) == 1 and q2[0]["source"] == "n2"
+
+    # The cell's own drain1 is not the block's
+    assert len(transistors(HIERARCHY, "cellh", "drain1", "plate")) == 1
+    with pytest.raises(MeasureError):
+        transistors(HIERARCHY, "cellh", "n4", "drain1")
+
+
+@pytest.mark.parametrize("original, garbled", [
+    ("xpair VDD VSS PLATE n2 n3 n4 settle pair", "xpair VDD VSS PLATE n2 n3 n4 pair"),
+    ("w=0.42 ad='0.29 * W'", "w=0.42 ad='0.29 * W"),
+])
+def test_garbled_hierarchy_raises(original, garbled):
+    with pytest.raises(MeasureError, match="ports|unclosed"):
+        transistors(HIERARCHY.replace(original, garbled), "cellh", "n4", "plate")
 
 
 @pytest.mark.parametrize("nets", [["n7"], ["PLATE"], ["n2", "out"]])

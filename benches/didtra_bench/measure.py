@@ -21,7 +21,7 @@ def _numeric(name, value):
     return array
 
 
-# EXTRACTED NETLIST
+# NETLIST
 
 def _logical_lines(text):
     lines = []
@@ -36,48 +36,114 @@ def _logical_lines(text):
     return lines
 
 
-def _subckt_body(text, cell):
+# Split at blanks outside quotes and braces, since xschem writes ad='int((nf+1)/2) * W/nf * 0.29'
+def _words(line):
+    words, current, closing = [], "", None
+    for character in line:
+        if closing is not None:
+            current += character
+            if character == closing:
+                closing = None
+        elif character in "'{":
+            current += character
+            closing = "'" if character == "'" else "}"
+        elif character.isspace():
+            if current:
+                words.append(current)
+            current = ""
+        else:
+            current += character
+    if closing is not None:
+        raise MeasureError(f"unclosed {closing} in: {line}")
+    if current:
+        words.append(current)
+    return words
+
+
+def _subckts(text):
+    found = {}
     lines = _logical_lines(text)
-    start = None
-    for index, line in enumerate(lines):
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
-            start = index
-            break
-    if start is None:
+    index = 0
+    while index < len(lines):
+        words = lines[index].split()
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            name = words[1].lower()
+            for end in range(index + 1, len(lines)):
+                if lines[end].split()[0].lower() == ".ends":
+                    break
+            else:
+                raise MeasureError(f"subcircuit {words[1]} has no .ends")
+            found[name] = (lines[index], lines[index + 1:end])
+            index = end
+        index += 1
+    return found
+
+
+def _subckt_body(text, cell):
+    found = _subckts(text)
+    if cell.lower() not in found:
         raise MeasureError(f"the netlist defines no subcircuit {cell}")
-    for index in range(start + 1, len(lines)):
-        if lines[index].split()[0].lower() == ".ends":
-            return lines[start], lines[start + 1:index]
-    raise MeasureError(f"subcircuit {cell} has no .ends")
+    return found[cell.lower()]
 
 
-def _device(line):
-    words = line.split()
-    drain, gate, source, body, model = words[1:6]
+# An instance's nets and model (or subcircuit) come before its first parameter
+def _instance(line):
+    words = _words(line)
+    positional = []
+    for word in words[1:]:
+        if "=" in word:
+            break
+        positional.append(word)
     parameters = {}
-    for word in words[6:]:
+    for word in words[1 + len(positional):]:
         if "=" not in word:
             raise MeasureError(f"cannot read parameter {word!r} in: {line}")
         key, value = word.split("=", 1)
         parameters[key.lower()] = value
+    if len(positional) < 2:
+        raise MeasureError(f"instance has no nets: {line}")
+    return [net.lower() for net in positional[:-1]], positional[-1], parameters
+
+
+def _device(line, nets, model, parameters):
+    if len(nets) != 4:
+        raise MeasureError(f"a transistor needs four nets: {line}")
     for key in ("w", "l"):
         if key not in parameters:
             raise MeasureError(f"device has no {key}: {line}")
-    return dict(drain=drain.lower(), gate=gate.lower(), source=source.lower(), body=body.lower(),
-                model=model, parameters=parameters)
+    drain, gate, source, body = nets
+    return dict(drain=drain, gate=gate, source=source, body=body, model=model, parameters=parameters)
 
 
-# Every instance of model in cell with its gate on gate and a diffusion on source,
-# turned so that its source is that net
-def transistors(text, cell, gate, source, model="sky130_fd_pr__nfet_01v8"):
-    _, body = _subckt_body(text, cell)
-    found = []
+# Walk cell and the subcircuits it instantiates, naming each net as seen from the top
+def _walk(subckts, cell, outer, prefix, model):
+    _, body = subckts[cell]
     for line in body:
-        words = line.split()
-        if not INSTANCE.match(words[0]) or len(words) < 6 or words[5].lower() != model.lower():
+        name = line.split()[0]
+        if not INSTANCE.match(name):
             continue
-        device = _device(line)
+        nets, reference, parameters = _instance(line)
+        seen = [outer.get(net, prefix + net) for net in nets]
+        if reference.lower() == model.lower():
+            yield _device(line, seen, reference, parameters)
+        elif reference.lower() in subckts:
+            ports = [port.lower() for port in subckts[reference.lower()][0].split()[2:]
+                     if "=" not in port]
+            if len(ports) != len(seen):
+                raise MeasureError(f"{name} gives {len(seen)} nets to {reference}, which has "
+                                   f"{len(ports)} ports")
+            yield from _walk(subckts, reference.lower(), dict(zip(ports, seen)),
+                             f"{prefix}{name.lower()}.", model)
+
+
+# Every instance of model in cell, or in a subcircuit that it instantiates, with its gate
+# on gate and a diffusion on source (nets of cell), turned so that its source is that net
+def transistors(text, cell, gate, source, model="sky130_fd_pr__nfet_01v8"):
+    subckts = _subckts(text)
+    if cell.lower() not in subckts:
+        raise MeasureError(f"the netlist defines no subcircuit {cell}")
+    found = []
+    for device in _walk(subckts, cell.lower(), {}, "", model):
         if device["gate"] == gate.lower() and source.lower() in (device["drain"], device["source"]):
             if device["source"] != source.lower():
                 device["drain"], device["source"] = device["source"], device["drain"]
