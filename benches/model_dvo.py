@@ -11,13 +11,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 from didtra_bench import spice  # noqa: E402
 from didtra_bench.measure import (alpha_law, injected_capacitance, transistors, with_ports,  # noqa: E402
                                   worst_error_pct)
-from didtra_model.closed_form import (balance_gamma, normalised_dvo,  # noqa: E402
-                                      normalised_dvo_moving_nodes, normalised_dvo_precharge_offset)
+from didtra_model.closed_form import circuit_gamma, normalised_dvo  # noqa: E402
 from didtra_model.integration import integrate_transfer  # noqa: E402
 
 CELL = "didtra_cell"
 FINGERS_FF = (15, 22, 40, 80)
-GAMMA = 0.5  # the paper's weight of Q1's charge, Section III-A
+PAPER_GAMMA = 0.5  # the paper's weight of Q1's charge, Section III-A
 SIMULATIONS_AT_ONCE = 2
 
 # Charge packets of 0.5 uA for 10 ns (trapezoid of 1 ns edges), 5 fC
@@ -233,12 +232,20 @@ def main():
     print(f"source_step_v = {source_step:.4f}")
     print(f"alpha = {alpha:.4f}")
     print(f"vth_v = {vth:.4f}")
-    print(f"gamma = {GAMMA}")
+
+    # GAMMA FROM THE CELL
+    # C2 and Cp1 do not depend on the finger, so each is the mean of the four runs
+    c2_cell = float(np.mean([cell["c2"] for cell in cells.values()]))
+    cp1_cell = float(np.mean([cell["c4"] for cell in cells.values()]))
+    gamma = circuit_gamma(c2_cell, cp1_cell)
+    print(f"c2_ff = {c2_cell:.4f}")
+    print(f"cp1_ff = {cp1_cell:.4f}")
+    print(f"gamma = {gamma:.4f}")
+    print(f"paper_gamma = {PAPER_GAMMA}")
 
     # DVO AT EACH FINGER
     simulated = []
-    models = {"closed_form": [], "moving_nodes": [], "precharge_offset": [], "balance_gamma": [],
-              "integration": []}
+    models = {"closed_form": [], "paper_gamma": [], "integration": []}
     for cf, cell in cells.items():
         c1, c2, c3, c4 = cell["c1"], cell["c2"], cell["c3"], cell["c4"]
         dq = c2 * cell["n2_step"]  # fC, from N2, which carries no finger
@@ -246,16 +253,11 @@ def main():
         if full_scale > 1e3 * vth:
             raise ValueError(f"dQ/Cp1 of {full_scale:.1f} mV exceeds Vth at Cf {cf} fF, "
                              "beyond the range of equation 21")
-        offset1 = cell["n1_precharge"] - (vdd - vth)
-        offset2 = cell["n2_precharge"] - (vdd - vth)
         transfer = integrate_transfer(cf, c1 - cf, c2, c4, dq, k_ua, vth, vdd, alpha, cp1_n3=c3)
 
         dvo = {
-            "closed_form": full_scale * normalised_dvo(c1, c2, alpha, GAMMA),
-            "moving_nodes": full_scale * normalised_dvo_moving_nodes(c1, c2, c4, alpha, GAMMA),
-            "precharge_offset": full_scale * normalised_dvo_precharge_offset(
-                dq / c1, dq / c2, offset1, offset2, alpha, GAMMA),
-            "balance_gamma": full_scale * normalised_dvo(c1, c2, alpha, balance_gamma(c2, c4)),
+            "closed_form": full_scale * normalised_dvo(c1, c2, alpha, gamma),
+            "paper_gamma": full_scale * normalised_dvo(c1, c2, alpha, PAPER_GAMMA),
             "integration": 1e3 * transfer.dvo,
         }
         simulated.append(cell["dvo_mv"])
@@ -270,15 +272,15 @@ def main():
             "n3_drop_mv": cell["n3_drop_mv"], "n2_rise_mv": 1e3 * cell["n2_rise"],
             "gamma_simulated": (1 - cell["dvo_mv"] / full_scale) / (c2 / c1) ** (alpha + 1),
             "gamma_integration": transfer.effective_gamma,
-            "gamma_balance": balance_gamma(c2, c4),
             "dvo_sim_mv": cell["dvo_mv"],
             **{f"dvo_{name}_mv": value for name, value in dvo.items()},
-            "error_closed_form_pct": 100 * (dvo["closed_form"] - cell["dvo_mv"]) / cell["dvo_mv"],
+            **{f"{name}_error_pct": 100 * (value - cell["dvo_mv"]) / cell["dvo_mv"]
+               for name, value in dvo.items()},
         })
 
     # WORST OVER THE FINGERS
-    for name in ("moving_nodes", "precharge_offset", "balance_gamma", "integration"):
-        print(f"error_{name}_pct = {worst_error_pct(models[name], simulated):.4f}")
+    print(f"paper_gamma_error_pct = {worst_error_pct(models['paper_gamma'], simulated):.4f}")
+    print(f"integration_error_pct = {worst_error_pct(models['integration'], simulated):.4f}")
     print(f"error_pct = {worst_error_pct(models['closed_form'], simulated):.4f}")
 
 

@@ -3,11 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from didtra_model.closed_form import (balance_gamma, cp0_shift_pct, dvo, normalised_dvo,
-                                      normalised_dvo_moving_nodes,
-                                      normalised_dvo_precharge_offset, paper_normalised_dvo,
-                                      ratio_15_80, swing, thermal_voltage, ts_ratio,
-                                      worst_shift_pct)
+from didtra_model.closed_form import (circuit_gamma, cp0_shift_pct, dvo, normalised_dvo,
+                                      paper_normalised_dvo, ratio_15_80, swing, thermal_voltage,
+                                      ts_ratio, worst_shift_pct)
 from didtra_model.sizing import CORNERS, Design, Targets, evaluate, main, ratio_spread, size
 
 DESIGN = dict(cs=10.0, cx=200.0, cr=25.0, cp1=50.0)
@@ -26,8 +24,9 @@ def test_unequal_nodes_by_hand():
     # (200/250)^2.5 = 0.64 sqrt(0.8) = 0.572433
     assert normalised_dvo(250.0, 200.0, 1.5, 0.5) == pytest.approx(0.713783, abs=1e-6)
 
-    # C1 = 15 + 30 + 10 + 200 = 255, C2 = 25 + 10 + 200 = 235, dQ/Cp1 = 10 * 1.8 / 50 = 0.36 V
-    assert dvo(15.0, 30.0, **DESIGN, vdd=1.8) == pytest.approx(0.36 * 0.592349, abs=1e-6)
+    # C1 = 15 + 30 + 10 + 200 = 255, C2 = 25 + 10 + 200 = 235, dQ/Cp1 = 10 * 1.8 / 50 = 0.36 V,
+    # gamma = 235/285 = 0.824561 and (235/255)^2.5 = 0.815303
+    assert dvo(15.0, 30.0, **DESIGN, vdd=1.8) == pytest.approx(0.36 * 0.327732, abs=1e-6)
 
 
 def test_equal_nodes_reduce_to_paper():
@@ -43,7 +42,7 @@ def test_equal_nodes_reduce_to_paper():
 def test_dvo_scales_with_charge():
     base = dvo(15.0, 30.0, **DESIGN, vdd=1.8)
     assert swing(10.0, 50.0, 1.8) == pytest.approx(0.36, abs=1e-12)
-    assert dvo(15.0, 30.0, 10.0, 200.0, 25.0, 25.0, 1.8) == pytest.approx(2 * base, rel=1e-12)
+    assert dvo(15.0, 30.0, **DESIGN, vdd=3.6) == pytest.approx(2 * base, rel=1e-12)
     assert dvo(80.0, 30.0, **DESIGN, vdd=1.8) > base
 
 
@@ -135,7 +134,13 @@ def test_bad_design_capacitance_raises(name):
                                           (1.5, -0.2), ("1.5", 0.5), (1.5, None)])
 def test_law_out_of_range_raises(alpha, gamma):
     with pytest.raises(ValueError):
-        dvo(15.0, 30.0, **DESIGN, vdd=1.8, alpha=alpha, gamma=gamma)
+        normalised_dvo(255.0, 235.0, alpha, gamma)
+
+
+@pytest.mark.parametrize("alpha", [0.9, 2.1, "1.5", None])
+def test_dvo_law_out_of_range_raises(alpha):
+    with pytest.raises(ValueError):
+        dvo(15.0, 30.0, **DESIGN, vdd=1.8, alpha=alpha)
 
 
 def test_swing_beyond_vth_raises():
@@ -156,42 +161,30 @@ def test_bad_converter_raises(k, n, temp_c):
         ts_ratio(0.0, 0.1, k, n, temp_c)
 
 
-# VARIANTS TRIED AGAINST THE EXTRACTED CELL
+# GAMMA FROM THE CIRCUIT
 
-def test_balance_gamma_by_hand():
-    assert balance_gamma(30.0, 3.0) == pytest.approx(10 / 11, abs=1e-12)  # the paper's 0.91
-    assert balance_gamma(261.0, 353.0) == pytest.approx(0.425081, abs=1e-6)  # 261/614
-    assert balance_gamma(353.0, 261.0) == pytest.approx(0.574919, abs=1e-6)
-
-
-def test_moving_nodes_by_hand():
-    # (200/250)^1.5 = 0.715542, weight 0.5 x 0.715542 = 0.357771,
-    # 1 - 0.357771 x 0.8/(1 + 0.357771 x 250/250) = 1 - 0.286217/1.357771 = 0.789201
-    assert normalised_dvo_moving_nodes(250.0, 200.0, 250.0, 1.5, 0.5) == pytest.approx(0.789201, abs=1e-6)
-    assert normalised_dvo_moving_nodes(250.0, 200.0, 1e-9, 1.5, 0.5) == \
-        pytest.approx(normalised_dvo(250.0, 200.0, 1.5, 0.5), abs=1e-9)
-    assert normalised_dvo_moving_nodes(250.0, 200.0, 500.0) > normalised_dvo_moving_nodes(250.0, 200.0, 250.0)
+def test_circuit_gamma_by_hand():
+    assert circuit_gamma(30.0, 3.0) == pytest.approx(1 / 1.1, abs=1e-12)  # Cp1 = Cp0/10, the paper's 0.91
+    assert circuit_gamma(261.0, 353.0) == pytest.approx(0.425081, abs=1e-6)  # 261/614
+    assert circuit_gamma(353.0, 261.0) == pytest.approx(0.574919, abs=1e-6)
 
 
-def test_precharge_offset_by_hand():
-    # drives 0.2 and 0.3 V: 1 - 0.5 x 0.2^3/(0.3^2 x 0.4) = 1 - 0.5 x 0.008/0.036 = 0.888889
-    assert normalised_dvo_precharge_offset(0.3, 0.4, 0.1, 0.1, 2.0, 0.5) == pytest.approx(0.888889, abs=1e-6)
-    assert normalised_dvo_precharge_offset(0.3, 0.4, 0.0, 0.0, 1.5, 0.5) == \
-        pytest.approx(normalised_dvo(0.4, 0.3, 1.5, 0.5), abs=1e-12)  # dV = dQ/C
+def test_dvo_takes_gamma_from_the_circuit():
+    gamma = circuit_gamma(235.0, 50.0)
+    assert dvo(15.0, 30.0, **DESIGN, vdd=1.8) == \
+        pytest.approx(0.36 * normalised_dvo(255.0, 235.0, 1.5, gamma), rel=1e-12)
+
+    # A larger Cp1 lowers gamma, so N4 falls further for the same dQ/Cp1
+    wide = dict(DESIGN, cs=20.0, cp1=100.0)
+    assert dvo(15.0, 30.0, **wide, vdd=1.8) / swing(20.0, 100.0, 1.8) > \
+        dvo(15.0, 30.0, **dict(DESIGN, cs=20.0), vdd=1.8) / swing(20.0, 50.0, 1.8)
 
 
-@pytest.mark.parametrize("arguments", [(0.3, 0.4, 0.3, 0.1), (0.3, 0.4, 0.1, 0.45),
-                                       (-0.3, 0.4, 0.0, 0.0), (0.3, 0.4, float("nan"), 0.1),
-                                       (0.3, "0.4", 0.1, 0.1)])
-def test_precharge_offset_garbled_raises(arguments):
+@pytest.mark.parametrize("c2, cp1", [(-1.0, 3.0), (30.0, 0.0), (float("nan"), 3.0), ("30", 3.0),
+                                     (30.0, None)])
+def test_circuit_gamma_garbled_raises(c2, cp1):
     with pytest.raises(ValueError):
-        normalised_dvo_precharge_offset(*arguments)
-
-
-@pytest.mark.parametrize("c2, cp1", [(-1.0, 3.0), (30.0, 0.0), (float("nan"), 3.0), ("30", 3.0)])
-def test_balance_gamma_garbled_raises(c2, cp1):
-    with pytest.raises(ValueError):
-        balance_gamma(c2, cp1)
+        circuit_gamma(c2, cp1)
 
 
 # SIZING

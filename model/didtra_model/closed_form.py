@@ -60,6 +60,16 @@ def node_capacitances(cf, cp0, cs, cx, cr):
     return _scalar_or_array(plate), _scalar_or_array(reference)
 
 
+# Gamma at balance (C1 = C2 = C, N3 and N4 both Cp1): the two devices move alike and
+# stop together once dV4 (1 + Cp1/C) = dQ/C, so dVo/(dQ/Cp1) = 1 - C/(C + Cp1) and
+# equation 21 holds with gamma = C/(C + Cp1). This is the paper's 0.91 at Cf = 0 for
+# Cp1 = Cp0/10. We take C as C2, the node without the finger.
+def circuit_gamma(c2, cp1):
+    c2 = _positive("C2", c2)
+    cp1 = _positive("Cp1", cp1)
+    return _scalar_or_array(c2 / (c2 + cp1))
+
+
 def paper_normalised_dvo(cf_over_cp0, alpha=1.5, gamma=0.5):
     ratio = _numeric("Cf/Cp0", cf_over_cp0)
     if np.any(ratio < 0):
@@ -84,51 +94,6 @@ def normalised_dvo(c1, c2, alpha=1.5, gamma=0.5):
     return _scalar_or_array(value)
 
 
-# VARIANTS TRIED AGAINST THE EXTRACTED CELL
-
-# Gamma at balance (C1 = C2 = C, N3 and N4 both Cp1): the two devices move alike and
-# stop together once dV4 (1 + Cp1/C) = dQ/C, so dVo/(dQ/Cp1) = 1 - C/(C + Cp1) and
-# equation 21 holds with gamma = C/(C + Cp1). This is the paper's 0.91 at Cf = 0 for
-# Cp1 = Cp0/10; we take C as C2, the node without the finger.
-def balance_gamma(c2, cp1):
-    c2 = _positive("C2", c2)
-    cp1 = _positive("Cp1", cp1)
-    return _scalar_or_array(c2 / (c2 + cp1))
-
-
-# Carry N1's rise through equations 12 to 16: the paper holds V1 constant from t0
-# to t1 because Cp1 is far below Cp0, so Q1 stops only when N4 has fallen by dVi.
-# With Q1's charge landing on N1 as well, it stops once
-# I2(0) t1/Cp1 + gamma I1(0) t1/C1 = dQ/C1, which scales dVb by
-# 1/(1 + gamma (C2/C1)^alpha Cp1/C1).
-def normalised_dvo_moving_nodes(c1, c2, cp1, alpha=1.5, gamma=0.5):
-    c1 = _positive("C1", c1)
-    c2 = _positive("C2", c2)
-    cp1 = _positive("Cp1", cp1)
-    alpha, gamma = _check_law(alpha, gamma)
-    weight = gamma * (c2 / c1) ** alpha
-    return _scalar_or_array(1 - weight * (c2 / c1) / (1 + weight * cp1 / c1))
-
-
-# Take the alpha-power law's threshold where the device's own sweep puts it. The
-# pair precharges into weak inversion, offset1 and offset2 above the law's cut-off
-# at the sources, so I1(0) and I2(0) of equations 19 and 20 see only the part of
-# each step beyond the offset, and Q1 stops once N4 has fallen by dV1 - offset1.
-# Q2 still runs on in weak inversion until its gate-source voltage returns to its
-# precharge value, so dQr = dQ - C2 dVb as before.
-def normalised_dvo_precharge_offset(step1, step2, offset1, offset2, alpha=1.5, gamma=0.5):
-    step1 = _positive("dV1", step1)
-    step2 = _positive("dV2", step2)
-    offset1 = _numeric("offset on N1", offset1)
-    offset2 = _numeric("offset on N2", offset2)
-    alpha, gamma = _check_law(alpha, gamma)
-    drive1 = step1 - offset1
-    drive2 = step2 - offset2
-    if np.any(drive1 <= 0) or np.any(drive2 <= 0):
-        raise ValueError("the charge step must carry each source past the law's cut-off")
-    return _scalar_or_array(1 - gamma * drive1 ** (alpha + 1) / (drive2 ** alpha * step2))
-
-
 def swing(cs, cp1, vdd):
     cs = _positive("Cs", cs)
     cp1 = _positive("Cp1", cp1)
@@ -136,13 +101,14 @@ def swing(cs, cp1, vdd):
     return _scalar_or_array(cs * vdd / cp1)  # dQ/Cp1 with dQ = Cs VDD
 
 
-def dvo(cf, cp0, cs, cx, cr, cp1, vdd, alpha=1.5, gamma=0.5, vth=None):
+def dvo(cf, cp0, cs, cx, cr, cp1, vdd, alpha=1.5, vth=None):
     full_scale = np.asarray(swing(cs, cp1, vdd))
     if vth is not None:
         vth = _positive("Vth", vth)
         if np.any(full_scale > vth):
             raise ValueError("dQ/Cp1 exceeds Vth, beyond the range of equation 21")
     plate, reference = node_capacitances(cf, cp0, cs, cx, cr)
+    gamma = circuit_gamma(reference, cp1)
     return _scalar_or_array(full_scale * normalised_dvo(plate, reference, alpha, gamma))
 
 
@@ -168,19 +134,19 @@ def worst_shift_pct(ratios):
     return _scalar_or_array(100 * np.max(np.abs(ratios - 1), axis=0))
 
 
-def ratio_15_80(cs, cx, cr, cp1, vdd, k, n=1.4, temp_c=27.0, alpha=1.5, gamma=0.5,
+def ratio_15_80(cs, cx, cr, cp1, vdd, k, n=1.4, temp_c=27.0, alpha=1.5,
                 cp0=30.0, cf_low=15.0, cf_high=80.0):
-    low = dvo(cf_low, cp0, cs, cx, cr, cp1, vdd, alpha, gamma)
-    high = dvo(cf_high, cp0, cs, cx, cr, cp1, vdd, alpha, gamma)
+    low = dvo(cf_low, cp0, cs, cx, cr, cp1, vdd, alpha)
+    high = dvo(cf_high, cp0, cs, cx, cr, cp1, vdd, alpha)
     return ts_ratio(low, high, k, n, temp_c)
 
 
-def cp0_shift_pct(cs, cx, cr, cp1, vdd, k, n=1.4, temp_c=27.0, alpha=1.5, gamma=0.5,
+def cp0_shift_pct(cs, cx, cr, cp1, vdd, k, n=1.4, temp_c=27.0, alpha=1.5,
                   cp0=30.0, cp0_steps=(24.0, 36.0), cf_points=(15.0, 80.0)):
     ratios = []
     for cf in cf_points:
-        nominal = dvo(cf, cp0, cs, cx, cr, cp1, vdd, alpha, gamma)
+        nominal = dvo(cf, cp0, cs, cx, cr, cp1, vdd, alpha)
         for stepped in cp0_steps:
-            moved = dvo(cf, stepped, cs, cx, cr, cp1, vdd, alpha, gamma)
+            moved = dvo(cf, stepped, cs, cx, cr, cp1, vdd, alpha)
             ratios.append(ts_ratio(moved, nominal, k, n, temp_c))
     return worst_shift_pct(np.stack(ratios))

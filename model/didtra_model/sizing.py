@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from didtra_model.closed_form import cp0_shift_pct, dvo, ratio_15_80, swing
+from didtra_model.closed_form import circuit_gamma, cp0_shift_pct, dvo, ratio_15_80, swing
 
 
 @dataclass(frozen=True)
@@ -16,7 +16,6 @@ class Corner:
 @dataclass(frozen=True)
 class Law:
     alpha: float = 1.5
-    gamma: float = 0.5
     n: float = 1.4
 
 
@@ -115,10 +114,9 @@ def evaluate(design, law=Law(), corners=CORNERS):
     results = []
     for corner in corners:
         common = dict(cs=design.cs, cx=design.cx, cr=design.cr, cp1=design.cp1, vdd=corner.vdd)
-        law_args = dict(alpha=law.alpha, gamma=law.gamma)
-        ratio = ratio_15_80(**common, k=design.k, n=law.n, temp_c=corner.temp_c, **law_args)
-        shift = cp0_shift_pct(**common, k=design.k, n=law.n, temp_c=corner.temp_c, **law_args)
-        low, high = (dvo(cf, CP0, **common, **law_args) for cf in CF_POINTS)
+        ratio = ratio_15_80(**common, k=design.k, n=law.n, temp_c=corner.temp_c, alpha=law.alpha)
+        shift = cp0_shift_pct(**common, k=design.k, n=law.n, temp_c=corner.temp_c, alpha=law.alpha)
+        low, high = (dvo(cf, CP0, **common, alpha=law.alpha) for cf in CF_POINTS)
         results.append(CornerResult(corner, ratio, shift, swing(design.cs, design.cp1, corner.vdd),
                                     1e3 * low, 1e3 * high))
     return tuple(results)
@@ -153,10 +151,8 @@ def size(cx_grid=PLAN_CX, cs_grid=CS_GRID, cr_grid=CR_GRID, cp1_grid=CP1_GRID, k
     # worst over corners
     ratio_low, ratio_high, shift_max, swing_max = np.inf, 0.0, 0.0, 0.0
     for corner in corners:
-        ratio = ratio_15_80(cs, cx, cr, cp1, corner.vdd, k, law.n, corner.temp_c,
-                            law.alpha, law.gamma)
-        shift = cp0_shift_pct(cs, cx, cr, cp1, corner.vdd, k, law.n, corner.temp_c,
-                              law.alpha, law.gamma)
+        ratio = ratio_15_80(cs, cx, cr, cp1, corner.vdd, k, law.n, corner.temp_c, law.alpha)
+        shift = cp0_shift_pct(cs, cx, cr, cp1, corner.vdd, k, law.n, corner.temp_c, law.alpha)
         ratio_low = np.minimum(ratio_low, ratio)
         ratio_high = np.maximum(ratio_high, ratio)
         shift_max = np.maximum(shift_max, shift)
@@ -194,8 +190,9 @@ def size(cx_grid=PLAN_CX, cs_grid=CS_GRID, cr_grid=CR_GRID, cp1_grid=CP1_GRID, k
 
 def report(sizing, targets):
     design = sizing.design
+    gamma = circuit_gamma(design.cr + design.cs + design.cx, design.cp1)
     print(f"Cx {design.cx:.0f} fF   Cs {design.cs:.0f} fF   Cr {design.cr:.0f} fF   "
-          f"Cp1 {design.cp1:.0f} fF   k {design.k:.2f}")
+          f"Cp1 {design.cp1:.0f} fF   k {design.k:.2f}   gamma {gamma:.3f}")
     print()
     print(f"{'corner':<10} {'VDD/V':>6} {'T/C':>5} {'R':>7} {'Cp0 move/%':>11} "
           f"{'dQ/Cp1/V':>9} {'dVo15/mV':>9} {'dVo80/mV':>9}")
@@ -217,15 +214,15 @@ def report(sizing, targets):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Size Cx, Cs, Cr, Cp1 and k from equation 21 "
-                                                 "with unequal node capacitances.")
+                                                 "with unequal node capacitances and gamma "
+                                                 "C2/(C2 + Cp1).")
     parser.add_argument("--alpha", type=float, default=Law.alpha)
-    parser.add_argument("--gamma", type=float, default=Law.gamma)
     parser.add_argument("--n", type=float, default=Law.n)
     args = parser.parse_args(argv)
-    law = Law(args.alpha, args.gamma, args.n)
+    law = Law(args.alpha, args.n)
     targets = Targets()
 
-    print(f"alpha {law.alpha}, gamma {law.gamma}, n {law.n}")
+    print(f"alpha {law.alpha}, gamma C2/(C2 + Cp1), n {law.n}")
     spread = ratio_spread()
     allowed = np.log(targets.ratio_window[1]) / np.log(targets.ratio_window[0])
     print(f"ln R spreads {spread:.3f}:1 over the corners (VDD/T); the target window allows "

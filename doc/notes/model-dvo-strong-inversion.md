@@ -1,6 +1,25 @@
 # Closed-form dVo against the extracted cell
 
-The model_dvo bench compares equation 21 of "A Novel Sensor Cell Architecture and Sensing Circuit Scheme for Capacitive Fingerprint Sensors" (Section III-A), carried with unequal node capacitances, with N4's drop on the extracted cell when HOLD rises. Every input of the closed form is measured by the bench at the corner: C1, C2 and Cp1 by charge injection on the cell, dQ as C2 times N2's step, and alpha from a DC sweep of the pair's own devices. Gamma is the paper's 0.5. At tt the closed form falls short of the cell by 14.2% at 15 fF, so the row (at most 10%) is missed.
+The model_dvo bench compares equation 21 of "A Novel Sensor Cell Architecture and Sensing Circuit Scheme for Capacitive Fingerprint Sensors" (Section III-A), carried with unequal node capacitances, with N4's drop on the extracted cell over TRANSFER. Every input of the closed form is measured by the bench at the corner: C1, C2 and Cp1 by charge injection on the cell, dQ as C2 times N2's step, alpha from a DC sweep of the pair's own devices, and gamma from C2 and Cp1.
+
+## Decision
+
+At design review we decided that the closed form, applied to the circuit, takes alpha and gamma from the circuit. Neither is fitted to dVo.
+
+- Alpha comes from the DC sweep of the pair's own devices, as before.
+- Gamma is C2/(C2 + Cp1), with C2 and Cp1 on N4 each the mean of the bench's four charge-injection runs, since neither carries the finger.
+- The row's figure error_pct is equation 21 with that gamma. The bench prints equation 21 with the paper's gamma of 0.5 beside it as paper_gamma_error_pct, and the numerical integration as integration_error_pct.
+- The sizing script takes gamma from each candidate's own C2 and Cp1 in the same way.
+
+The basis is the equal-node case. With C1 = C2 = C and Cp1 on both N3 and N4, the two devices move alike and stop together once dV4 (1 + Cp1/C) = dQ/C, so equation 21 holds exactly with gamma = C/(C + Cp1). This gives the paper's 0.91 at Cf = 0 with Cp1 = Cp0/10, where the paper's integration and equation 21 part. The paper's 0.5 fits its curves where Cp1 is far below Cp0 and Cf/Cp0 is above 0.1. Our pair runs near balance with Cp1 above C2 (section Cause), so the equal-node gamma is the nearer one.
+
+On the five-phase cell the circuit's gamma was 0.425 and the closed form agreed within 3.9% (attempt 3 below), against 14.2% with the paper's gamma.
+
+With gamma from the circuit the sizing script picks Cx 250 fF, Cs 4 fF, Cr 8 fF, Cp1 74 fF and k 0.5, with gamma 0.78. With the paper's gamma it picked Cs 8 fF, Cr 12 fF and Cp1 98 fF. R (1.26 at hot_low to 1.42 at cold_high) and the worst Cp0 move (4.8% at cold_high) are unchanged, while dQ/Cp1 at tt falls from 0.147 V to 0.097 V and dVo at 15 fF from 92 mV to 43 mV. The cell's sizes were set on the block and cell benches, so they do not follow the script.
+
+## Record on the five-phase cell
+
+These figures come from the extracted cell at tt before the six-phase code, with dVo read when HOLD rose and the paper's gamma of 0.5 in the row's figure. The recorded run of commit 85f208b gave the same 14.2%.
 
 | Cf | C1/C2 - 1 | dVo, cell | Equation 21, gamma 0.5 | Gamma that fits the cell |
 |---|---|---|---|---|
@@ -11,7 +30,7 @@ The model_dvo bench compares equation 21 of "A Novel Sensor Cell Architecture an
 
 The bench measured C1 from 270 to 331 fF, C2 of 261 fF, 353 to 355 fF on each of N3 and N4, a packet of 101 fC (dQ/Cp1 of 285 mV), and alpha of 1.82 with the law's threshold at 0.77 V.
 
-## Cause
+### Cause
 
 The pair sized for strong inversion runs close to balance and with Cp1 above C1 and C2, which is where equation 21's fixed gamma does not hold.
 
@@ -21,9 +40,9 @@ The pair sized for strong inversion runs close to balance and with Cp1 above C1 
 
 Strong inversion itself is not the main cause. The sweep puts the alpha-power law's cut-off 0.17 V below the precharged sources, so only 0.22 V of the 0.39 V step on N2 lies in the law's range. The numerical integration of equations 2 to 11, which applies the law over the whole swing, still agrees with the cell within 4.9%. Body effect drops out of equation 21. With a threshold linear in the source voltage (slope eta), both the overdrive at t0 and Q2's stopping point scale by 1 + eta, so the result is unchanged. The sweep moves the source, so it folds eta into alpha and the cut-off in any case. We did not count it as an attempt.
 
-## Attempts
+### Attempts
 
-No attempt uses a constant fitted to the cell. The bench prints each figure (error_moving_nodes_pct, error_precharge_offset_pct, error_balance_gamma_pct and error_integration_pct) beside error_pct.
+No attempt uses a constant fitted to the cell. The bench printed each figure beside error_pct. It now prints attempt 3 as error_pct and the integration alone beside it.
 
 | Attempt | Change to equation 21 | 15 fF | 22 fF | 40 fF | 80 fF | Worst |
 |---|---|---|---|---|---|---|
@@ -38,7 +57,3 @@ No attempt uses a constant fitted to the cell. The bench prints each figure (err
 - Attempt 3 is the best closed form, at 3.9% (80 fF). The cell's own gamma still runs from 0.40 to 0.48 with Cf, against a fixed 0.425.
 
 The same bench at slow and fast, outside the row, which is judged at tt alone, gave 17.8% and 11.2% for equation 21, 6.1% and 3.8% for attempt 3, and 5.9% and 4.6% for the integration.
-
-## Status
-
-The row's figure is still equation 21 with the paper's gamma of 0.5, so it is missed at 14.2% and stands in the pending list with the best figure of the attempts. Taking gamma at balance into the closed form would also change the model that the sizing uses, so we have not adopted it.
