@@ -24,12 +24,12 @@ INJECT_UA = 0.5
 INJECT_NS = (1.0, 9.0, 1.0)
 INJECT_FC = INJECT_UA * (INJECT_NS[0] / 2 + INJECT_NS[1] + INJECT_NS[2] / 2)
 
-# Windows, us: N1 and N2 during SETTLE (2.5 to 3.0), N3 and N4 late in TRANSFER (3.0 to 5.0).
+# Windows, us: N1 and N2 during SETTLE (2.55 to 3.05), N3 and N4 late in TRANSFER (3.05 to 5.05).
 # Each charge added in SETTLE is taken out again before the drains reconnect.
-N1_WINDOW = (2.60, 2.75)
-N2_WINDOW = (2.77, 2.85)
-TRANSFER_WINDOW = (4.30, 4.50)
-STOP_US = 5.02
+N1_WINDOW = (2.65, 2.80)
+N2_WINDOW = (2.82, 2.90)
+TRANSFER_WINDOW = (4.35, 4.55)
+STOP_US = 5.07
 
 
 # DECKS
@@ -55,12 +55,12 @@ def cell_deck(header, netlist, probed, cf):
 .option method=gear
 
 * Bench cell with N1 to N4 brought out for charge injection
-.subckt probed_cell VDD FINE OUT pre_drive se_drive hold_drive clk PLATE N2 N3 N4 cf=15f cp0=30f
+.subckt probed_cell VDD FINE OUT pre_drive se_drive track_drive clk PLATE N2 N3 N4 cf=15f cp0=30f
 rpre pre_drive PRE 1k
 rse se_drive SE 1k
-rhold hold_drive HOLD 1k
+rtrack track_drive TRACK 1k
 xplate PLATE didtra_plate cf={{cf}} cp0={{cp0}}
-xdut VDD 0 PLATE PRE SE HOLD FINE VDD VDDV OUT N2 N3 N4 {CELL}_probed
+xdut VDD 0 PLATE PRE SE TRACK FINE VDD VDDV OUT N2 N3 N4 {CELL}_probed
 xflop clk OUT 0 0 VDD VDD q sky130_fd_sc_hd__dfxtp_1
 .ends
 
@@ -69,10 +69,10 @@ vclk clk 0 0
 vfast fast 0 0
 
 * CELLS
-xref vdd fast out_ref pre_drive se_drive hold_drive clk bench_cell cf={cf}f
-xsettle vdd fast out_settle pre_drive se_drive hold_drive clk s1 s2 s3 s4 probed_cell cf={cf}f
-xn4 vdd fast out_n4 pre_drive se_drive hold_drive clk t1 t2 t3 t4 probed_cell cf={cf}f
-xn3 vdd fast out_n3 pre_drive se_drive hold_drive clk u1 u2 u3 u4 probed_cell cf={cf}f
+xref vdd fast out_ref pre_drive se_drive track_drive clk bench_cell cf={cf}f
+xsettle vdd fast out_settle pre_drive se_drive track_drive clk s1 s2 s3 s4 probed_cell cf={cf}f
+xn4 vdd fast out_n4 pre_drive se_drive track_drive clk t1 t2 t3 t4 probed_cell cf={cf}f
+xn3 vdd fast out_n3 pre_drive se_drive track_drive clk u1 u2 u3 u4 probed_cell cf={cf}f
 
 * CHARGE INJECTION
 {pulse("in1_add", "s1", N1_WINDOW[0], 1)}
@@ -84,32 +84,32 @@ xn3 vdd fast out_n3 pre_drive se_drive hold_drive clk u1 u2 u3 u4 probed_cell cf
 
 .control
 set num_threads=1
-save vdd xref.se xref.pre xref.hold xref.plate xref.xdut.n2 xref.xdut.n3 xref.xdut.n4 s1 s2 t4 u3
+save vdd xref.se xref.pre xref.track xref.plate xref.xdut.n2 xref.xdut.n3 xref.xdut.n4 s1 s2 t4 u3
 tran 1n {STOP_US}u 0 10n
 let half = 0.5 * v(vdd)[0]
 
 * PHASES OF THE REFERENCE CELL
 meas tran t_se when v(xref.se)=$&half fall=1
 meas tran t_pre when v(xref.pre)=$&half fall=1
-meas tran t_hold when v(xref.hold)=$&half rise=2
+meas tran t_track when v(xref.track)=$&half fall=1
 
-* DVO, N4 AT THE END OF SETTLE MINUS N4 WHEN HOLD RISES
+* DVO, N4 AT THE END OF SETTLE MINUS N4 WHEN TRACK FALLS AND G5 FREEZES
 meas tran n4_settle find v(xref.xdut.n4) when v(xref.pre)=$&half fall=1
-meas tran n4_hold find v(xref.xdut.n4) when v(xref.hold)=$&half rise=2
+meas tran n4_freeze find v(xref.xdut.n4) when v(xref.track)=$&half fall=1
 meas tran n3_settle find v(xref.xdut.n3) when v(xref.pre)=$&half fall=1
-meas tran n3_hold find v(xref.xdut.n3) when v(xref.hold)=$&half rise=2
-let dvo_mv = 1000 * (n4_settle - n4_hold)
-let n3_drop_mv = 1000 * (n3_settle - n3_hold)
+meas tran n3_freeze find v(xref.xdut.n3) when v(xref.track)=$&half fall=1
+let dvo_mv = 1000 * (n4_settle - n4_freeze)
+let n3_drop_mv = 1000 * (n3_settle - n3_freeze)
 
 * PACKET STEPS ON N1 AND N2, PRECHARGE TO THE END OF SETTLE
 meas tran n1_precharge find v(xref.plate) when v(xref.se)=$&half fall=1
 meas tran n2_precharge find v(xref.xdut.n2) when v(xref.se)=$&half fall=1
 meas tran n1_settle find v(xref.plate) when v(xref.pre)=$&half fall=1
 meas tran n2_settle find v(xref.xdut.n2) when v(xref.pre)=$&half fall=1
-meas tran n2_hold find v(xref.xdut.n2) when v(xref.hold)=$&half rise=2
+meas tran n2_freeze find v(xref.xdut.n2) when v(xref.track)=$&half fall=1
 let n1_step = n1_precharge - n1_settle
 let n2_step = n2_precharge - n2_settle
-let n2_rise = n2_hold - n2_settle
+let n2_rise = n2_freeze - n2_settle
 
 * INJECTED NODES AND THE REFERENCE OVER THE SAME WINDOWS
 meas tran n1_a find v(s1) at={N1_WINDOW[0] - 0.005}u
@@ -129,7 +129,7 @@ meas tran n3_b find v(u3) at={TRANSFER_WINDOW[1]}u
 meas tran n3_ref_a find v(xref.xdut.n3) at={TRANSFER_WINDOW[0] - 0.005}u
 meas tran n3_ref_b find v(xref.xdut.n3) at={TRANSFER_WINDOW[1]}u
 
-print t_se t_pre t_hold dvo_mv n3_drop_mv n1_precharge n2_precharge n1_step n2_step n2_rise
+print t_se t_pre t_track dvo_mv n3_drop_mv n1_precharge n2_precharge n1_step n2_step n2_rise
 print n1_a n1_b n1_ref_a n1_ref_b n2_a n2_b n2_ref_a n2_ref_b
 print n4_a n4_b n4_ref_a n4_ref_b n3_a n3_b n3_ref_a n3_ref_b
 .endc
@@ -137,7 +137,7 @@ print n4_a n4_b n4_ref_a n4_ref_b n3_a n3_b n3_ref_a n3_ref_b
 """
 
 
-CELL_FIGURES = ["t_se", "t_pre", "t_hold", "dvo_mv", "n3_drop_mv", "n1_precharge", "n2_precharge",
+CELL_FIGURES = ["t_se", "t_pre", "t_track", "dvo_mv", "n3_drop_mv", "n1_precharge", "n2_precharge",
                 "n1_step", "n2_step", "n2_rise",
                 "n1_a", "n1_b", "n1_ref_a", "n1_ref_b", "n2_a", "n2_b", "n2_ref_a", "n2_ref_b",
                 "n4_a", "n4_b", "n4_ref_a", "n4_ref_b", "n3_a", "n3_b", "n3_ref_a", "n3_ref_b"]
@@ -184,7 +184,7 @@ def pair_law(header, netlist_text, folder, name, gate, source, vdd, source_step)
 def cell_figures(header, netlist, probed, folder, cf):
     name = f"cell_cf{cf}"
     figures = spice.run(cell_deck(header, netlist, probed, cf), folder / name, name, CELL_FIGURES)
-    if not figures["t_se"] < figures["t_pre"] < figures["t_hold"]:
+    if not figures["t_se"] < figures["t_pre"] < figures["t_track"]:
         raise spice.SimulationError(f"{name}: the phases came out of order")
     c1 = injected_capacitance(INJECT_FC, (figures["n1_a"], figures["n1_b"]),
                               (figures["n1_ref_a"], figures["n1_ref_b"]))

@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -237,8 +238,33 @@ def test_cell_deck_settings():
     deck = bench.cell_deck(Path("/h.spice"), Path("/n.spice"), Path("/p.spice"), 15)
     assert deck.splitlines()[0].startswith("DIDTRA model_dvo bench")
     for line in ("set num_threads=1", ".option method=gear", ".include /h.spice", ".include /n.spice",
-                 "cf=15f", "rise=2"):
+                 "cf=15f", "rtrack track_drive TRACK 1k",
+                 "meas tran n4_settle find v(xref.xdut.n4) when v(xref.pre)=$&half fall=1",
+                 "meas tran n4_freeze find v(xref.xdut.n4) when v(xref.track)=$&half fall=1"):
         assert line in deck
+    assert "hold" not in deck.lower()
+
+
+def edges(source):
+    """Times in us at which each phase driver of benches/phases.inc starts a move, with its level after it."""
+    text = (Path(__file__).resolve().parents[1] / "benches" / "phases.inc").read_text()
+    match = next(re.match(r".*pwl\((.*)\)", line) for line in text.splitlines()
+                 if line.startswith(f"v{source}_drive "))
+    words = match.group(1).replace("{vdd}", "1.8").split()
+    points = [(float(time.rstrip("u")), float(value)) for time, value in zip(words[0::2], words[1::2])]
+    return [(start[0], end[1]) for start, end in zip(points, points[1:]) if start[1] != end[1]]
+
+
+def test_windows_lie_in_their_phases():
+    bench = load_bench()
+    t0 = next(time for time, after in edges("se") if after == 0.0)
+    transfer = next(time for time, after in edges("pre") if after == 0.0)
+    convert = next(time for time, after in edges("track") if after == 0.0)
+    assert (t0, transfer, convert) == pytest.approx((2.55, 3.05, 5.05))
+    injection_us = sum(bench.INJECT_NS) / 1e3
+    assert t0 < bench.N1_WINDOW[0] < bench.N1_WINDOW[1] + injection_us < bench.N2_WINDOW[0]
+    assert bench.N2_WINDOW[1] + injection_us < transfer
+    assert transfer < bench.TRANSFER_WINDOW[0] < bench.TRANSFER_WINDOW[1] < convert < bench.STOP_US
 
 
 # COMPARISON
@@ -298,7 +324,7 @@ def test_bench_on_garbled_netlist_fails(tmp_path):
 def test_bench_fails_when_ngspice_fails(tmp_path):
     # No models in the header, so ngspice cannot build the flop load and stops
     result = run_bench_on(tmp_path, ".param vdd=1.8\n",
-                          ".subckt didtra_cell VDD VSS PLATE PRE SE HOLD FINE EN VDDV OUT\n"
+                          ".subckt didtra_cell VDD VSS PLATE PRE SE TRACK FINE EN VDDV OUT\n"
                           "r2 n2 VSS 1meg\nr3 n3 VSS 1meg\nr4 n4 VSS 1meg\nr5 PLATE VSS 1meg\n"
                           ".ends didtra_cell\n")
     assert result.returncode == 1

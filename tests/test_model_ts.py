@@ -1,10 +1,12 @@
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from didtra_bench.cell_parameters import (PARAMETERS, MeasurementError, agreeing, converter_parameters,
@@ -12,9 +14,26 @@ from didtra_bench.cell_parameters import (PARAMETERS, MeasurementError, agreeing
                                           pwl_source, row_vddv_wire, svh_text, trip_parameters)
 
 ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches" / "model_ts"
 VDD = 1.8
 UPPER = 0.9 * VDD
 TRANSFER = 3e-6
+
+# Phases of the six-phase code in the bench timing, us, and the phases in which each decoded line is high
+PHASES = {"RESET": (0.0, 0.5), "PRECHARGE": (0.5, 2.5), "ISOLATE": (2.5, 2.55), "SETTLE": (2.55, 3.05),
+          "TRANSFER": (3.05, 5.05), "CONVERT": (5.05, 6.0)}
+DECODE = {
+    "reset": {"RESET"},
+    "pre": {"RESET", "PRECHARGE", "ISOLATE", "SETTLE"},
+    "pre_b": {"TRANSFER", "CONVERT"},
+    "charge_b": {"RESET", "TRANSFER", "CONVERT"},
+    "zero": {"PRECHARGE", "ISOLATE", "SETTLE"},
+    "zero_b": {"RESET", "TRANSFER", "CONVERT"},
+    "sense": {"PRECHARGE", "ISOLATE"},
+    "settle": {"RESET", "ISOLATE", "SETTLE"},
+    "drain": {"TRANSFER", "CONVERT"},
+    "freeze": {"CONVERT"},
+}
 TRUTH = dict(G5_COUPLING=0.5, G5_STEP=0.01, Q5_SLOPE=0.05, Q5_ZERO=3.0, MIRROR_GAIN=0.6,
              START_FAST=60.0, START_FINE=40.0, LOAD_FAST=150.0, LOAD_FINE=800.0,
              VL_TO_G5_FAST=0.003, VL_TO_G5_FINE=0.012)
@@ -142,6 +161,81 @@ def test_writes_from_runs(tmp_path):
     assert main(["--svh", str(svh), "--command", "signoff sim", str(tmp_path / "fast"),
                  str(tmp_path / "fine")]) == 0
     assert svh.read_text().splitlines()[1] == "// signoff sim"
+
+
+# PHASE LINES AND PORTS OF THE BLOCK DECKS
+
+def pwl_drives(text, names=None):
+    """The PWL drive sources of a deck, by the line that each drives through its resistor, in us and V."""
+    drives = {}
+    for line in text.splitlines():
+        match = re.match(r"^v\w+\s+(\w+)_drive\s+0\s+pwl\((.*)\)\s*$", line)
+        if match is None or names is not None and match.group(1) not in names:
+            continue
+        words = match.group(2).replace("{vdd}", str(VDD)).split()
+        values = [float(word[:-1]) if word.endswith("u") else float(word) for word in words]
+        drives[match.group(1)] = list(zip(values[0::2], values[1::2]))
+    return drives
+
+
+def level(points, time):
+    times, values = zip(*points)
+    return float(np.interp(time, times, values))
+
+
+def test_phase_lines_follow_the_decode():
+    drives = pwl_drives((DECKS / "phase_lines.inc").read_text())
+    assert set(drives) >= set(DECODE)
+    for line, high in DECODE.items():
+        for phase, (start, end) in PHASES.items():
+            expected = VDD if phase in high else 0.0
+            assert level(drives[line], (start + end) / 2) == pytest.approx(expected), (line, phase)
+
+
+def test_drain_rises_once_zero_has_fallen():
+    drives = pwl_drives((DECKS / "phase_lines.inc").read_text())
+    zero_low = min(time for time, value in drives["zero"] if time > 3.0 and value == 0.0)
+    drain_rising = max(time for time, value in drives["drain"] if value == 0.0)
+    assert zero_low <= drain_rising < 3.06
+
+
+def test_phase_drivers_of_the_row_blocks_follow_pre():
+    pre = pwl_drives((DECKS / "phase_lines.inc").read_text())["pre"]
+    for name in ("kick.sp", "trip.sp"):
+        assert pwl_drives((DECKS / name).read_text(), ["pre"])["pre"] == pre, name
+
+
+def ports(text, cell):
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if match is None:
+        pytest.fail(f"no subcircuit {cell}")
+    return [port.lower() for port in match.group(1).split() if "=" not in port]
+
+
+def test_decks_wire_the_converter_by_its_ports():
+    netlist = ROOT / "build" / "xschem" / "didtra_converter.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run make netlists")
+    expected = ["vdd", "vss", "n4", "vl", "reset", "pre", "pre_b", "zero", "zero_b", "drain", "freeze",
+                "fine", "fine_b"]
+    assert ports(netlist.read_text(), "didtra_converter") == expected
+    for name in ("pair.sp", "converter.sp"):
+        lines = [line.split() for line in (DECKS / name).read_text().splitlines()
+                 if line.startswith("xconverter ")]
+        assert len(lines) == 1, name
+        nets = dict(zip(expected, [net.lower() for net in lines[0][1:-1]]))
+        assert lines[0][-1] == "didtra_converter"
+        for port in expected[4:]:
+            assert nets[port] == port, (name, port)
+
+
+def test_cell_deck_drives_track():
+    harness = (ROOT / "benches" / "harness.inc").read_text()
+    expected = ports(harness, "bench_cell")
+    assert expected[:7] == ["vdd", "fine", "out", "pre_drive", "se_drive", "track_drive", "clk"]
+    line = next(line.split() for line in (DECKS / "cell.sp").read_text().splitlines()
+                if line.startswith("xcell "))
+    assert line[1:8] == ["vdd", "range", "out", "pre_drive", "se_drive", "track_drive", "clk"]
 
 
 # FAILURES

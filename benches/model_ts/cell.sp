@@ -3,7 +3,7 @@ DIDTRA model_ts cell bench: Ts of the extracted cell at the low finger capacitan
 vdd vdd 0 {vdd}
 vclk clk 0 0
 vrange range 0 {fine * vdd}
-xcell vdd range out pre_drive se_drive hold_drive clk bench_cell cf={cf_low}
+xcell vdd range out pre_drive se_drive track_drive clk bench_cell cf={cf_low}
 
 .control
 set num_threads=1

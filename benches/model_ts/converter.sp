@@ -3,10 +3,10 @@ DIDTRA model_ts converter bench: Q5's current, G5's step and the ramp on VL in e
 * CONVERTER COPY
 * N4 follows the pair bench's own waveform through 1 kOhm. VL is loaded by the Schmitt block, its next
 * stage, which has its own VDDV and drives a counter flop as in the cell.
-.subckt converter_copy vdd n4_drive reset pre pre_b zero zero_b drain hold fine fine_b clk vl out
+.subckt converter_copy vdd n4_drive reset pre pre_b zero zero_b drain freeze fine fine_b clk vl out
 vsupply vdd supply 0
 rn4 n4_drive n4 1k
-xconverter supply 0 n4 vl reset pre pre_b zero zero_b drain hold fine fine_b didtra_converter
+xconverter supply 0 n4 vl reset pre pre_b zero zero_b drain freeze fine fine_b didtra_converter
 xschmitt vdd 0 vl pre vddv out didtra_schmitt
 xflop clk out 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 .ends
@@ -15,9 +15,9 @@ xflop clk out 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 * The fast range at the pair's drops for the low and high Cf, and the fine range at the low one
 vdd vdd 0 {vdd}
 vclk clk 0 0
-xfast_low vdd n4_drive_low reset pre pre_b zero zero_b drain hold fast_fine fast_fine_b clk vl_fast_low out_fast_low converter_copy
-xfast_high vdd n4_drive_high reset pre pre_b zero zero_b drain hold fast_fine fast_fine_b clk vl_fast_high out_fast_high converter_copy
-xfine_low vdd n4_drive_low reset pre pre_b zero zero_b drain hold fine_fine fine_fine_b clk vl_fine_low out_fine_low converter_copy
+xfast_low vdd n4_drive_low reset pre pre_b zero zero_b drain freeze fast_fine fast_fine_b clk vl_fast_low out_fast_low converter_copy
+xfast_high vdd n4_drive_high reset pre pre_b zero zero_b drain freeze fast_fine fast_fine_b clk vl_fast_high out_fast_high converter_copy
+xfine_low vdd n4_drive_low reset pre pre_b zero zero_b drain freeze fine_fine fine_fine_b clk vl_fine_low out_fine_low converter_copy
 
 .control
 set num_threads=1
