@@ -137,13 +137,13 @@ The transistor pair does not follow it at those sizes. A Cs of 8 fF is below the
 
 `model/didtra_model/integration.py` integrates the node equations (equations 2 to 11) with the finger's 500 kOhm and the SETTLE phase. At alpha 1.5 and gamma 0.5, with Cp1 a tenth of Cp0, pytest holds it to equation 21 from Cf/Cp0 of 0.1 to 3 within (0.5 - 1/(alpha + 1)) (1 + Cf/Cp0)^-(alpha + 1) of dQ/Cp1, which means that the integration's effective gamma stays within 0.5 +- 0.1. Gamma cannot fall below 1/(alpha + 1) = 0.4, its value when I2 stays at I2(0) so that Q1's overdrive falls linearly to zero. It rises as Cf falls, to 1/(1 + Cp1/Cp0) = 0.91 at Cf = 0, and the paper finds that the two curves part below Cf/Cp0 of 0.1. There the test checks that they do part.
 
-The model_dvo bench holds equation 21 against the extracted cell at tt, with C1, C2 and Cp1 measured by charge injection on the cell, alpha from a DC sweep of the pair's own devices and gamma as C2/(C2 + Cp1) from the measured capacitances. Neither alpha nor gamma is fitted to dVo. The bench prints equation 21 with the paper's gamma of 0.5 beside it (paper_gamma_error_pct). On the five-phase cell the pair, sized for strong inversion, ran near balance (C1/C2 - 1 of 0.03 to 0.27, since Cr offsets Cp0) with Cp1 1.35 times C2, whereas the paper assumes Cp1 far below Cp0. Gamma from the circuit was then 0.43, and the closed form agreed with the cell within 3.9%, against 14.2% with the paper's gamma. The integration with the same measured figures agreed within 4.9%, so strong inversion itself was not the main cause. The note on the closed form against the extracted cell keeps the decision and the attempts that led to it.
+The model_dvo bench holds equation 21 against the extracted cell at tt, with C1, C2 and Cp1 measured by charge injection on the cell, alpha from a DC sweep of the pair's own devices and gamma as C2/(C2 + Cp1) from the measured capacitances. Neither alpha nor gamma is fitted to dVo. The bench prints equation 21 with the paper's gamma of 0.5 beside it (paper_gamma_error_pct). The pair, sized for strong inversion, runs near balance (C1/C2 - 1 of 0.03 to 0.27, since Cr offsets Cp0) with Cp1 1.35 times C2, whereas the paper assumes Cp1 far below Cp0. On the extracted six-phase cell at tt gamma from the circuit is 0.425 and alpha 1.82, and the closed form agrees with the cell within 4.8%, against 13.3% with the paper's gamma. The integration with the same measured figures agrees within 6.0%, so strong inversion itself is not the main cause. The note on the closed form against the extracted cell keeps the decision and the attempts that led to it.
 
 ## Real-number model
 
 `model/didtra_cell_model.sv` is a real-number model of one cell for Icarus. It takes the pins PRE, SE, HOLD, FINE and EN, the finger capacitance CF in fF and the row's VDDV as inputs, and gives OUT and the cell's own step on VDDV (KICK), so a row is four models with VDDV the sum of their kicks. At TRANSFER it takes N4's drop for CF, turns it into Q5's current through G5, and waits for the mirror's start-up charge. It then ramps VL down at the range's load, bent by G5 following VL (see the note on that coupling). OUT rises one Schmitt delay after VL crosses a trip point that falls as cells of the row fire.
 
-The model_ts bench (`benches/model_ts.py`) measures every parameter at the corner of its run on the extracted blocks, which signoff extracts as cells of their own. It runs the pair with the converter on N4 at 15, 40 and 80 fF, the converter driven by the pair's own N4 waveform and loaded by the Schmitt block, a row of Schmitt blocks for VDDV's step, and the Schmitt block on ramps of both ranges' slopes at four VDDV levels. It then compares the model's Ts(15 fF) with the extracted cell's. In the run of `.ci/run` on commit 85f208b the model agreed with the extracted cell within 1.2% to 2.7% at every corner and range (the worst at fast in the fine range), always a little early, and each run took about one CPU minute. `make model-params` writes `model/didtra_cell_tt.svh` from both tt runs for the logic bench.
+The model_ts bench (`benches/model_ts.py`) measures every parameter at the corner of its run on the extracted blocks, which signoff extracts as cells of their own. It runs the pair with the converter on N4 at 15, 40 and 80 fF, the converter driven by the pair's own N4 waveform and loaded by the Schmitt block, a row of Schmitt blocks for VDDV's step, and the Schmitt block on ramps of both ranges' slopes at four VDDV levels. It then compares the model's Ts(15 fF) with the extracted cell's. In the run of `.ci/run` on commit 85f208b the model agreed with the extracted cell within 1.2% to 2.7% at every corner and range (the worst at fast in the fine range), always a little early, and each run took about one CPU minute. The block decks drive the six-phase code's decoded lines, with FREEZE on the converter. On the extracted six-phase cell at tt the model agreed within 1.3% in the fast range and 1.5% in the fine range, again a little early. `make model-params` writes `model/didtra_cell_tt.svh` from both tt runs for the logic bench.
 
 ## Logic bench
 

@@ -17,6 +17,20 @@ On the five-phase cell the circuit's gamma was 0.425 and the closed form agreed 
 
 With gamma from the circuit the sizing script picks Cx 250 fF, Cs 4 fF, Cr 8 fF, Cp1 74 fF and k 0.5, with gamma 0.78. With the paper's gamma it picked Cs 8 fF, Cr 12 fF and Cp1 98 fF. R (1.26 at hot_low to 1.42 at cold_high) and the worst Cp0 move (4.8% at cold_high) are unchanged, while dQ/Cp1 at tt falls from 0.147 V to 0.097 V and dVo at 15 fF from 92 mV to 43 mV. The cell's sizes were set on the block and cell benches, so they do not follow the script.
 
+## Six-phase cell
+
+We ran the bench at tt on the six-phase cell, where dVo is N4 when PRE falls minus N4 when TRACK falls and G5 freezes (`signoff sim signoff/didtra.toml model_dvo --corner tt`, on the extraction, and again with `--schematic`). On the extraction the row is met at 4.8%. Alpha is 1.82, C2 261 fF and Cp1 354 fF, so gamma is 0.425.
+
+| Cf | C1/C2 - 1 | dVo, cell | Equation 21, gamma 0.425 | Equation 21, gamma 0.5 | Integration |
+|---|---|---|---|---|---|
+| 15 fF | 0.033 | 180.1 mV | 176.0 mV (-2.3%) | 156.2 mV (-13.3%) | -3.7% |
+| 22 fF | 0.058 | 184.2 mV | 183.3 mV (-0.5%) | 164.9 mV (-10.5%) | -2.6% |
+| 40 fF | 0.125 | 194.1 mV | 199.4 mV (+2.7%) | 183.9 mV (-5.2%) | +0.8% |
+| 80 fF | 0.269 | 213.5 mV | 223.9 mV (+4.8%) | 212.9 mV (-0.3%) | +6.0% |
+| Worst | | | 4.8% (error_pct) | 13.3% (paper_gamma_error_pct) | 6.0% (integration_error_pct) |
+
+On the schematic the bench gave 7.8% with gamma 0.435 (C2 238 fF, Cp1 309 fF) and alpha 1.78, against 5.9% with the paper's gamma and 10.0% for the integration. Without the extracted wiring the cell's own gamma runs from 0.46 to 0.55 with Cf, above the circuit's 0.435, so equation 21 overshoots at 40 and 80 fF.
+
 ## Record on the five-phase cell
 
 These figures come from the extracted cell at tt before the six-phase code, with dVo read when HOLD rose and the paper's gamma of 0.5 in the row's figure. The recorded run of commit 85f208b gave the same 14.2%.
