@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -7,8 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from didtra_model import spice
-from didtra_model.measure import (MeasureError, alpha_law, injected_capacitance, transistors,
+from didtra_bench import spice
+from didtra_bench.measure import (MeasureError, alpha_law, injected_capacitance, transistors,
                                   with_ports, worst_error_pct)
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "model_dvo.py"
@@ -24,6 +25,23 @@ X5 PLATE VSS sky130_fd_pr__cap_mim_m3_1 l=6 w=6
 Cw1 n4 VSS 1e-15
 Cw2 n2 OUT 1e-16
 .ends cellx
+"""
+
+
+# The schematic's hierarchy: the pair in a block whose ports take other names, xschem's quoted
+# expressions, and a cell net named as the block's inner drain
+HIERARCHY = """* pair inside a block
+.subckt pair VDD VSS N1 N2 N3 N4 SETTLE
+XQ1 drain1 N4 N1 VSS sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' mult=1 m=1
+XQ2 drain2 N3 N2 VSS sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' m=1
+XMS1 drain1 SETTLE N3 VDD sky130_fd_pr__pfet_01v8 l=0.3 w=1
+.ends pair
+.subckt cellh VDD VSS PLATE PRE
+XMN1 drain1 PRE VSS VSS sky130_fd_pr__nfet_01v8 l=0.3 w=0.42 ad='0.29 * W'
+XMN2 n3 drain1 PLATE VSS sky130_fd_pr__nfet_01v8 l=0.3 w=0.42
+xpair VDD VSS PLATE n2 n3 n4 settle pair
+.ends cellh
 """
 
 
@@ -69,6 +87,31 @@ def test_inner_nets_become_ports():
     assert probed[-1] == ".ends cellx_probed"
     assert "X3 d2 n3 n2 VSS sky130_fd_pr__nfet_01v8 w=2 l=2" in probed
     assert len(probed) == 2 + 7  # seven devices and capacitors, the wrapped line joined
+
+
+def test_pair_found_inside_a_block():
+    q1 = transistors(HIERARCHY, "cellh", "n4", "plate")
+    assert len(q1) == 1
+    assert (q1[0]["drain"], q1[0]["gate"], q1[0]["source"]) == ("xpair.drain1", "n4", "plate")
+    assert q1[0]["parameters"]["ad"] == "'int((nf+1)/2) * W/nf * 0.29'"
+    assert q1[0]["parameters"]["as"] == "'int((nf+2)/2) * W/nf * 0.29'"
+    assert q1[0]["parameters"]["w"] == "4"
+    q2 = transistors(HIERARCHY, "cellh", "n3", "n2")
+    assert len(q2) == 1 and q2[0]["source"] == "n2"
+
+    # The cell's own drain1 is not the block's
+    assert len(transistors(HIERARCHY, "cellh", "drain1", "plate")) == 1
+    with pytest.raises(MeasureError):
+        transistors(HIERARCHY, "cellh", "n4", "drain1")
+
+
+@pytest.mark.parametrize("original, garbled", [
+    ("xpair VDD VSS PLATE n2 n3 n4 settle pair", "xpair VDD VSS PLATE n2 n3 n4 pair"),
+    ("w=0.42 ad='0.29 * W'", "w=0.42 ad='0.29 * W"),
+])
+def test_garbled_hierarchy_raises(original, garbled):
+    with pytest.raises(MeasureError, match="ports|unclosed"):
+        transistors(HIERARCHY.replace(original, garbled), "cellh", "n4", "plate")
 
 
 @pytest.mark.parametrize("nets", [["n7"], ["PLATE"], ["n2", "out"]])
@@ -195,8 +238,33 @@ def test_cell_deck_settings():
     deck = bench.cell_deck(Path("/h.spice"), Path("/n.spice"), Path("/p.spice"), 15)
     assert deck.splitlines()[0].startswith("DIDTRA model_dvo bench")
     for line in ("set num_threads=1", ".option method=gear", ".include /h.spice", ".include /n.spice",
-                 "cf=15f", "rise=2"):
+                 "cf=15f", "rtrack track_drive TRACK 1k",
+                 "meas tran n4_settle find v(xref.xdut.n4) when v(xref.pre)=$&half fall=1",
+                 "meas tran n4_freeze find v(xref.xdut.n4) when v(xref.track)=$&half fall=1"):
         assert line in deck
+    assert "hold" not in deck.lower()
+
+
+def edges(source):
+    """Times in us at which each phase driver of benches/phases.inc starts a move, with its level after it."""
+    text = (Path(__file__).resolve().parents[1] / "benches" / "phases.inc").read_text()
+    match = next(re.match(r".*pwl\((.*)\)", line) for line in text.splitlines()
+                 if line.startswith(f"v{source}_drive "))
+    words = match.group(1).replace("{vdd}", "1.8").split()
+    points = [(float(time.rstrip("u")), float(value)) for time, value in zip(words[0::2], words[1::2])]
+    return [(start[0], end[1]) for start, end in zip(points, points[1:]) if start[1] != end[1]]
+
+
+def test_windows_lie_in_their_phases():
+    bench = load_bench()
+    t0 = next(time for time, after in edges("se") if after == 0.0)
+    transfer = next(time for time, after in edges("pre") if after == 0.0)
+    convert = next(time for time, after in edges("track") if after == 0.0)
+    assert (t0, transfer, convert) == pytest.approx((2.55, 3.05, 5.05))
+    injection_us = sum(bench.INJECT_NS) / 1e3
+    assert t0 < bench.N1_WINDOW[0] < bench.N1_WINDOW[1] + injection_us < bench.N2_WINDOW[0]
+    assert bench.N2_WINDOW[1] + injection_us < transfer
+    assert transfer < bench.TRANSFER_WINDOW[0] < bench.TRANSFER_WINDOW[1] < convert < bench.STOP_US
 
 
 # COMPARISON
@@ -256,7 +324,7 @@ def test_bench_on_garbled_netlist_fails(tmp_path):
 def test_bench_fails_when_ngspice_fails(tmp_path):
     # No models in the header, so ngspice cannot build the flop load and stops
     result = run_bench_on(tmp_path, ".param vdd=1.8\n",
-                          ".subckt didtra_cell VDD VSS PLATE PRE SE HOLD FINE EN VDDV OUT\n"
+                          ".subckt didtra_cell VDD VSS PLATE PRE SE TRACK FINE EN VDDV OUT\n"
                           "r2 n2 VSS 1meg\nr3 n3 VSS 1meg\nr4 n4 VSS 1meg\nr5 PLATE VSS 1meg\n"
                           ".ends didtra_cell\n")
     assert result.returncode == 1
