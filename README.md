@@ -3,11 +3,11 @@
 DIDTRA is a dual-range capacitive sensing channel for a single-chip fingerprint sensor on SKY130 at 1.8 V. One row holds four sensing cells. Each cell turns the finger capacitance Cf (15 to 80 fF) on its sensor plate into a pulse width Ts, with little dependence on the plate's own parasitic Cp0, and a small controller counts Ts at 20 MHz. The defining circuit is the cross-coupled differential charge-transfer amplifier of "A Novel Sensor Cell Architecture and Sensing Circuit Scheme for Capacitive Fingerprint Sensors" (Section III-A). The cells share a contrast node VDDV, so ridge cells that fire first lengthen Ts of the valley cells still sensing (Section III-C of the same paper).
 
 ```
-          PRE  SE  HOLD  FINE  EN                      CLK 20 MHz
+          PRE  SE  TRACK FINE  EN                      CLK 20 MHz
            |    |    |     |    |                           |
   PLATE0 --[ cell 0 ]-- OUT0 --> D-FF --+        +-----------------+
   PLATE1 --[ cell 1 ]-- OUT1 --> D-FF --+------> | didtra_control  | --> CODE0..3, OVERFLOW, DONE
-  PLATE2 --[ cell 2 ]-- OUT2 --> D-FF --+        | sequencer,      | --> PRE, SE, HOLD, FINE, EN
+  PLATE2 --[ cell 2 ]-- OUT2 --> D-FF --+        | sequencer,      | --> PRE, SE, TRACK, FINE, EN
   PLATE3 --[ cell 3 ]-- OUT3 --> D-FF --+        | 12-bit counter  |
            |_________VDDV__________|             +-----------------+
 
@@ -20,11 +20,11 @@ DIDTRA is a dual-range capacitive sensing channel for a single-chip fingerprint 
 |---|---|---|
 | didtra_precharge | xschem/didtra_precharge.sch | pull-ups on N3 and N4, resets on N1 and N2, Cs on N1 and N2 driven by SENSE, Cr on N2, equal Cx on N1 and N2 |
 | didtra_transfer | xschem/didtra_transfer.sch | the cross-coupled pair Q1 and Q2 with a drain switch each, Cp1 on N3 and N4, a dummy of the converter's input on N3 |
-| didtra_converter | xschem/didtra_converter.sch | auto-zeroed PMOS Q5, Cc through the HOLD switch, diode and drain switches, NMOS mirror, load bank on VL with its range transmission gate |
+| didtra_converter | xschem/didtra_converter.sch | auto-zeroed PMOS Q5, Cc through the FREEZE switch, diode and drain switches, NMOS mirror, load bank on VL with its range transmission gate |
 | didtra_schmitt | xschem/didtra_schmitt.sch | starved inverting trigger on VL with the N6 sink cut, Cv from OUT to VDDV and the VDDV reset |
 | didtra_cell | xschem/didtra_cell.sch | the four blocks, the phase decode and the enable gating |
 | didtra_cell layout | layout/didtra_cell.tcl and one script a block | the cell drawn in Magic, 60.6 um by 46.6 um (2824 um^2) |
-| didtra_row | spice/didtra_row.spice | four cells sharing PRE, SE, HOLD, FINE, EN and VDDV |
+| didtra_row | spice/didtra_row.spice | four cells sharing PRE, SE, TRACK, FINE, EN and VDDV |
 | didtra_control | rtl/didtra_control.sv | sequencer, range latch, 12-bit counter, synchronisers, code capture |
 | controller layout | flow/ | the controller through the stock OpenROAD flow on sky130hd |
 | closed form and integration | model/didtra_model | equation 21 with unequal node capacitances, and the node equations integrated with scipy |
@@ -32,9 +32,9 @@ DIDTRA is a dual-range capacitive sensing channel for a single-chip fingerprint 
 
 Circuits use nfet_01v8, pfet_01v8 and cap_mim_m3_1 alone. Every device carries a short comment on its size in the schematic.
 
-A conversion runs five phases, driven by the controller through 1 kOhm with real edges. RESET clears the nodes with the pair's drain switches open, so no DC path remains. PRECHARGE charges N1 and N2 through the pair and auto-zeroes Q5. SE falls at the start of SETTLE (t0), while the pair's drains are disconnected from N3 and N4, so the charge packet leaves N1 and N2 after Cf has settled through the finger's 500 kOhm. In TRANSFER the drains reconnect and the pair moves N4 by dVo, which grows with Cf, and G5 follows through Cc. HOLD then freezes G5, and the mirror discharges VL until the Schmitt trigger fires, which also opens Q5's drain so a fired cell draws no standing current. Ts runs from SE falling to OUT rising, both through VDD/2 at the cell. The cell's phase lines and block ports are fixed in "DIDTRA cell: ports and phase lines".
+A conversion runs six phases in a cyclic Gray code on PRE, SE and TRACK, driven by the controller through 1 kOhm with real edges, so every boundary changes exactly one line and no skew across a row can put a third code on a cell. RESET clears the nodes with the pair's drain switches open, so no DC path remains. PRECHARGE charges N1 and N2 through the pair and auto-zeroes Q5. ISOLATE, one clock long, opens the pair's drain switches. SE falls at the start of SETTLE (t0), while the pair's drains are disconnected from N3 and N4, so the charge packet leaves N1 and N2 after Cf has settled through the finger's 500 kOhm. In TRANSFER the drains reconnect and the pair moves N4 by dVo, which grows with Cf, and G5 follows through Cc. TRACK then falls and freezes G5, and the mirror discharges VL until the Schmitt trigger fires, which also opens Q5's drain so a fired cell draws no standing current. Ts runs from SE falling to OUT rising, both through VDD/2 at the cell. The cell's phase lines and block ports are fixed in "DIDTRA cell: ports and phase lines".
 
-SETTLE is a change to the first plan, which let the pair decide before Cf had reached N1. The design notes under doc/notes keep that failure and each other one met, with its cause and fix.
+SETTLE is a change to the first plan, which let the pair decide before Cf had reached N1, and ISOLATE a change to the five-phase code, whose two-line boundaries let edge skew pull N1, N2 and G5 down in mid-transfer. The design notes under doc/notes keep that failure and each other one met, with its cause and fix.
 
 The cell is drawn in Magic, block by block, and the whole cell passes DRC in the kit's KLayout deck and Magic's full rules and matches its schematic in LVS. Its floorplan and matching are in "DIDTRA cell: ports and phase lines" (section Layout). Every bench of both configurations simulates the extracted cell, with the capacitance that Magic extracts.
 
@@ -152,7 +152,7 @@ The model_ts bench (`benches/model_ts.py`) measures every parameter at the corne
 ## Measurement tests
 
 The measurement lines that the benches write themselves are tested in pytest on known-answer stand-ins under tests/cases, which replace the cell and keep the bench's own lines:
-- The energy bench's integration gets a stand-in that charges its plate from VDD with 100 times the plate's current, and a load on HOLD. It must read 100 (Cp0 + Cf) VDD^2 plus the HOLD driver's 2 C VDD^2 within 3%, with the largest cell first in one row and last in the other. The bench's 10 ns step integrates the 110 ns charging edges about 1% high, and 1 ns steps bring that to 0.2%.
+- The energy bench's integration gets a stand-in that charges its plate from VDD with 100 times the plate's current, and a load on TRACK. It must read 100 (Cp0 + Cf) VDD^2 plus the TRACK driver's C VDD^2 within 3%, with the largest cell first in one row and last in the other. The bench's 10 ns step integrates the 110 ns charging edges about 1% high, and 1 ns steps bring that to 0.2%.
 - The row bench's read-out gets cells whose OUT rises a set time after SE falls, with the real co-simulated controller and XSPICE flip-flops. Each code must equal its count rounded up, the code error must equal the largest fraction left over (a different cell in each range), and the least code step must come out at either end of the row.
 - The ngspice runner of the command benches, the model_dvo and model_ts measurements (all three in `benches/didtra_bench`) and the flow's report reader have tests of their own, each with a known answer and a missing or garbled input that must fail.
 
@@ -161,6 +161,6 @@ The measurement lines that the benches write themselves are tested in pytest on 
 | Fault | Kind | Caught by |
 |---|---|---|
 | Q2's gate on N4, in the schematic and the layout | circuit | ratio_fast |
-| the HOLD line gated by the SE request, in the schematic and the layout | circuit, moves the model's figure | model_ts15 (at tt the cell's Ts(15 fF) falls by 28% in the fast range and 36% in the fine range, and the ratio rows still hold) |
+| the FREEZE line's gate on PRE_B in place of TRACK, in the schematic and the layout | circuit, moves the model's figure | model_ts15 (at tt the cell's Ts(15 fF) falls by 28% in the fast range and 37% in the fine range, and the ratio rows still hold) |
 | the via from Q1's gate to N4 left out | layout | LVS of the drawn cell |
 | the code capture without its guard on cells already seen | logic | logic_failures |
