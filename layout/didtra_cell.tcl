@@ -3,6 +3,8 @@ set layout_dir [file dirname [file normalize [info script]]]
 foreach block {didtra_precharge didtra_transfer didtra_schmitt didtra_converter didtra_decode} {
     source [file join $layout_dir $block.tcl]
 }
+# The decode's script runs last, so width is its own
+set decode_width $width
 source [file join $layout_dir devices.tcl]
 
 load didtra_cell
@@ -67,7 +69,7 @@ proc lane3 {x y1 y2} {
 # Metal1 along a decode track from the decode's right edge
 proc exit_m1 {track x} {
     set y [decode_y $track]
-    paint_rect metal1 [expr {$::column_x + 27.1}] [expr {$y - 0.145}] $x [expr {$y + 0.145}]
+    paint_rect metal1 [expr {$::column_x + $::decode_width - 0.3}] [expr {$y - 0.145}] $x [expr {$y + 0.145}]
 }
 
 # POWER
@@ -125,31 +127,31 @@ foreach x [list [expr {$right_lane - 0.5}] [expr {$right_lane + 0.5}]] {
 }
 
 # CONTROLS INTO THE STACK
-# Decode tracks: PRE_B 0, SENSE 1, RESET 3, CHARGE_B 4, SETTLE 5, OUT 6. PRE_B, SENSE and SETTLE
+# Decode tracks: RESET 1, PRE_B 2, SENSE 3, CHARGE_B 4, OUT 5, SETTLE 6. PRE_B, SENSE and SETTLE
 # enter the stack on its left side, RESET through the precharge's top edge and CHARGE_B through its
 # right side, both along the top of the stack.
 set pre_b_entry [precharge_y 15.395]
 set sense_entry [precharge_y 12.45]
 set settle_entry [expr {$stack_y + 11.015}]
-exit_m1 0 31.31
-lane2 31.15 [decode_y 0] $pre_b_entry
-via1_at 31.15 [decode_y 0]
+exit_m1 2 31.31
+lane2 31.15 [decode_y 2] $pre_b_entry
+via1_at 31.15 [decode_y 2]
 via1_at 31.15 $pre_b_entry
 paint_rect metal1 31.15 [expr {$pre_b_entry - 0.115}] $stack_x [expr {$pre_b_entry + 0.115}]
-exit_m1 1 31.81
-lane2 31.65 [decode_y 1] $sense_entry
-via1_at 31.65 [decode_y 1]
+exit_m1 3 31.81
+lane2 31.65 [decode_y 3] $sense_entry
+via1_at 31.65 [decode_y 3]
 via1_at 31.65 $sense_entry
 paint_rect metal1 31.65 [expr {$sense_entry - 0.15}] $stack_x [expr {$sense_entry + 0.15}]
-exit_m1 5 30.99
-lane3 30.83 [decode_y 5] $settle_entry
+exit_m1 6 30.99
+lane3 30.83 [decode_y 6] $settle_entry
 paint_rect metal1 30.83 [expr {$settle_entry - 0.115}] $stack_x [expr {$settle_entry + 0.115}]
 
 set reset_track [expr {$stack_top + 0.3}]
 set reset_port [expr {$stack_x + 13.3}]
-exit_m1 3 30.36
-lane2 30.2 [decode_y 3] $reset_track
-via1_at 30.2 [decode_y 3]
+exit_m1 1 30.36
+lane2 30.2 [decode_y 1] $reset_track
+via1_at 30.2 [decode_y 1]
 paint_rect metal2 30.05 [expr {$reset_track - 0.15}] [expr {$reset_port + 0.15}] [expr {$reset_track + 0.15}]
 paint_rect metal2 [expr {$reset_port - 0.15}] [expr {$stack_top - 0.3}] [expr {$reset_port + 0.15}] $reset_track
 
@@ -170,10 +172,10 @@ paint_rect metal1 [expr {$stack_right - 0.2}] [expr {$charge_entry - 0.115}] $ri
 paint_rect metal2 $column_x 6.59 [expr {$column_x + 0.3}] [expr {$converter_y + 1.395}]
 set out_y 5.05
 paint_rect metal2 [expr {$column_x + 17.2}] [expr {$out_y - 0.15}] 31.645 [expr {$out_y + 0.15}]
-exit_m1 6 31.62
-lane3 31.46 $out_y [decode_y 6]
+exit_m1 5 31.62
+lane3 31.46 $out_y [decode_y 5]
 paint_rect metal2 24.9 0 25.2 $out_y
-set pre_line_y [decode_y 2]
+set pre_line_y [decode_y 0]
 paint_rect metal1 0.05 [expr {$pre_line_y - 0.145}] [expr {$column_x + 0.3}] [expr {$pre_line_y + 0.145}]
 lane3 0.3 4.495 $pre_line_y
 paint_rect metal2 0.3 4.345 [expr {$column_x + 0.3}] 4.645
@@ -185,7 +187,7 @@ paint_rect metal4 [expr {$stack_x + 8.9}] [precharge_y 5.5] [expr {$stack_x + 9.
 
 # CELL INPUTS
 # From the decode's top edge to the cell's top edge
-set inputs {PRE 0.685 TRACK 1.405 SE 4.285 EN 5.725 FINE 14.3}
+set inputs {TRACK 1.405 SE 5.005 PRE 5.725 EN 6.445 FINE 14.3}
 foreach {name x} $inputs {
     set x [expr {$column_x + $x}]
     paint_rect metal2 [expr {$x - 0.1}] [expr {$converter_top + 5.96}] [expr {$x + 0.1}] $height

@@ -12,7 +12,7 @@ set x0 0.325
 set yp_top 3.32
 set yn_bottom 4.22
 set gap_y 3.77
-set width 27.4
+set width 28.73
 set height 5.96
 set vdd_tap_y 0.35
 set vss_tap_y 5.66
@@ -30,50 +30,47 @@ proc track_y {track} {
 # series node without contact) and {input W [L]} a gate of length 0.3 unless given.
 # Neighbouring gates share a VDD and VSS column where both edges are supplies.
 set gates {
-    0   {settle_stack {PRE 1.68} VDD {TRACK 1.68} settle_stack {RESET 1.68} settle_b}
-        {settle_b {PRE 0.84} - {TRACK 0.84} VSS {RESET 0.42} settle_b}
-    8   {PRE_B {enable_b 2.52} - {SE 2.52} - {PRE 2.52} VDD}
-        {PRE_B {enable_b 0.42} VSS {SE 0.42} PRE_B {PRE 0.42} VSS}
-    14  {VDD {EN 0.84} enable_b}
+    0   {settle_stack {PRE_LINE 1.68} VDD {TRACK 1.68} settle_stack {RESET 1.68} settle_b}
+        {settle_b {PRE_LINE 0.84} - {TRACK 0.84} VSS {RESET 0.42} settle_b}
+    8   {PRE_B {ZERO 2.52} - {enable_b 2.52} - {SE 2.52} - {PRE 2.52} VDD}
+        {VSS {ZERO 0.42} PRE_B {enable_b 0.42} VSS {SE 0.42} PRE_B {PRE 0.42} VSS}
+    16  {VDD {EN 0.84} enable_b}
         {VSS {EN 0.42} enable_b}
-    18  {track_b {TRACK 0.84} VDD}
+    20  {track_b {TRACK 0.84} VDD}
         {track_b {TRACK 0.42} VSS}
-    20  {VDD {SE 0.84} - {track_b 0.84} - {enable_b 0.84} settle_or_transfer}
+    22  {VDD {SE 0.84} - {track_b 0.84} - {enable_b 0.84} settle_or_transfer}
         {VSS {SE 0.42} settle_or_transfer {track_b 0.42} VSS {enable_b 0.42} settle_or_transfer}
-    28  {CHARGE_B {TRACK 1.68} - {SE 1.68} VDD {PRE 0.84} CHARGE_B {EN 0.84} VDD}
+    30  {CHARGE_B {TRACK 1.68} - {SE 1.68} VDD {PRE 0.84} CHARGE_B {EN 0.84} VDD}
         {charge_stack {TRACK 0.84} CHARGE_B {SE 0.84} charge_stack {PRE 0.84} - {EN 0.84} VSS}
-    36  {VDD {PRE_B 0.84} PRE_LINE}
+    38  {VDD {PRE_B 0.84} PRE_LINE}
         {VSS {PRE_B 0.42} PRE_LINE}
-    40  {RESET {settle_or_transfer 2.52} - {PRE_B 2.52} - {ZERO 2.52} VDD}
+    42  {RESET {settle_or_transfer 2.52} - {PRE_B 2.52} - {ZERO 2.52} VDD}
         {RESET {settle_or_transfer 0.42} VSS {PRE_B 0.42} RESET {ZERO 0.42} VSS}
-    46  {VDD {FINE 0.84} FINE_B}
+    48  {VDD {FINE 0.84} FINE_B}
         {VSS {FINE 0.42} FINE_B}
-    50  {ZERO {CHARGE_B 0.84} VDD}
+    52  {ZERO {CHARGE_B 0.84} VDD}
         {ZERO {CHARGE_B 0.42} VSS}
-    52  {VDD {SE 0.84} SENSE_B {ZERO 0.84} VDD}
+    54  {VDD {SE 0.84} SENSE_B {ZERO 0.84} VDD}
         {VSS {SE 0.84} - {ZERO 0.84} SENSE_B}
-    58  {DRAIN {OUT 2.52} - {ZERO 2.52} - {PRE_LINE 2.52} VDD}
+    60  {DRAIN {OUT 2.52} - {ZERO 2.52} - {PRE_LINE 2.52} VDD}
         {DRAIN {OUT 0.42} VSS {ZERO 0.42} DRAIN {PRE_LINE 0.42} VSS}
-    64  {VDD {settle_b 0.84} SETTLE}
+    66  {VDD {settle_b 0.84} SETTLE}
         {VSS {settle_b 0.42} SETTLE}
-    68  {SENSE {SENSE_B 2} VDD}
+    70  {SENSE {SENSE_B 2} VDD}
         {SENSE {SENSE_B 1 0.15} VSS}
-    70  {VDD {PRE_LINE 1.68} - {TRACK 1.68} FREEZE}
-        {VSS {PRE_LINE 0.42} FREEZE {TRACK 0.42} VSS}
+    74  {VDD {PRE_LINE 1.68} - {TRACK 1.68} FREEZE}
+        {FREEZE {PRE_LINE 0.42} VSS {TRACK 0.42} FREEZE}
 }
 
 # Metal1 track of each decoded net, counted up from the VDD rail
 set tracks {
-    settle_stack 0  PRE_B 0  SENSE 1  PRE_LINE 2  RESET 3  enable_b 4  CHARGE_B 4  track_b 5
-    FINE 5  DRAIN 5  SETTLE 5  settle_or_transfer 6  FINE_B 6  OUT 6  ZERO 7  FREEZE 7
-    charge_stack 8  SENSE_B 8  settle_b 9
+    PRE_LINE 0  RESET 1  settle_stack 2  PRE_B 2  ZERO 3  SENSE 3  enable_b 4  CHARGE_B 4
+    settle_or_transfer 5  OUT 5  track_b 6  DRAIN 6  SETTLE 6  settle_b 7  FREEZE 7
+    charge_stack 8  FINE 8  SENSE_B 8  FINE_B 9
 }
 
 # A contact's li climbs its own column only on its own strip's side (tracks 0 to 6 over the pfets,
 # 7 to 9 over the nfets) wherever the other strip has a contact of another net in that column.
-# FREEZE's pfet contact sits over a VSS contact, so it climbs to a free low track and joins its
-# own track on metal2: net, slot and the track it climbs to.
-set climbs {FREEZE {74 2}}
 
 # The cell's inputs feed gates along the whole row, so each runs on a metal3 rail over the gates
 # and drops to every gate it drives: input, gate slot, metal1 track of the drop and the slot of
@@ -81,10 +78,10 @@ set climbs {FREEZE {74 2}}
 # first drop of each input also takes it up to the top edge.
 set rails {PRE 2.1 TRACK 2.9 SE 3.7 EN 4.5}
 set drops {
-    PRE 1 3 1  PRE 13 6 13  PRE 33 7 33
-    TRACK 3 4 3  TRACK 19 6 19  TRACK 29 7 29  TRACK 73 9 71
-    SE 11 5 11  SE 21 7 21  SE 31 1 31  SE 53 6 51
-    EN 15 5 15  EN 35 5 35
+    TRACK 3 1 3  TRACK 21 5 21  TRACK 31 6 31  TRACK 77 9 73
+    SE 13 5 13  SE 23 8 23  SE 33 9 33  SE 55 5 56
+    PRE 15 6 15  PRE 35 6 35
+    EN 17 5 17  EN 37 9 37
 }
 
 # Where nets leave the decode: on metal2 down to the converter's ports below, on metal2 up
@@ -200,17 +197,6 @@ foreach terminal $terminals {
             error "no drop for $net at slot $slot"
         }
         set y [track_y [dict get $drop_tracks "$net $slot"]]
-    } elseif {[dict exists $climbs $net] && [lindex [dict get $climbs $net] 0] == $slot && $kind ne "g"} {
-        set y [track_y [lindex [dict get $climbs $net] 1]]
-        set own_y [track_y [dict get $tracks $net]]
-        set x [slot_x $slot]
-        paint_rect locali [expr {$x - 0.085}] [expr {min($y1, $y - 0.085)}] [expr {$x + 0.085}] [expr {max($y2, $y + 0.085)}]
-        mcon_at $x $y
-        via1_at $x $y
-        paint_rect metal2 [expr {$x - 0.16}] [expr {min($y, $own_y)}] [expr {$x + 0.16}] [expr {max($y, $own_y)}]
-        via1_at $x $own_y
-        dict lappend spans $net $x
-        continue
     } elseif {[dict exists $tracks $net]} {
         set y [track_y [dict get $tracks $net]]
     } else {

@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} -560 -850 0 1 {name=ld13 sig_type=std_logic lab=track_b}
 C {devices/lab_pin.sym} -560 -790 0 1 {name=ld14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -600 -820 0 0 {name=ld15 sig_type=std_logic lab=TRACK}
 C {devices/lab_pin.sym} -560 -820 0 1 {name=ld16 sig_type=std_logic lab=VSS}
-T {PRE_B: high in TRANSFER and CONVERT} -400 -880 0 0 0.25 0.25 {}
+T {PRE_B: high in TRANSFER and CONVERT, and rises only once ZERO has fallen, so N3 is released before N4} -400 -880 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -340 -820 0 0 {name=MP3
 L=0.3
 W=2.52
@@ -143,13 +143,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -100 -790 0 1 {name=ld25 sig_type=std_logic lab=PRE_B}
+C {devices/lab_pin.sym} -100 -790 0 1 {name=ld25 sig_type=std_logic lab=PRE_B_stack_c}
 C {devices/lab_pin.sym} -100 -850 0 1 {name=ld26 sig_type=std_logic lab=PRE_B_stack_b}
 C {devices/lab_pin.sym} -140 -820 0 0 {name=ld27 sig_type=std_logic lab=enable_b}
 C {devices/lab_pin.sym} -100 -820 0 1 {name=ld28 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -340 -710 0 0 {name=MN3
+C {sky130_fd_pr/pfet_01v8.sym} -340 -710 0 0 {name=MP31
 L=0.3
-W=0.42
+W=2.52
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -158,14 +158,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -320 -740 0 1 {name=ld29 sig_type=std_logic lab=PRE_B}
-C {devices/lab_pin.sym} -320 -680 0 1 {name=ld30 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -360 -710 0 0 {name=ld31 sig_type=std_logic lab=PRE}
-C {devices/lab_pin.sym} -320 -710 0 1 {name=ld32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -230 -710 0 0 {name=MN4
+C {devices/lab_pin.sym} -320 -680 0 1 {name=ld29 sig_type=std_logic lab=PRE_B}
+C {devices/lab_pin.sym} -320 -740 0 1 {name=ld30 sig_type=std_logic lab=PRE_B_stack_c}
+C {devices/lab_pin.sym} -360 -710 0 0 {name=ld31 sig_type=std_logic lab=ZERO}
+C {devices/lab_pin.sym} -320 -710 0 1 {name=ld32 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -230 -710 0 0 {name=MN3
 L=0.3
 W=0.42
 nf=1
@@ -181,9 +181,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -210 -740 0 1 {name=ld33 sig_type=std_logic lab=PRE_B}
 C {devices/lab_pin.sym} -210 -680 0 1 {name=ld34 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -250 -710 0 0 {name=ld35 sig_type=std_logic lab=SE}
+C {devices/lab_pin.sym} -250 -710 0 0 {name=ld35 sig_type=std_logic lab=PRE}
 C {devices/lab_pin.sym} -210 -710 0 1 {name=ld36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -120 -710 0 0 {name=MN5
+C {sky130_fd_pr/nfet_01v8.sym} -120 -710 0 0 {name=MN4
 L=0.3
 W=0.42
 nf=1
@@ -199,8 +199,44 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -100 -740 0 1 {name=ld37 sig_type=std_logic lab=PRE_B}
 C {devices/lab_pin.sym} -100 -680 0 1 {name=ld38 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -140 -710 0 0 {name=ld39 sig_type=std_logic lab=enable_b}
+C {devices/lab_pin.sym} -140 -710 0 0 {name=ld39 sig_type=std_logic lab=SE}
 C {devices/lab_pin.sym} -100 -710 0 1 {name=ld40 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -340 -600 0 0 {name=MN5
+L=0.3
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -320 -630 0 1 {name=ld41 sig_type=std_logic lab=PRE_B}
+C {devices/lab_pin.sym} -320 -570 0 1 {name=ld42 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -360 -600 0 0 {name=ld43 sig_type=std_logic lab=enable_b}
+C {devices/lab_pin.sym} -320 -600 0 1 {name=ld44 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -230 -600 0 0 {name=MN31
+L=0.3
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -210 -630 0 1 {name=ld45 sig_type=std_logic lab=PRE_B}
+C {devices/lab_pin.sym} -210 -570 0 1 {name=ld46 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -250 -600 0 0 {name=ld47 sig_type=std_logic lab=ZERO}
+C {devices/lab_pin.sym} -210 -600 0 1 {name=ld48 sig_type=std_logic lab=VSS}
 T {PRE line} -1100 -670 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1040 -610 0 0 {name=MP6
 L=0.3
@@ -216,10 +252,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -1020 -580 0 1 {name=ld41 sig_type=std_logic lab=PRE_LINE}
-C {devices/lab_pin.sym} -1020 -640 0 1 {name=ld42 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -1060 -610 0 0 {name=ld43 sig_type=std_logic lab=PRE_B}
-C {devices/lab_pin.sym} -1020 -610 0 1 {name=ld44 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -1020 -580 0 1 {name=ld49 sig_type=std_logic lab=PRE_LINE}
+C {devices/lab_pin.sym} -1020 -640 0 1 {name=ld50 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -1060 -610 0 0 {name=ld51 sig_type=std_logic lab=PRE_B}
+C {devices/lab_pin.sym} -1020 -610 0 1 {name=ld52 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -930 -610 0 0 {name=MN6
 L=0.3
 W=0.42
@@ -234,10 +270,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -910 -640 0 1 {name=ld45 sig_type=std_logic lab=PRE_LINE}
-C {devices/lab_pin.sym} -910 -580 0 1 {name=ld46 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -950 -610 0 0 {name=ld47 sig_type=std_logic lab=PRE_B}
-C {devices/lab_pin.sym} -910 -610 0 1 {name=ld48 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -910 -640 0 1 {name=ld53 sig_type=std_logic lab=PRE_LINE}
+C {devices/lab_pin.sym} -910 -580 0 1 {name=ld54 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -950 -610 0 0 {name=ld55 sig_type=std_logic lab=PRE_B}
+C {devices/lab_pin.sym} -910 -610 0 1 {name=ld56 sig_type=std_logic lab=VSS}
 T {CHARGE_B: low in PRECHARGE, ISOLATE and SETTLE} -750 -670 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -690 -610 0 0 {name=MP7
 L=0.3
@@ -253,10 +289,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -670 -580 0 1 {name=ld49 sig_type=std_logic lab=CHARGE_B}
-C {devices/lab_pin.sym} -670 -640 0 1 {name=ld50 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -710 -610 0 0 {name=ld51 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} -670 -610 0 1 {name=ld52 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -670 -580 0 1 {name=ld57 sig_type=std_logic lab=CHARGE_B}
+C {devices/lab_pin.sym} -670 -640 0 1 {name=ld58 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -710 -610 0 0 {name=ld59 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} -670 -610 0 1 {name=ld60 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} -580 -610 0 0 {name=MP8
 L=0.3
 W=0.84
@@ -271,10 +307,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -560 -580 0 1 {name=ld53 sig_type=std_logic lab=CHARGE_B}
-C {devices/lab_pin.sym} -560 -640 0 1 {name=ld54 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -600 -610 0 0 {name=ld55 sig_type=std_logic lab=PRE}
-C {devices/lab_pin.sym} -560 -610 0 1 {name=ld56 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -560 -580 0 1 {name=ld61 sig_type=std_logic lab=CHARGE_B}
+C {devices/lab_pin.sym} -560 -640 0 1 {name=ld62 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -600 -610 0 0 {name=ld63 sig_type=std_logic lab=PRE}
+C {devices/lab_pin.sym} -560 -610 0 1 {name=ld64 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} -470 -610 0 0 {name=MP9
 L=0.3
 W=1.68
@@ -289,10 +325,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -450 -580 0 1 {name=ld57 sig_type=std_logic lab=CHARGE_B_stack_up}
-C {devices/lab_pin.sym} -450 -640 0 1 {name=ld58 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -490 -610 0 0 {name=ld59 sig_type=std_logic lab=SE}
-C {devices/lab_pin.sym} -450 -610 0 1 {name=ld60 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -450 -580 0 1 {name=ld65 sig_type=std_logic lab=CHARGE_B_stack_up}
+C {devices/lab_pin.sym} -450 -640 0 1 {name=ld66 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -490 -610 0 0 {name=ld67 sig_type=std_logic lab=SE}
+C {devices/lab_pin.sym} -450 -610 0 1 {name=ld68 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} -690 -500 0 0 {name=MP10
 L=0.3
 W=1.68
@@ -307,10 +343,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -670 -470 0 1 {name=ld61 sig_type=std_logic lab=CHARGE_B}
-C {devices/lab_pin.sym} -670 -530 0 1 {name=ld62 sig_type=std_logic lab=CHARGE_B_stack_up}
-C {devices/lab_pin.sym} -710 -500 0 0 {name=ld63 sig_type=std_logic lab=TRACK}
-C {devices/lab_pin.sym} -670 -500 0 1 {name=ld64 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -670 -470 0 1 {name=ld69 sig_type=std_logic lab=CHARGE_B}
+C {devices/lab_pin.sym} -670 -530 0 1 {name=ld70 sig_type=std_logic lab=CHARGE_B_stack_up}
+C {devices/lab_pin.sym} -710 -500 0 0 {name=ld71 sig_type=std_logic lab=TRACK}
+C {devices/lab_pin.sym} -670 -500 0 1 {name=ld72 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -580 -500 0 0 {name=MN7
 L=0.3
 W=0.84
@@ -325,10 +361,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -560 -530 0 1 {name=ld65 sig_type=std_logic lab=CHARGE_B_stack_a}
-C {devices/lab_pin.sym} -560 -470 0 1 {name=ld66 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -600 -500 0 0 {name=ld67 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} -560 -500 0 1 {name=ld68 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -560 -530 0 1 {name=ld73 sig_type=std_logic lab=CHARGE_B_stack_a}
+C {devices/lab_pin.sym} -560 -470 0 1 {name=ld74 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -600 -500 0 0 {name=ld75 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} -560 -500 0 1 {name=ld76 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -470 -500 0 0 {name=MN8
 L=0.3
 W=0.84
@@ -343,10 +379,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -450 -530 0 1 {name=ld69 sig_type=std_logic lab=CHARGE_B_stack_b}
-C {devices/lab_pin.sym} -450 -470 0 1 {name=ld70 sig_type=std_logic lab=CHARGE_B_stack_a}
-C {devices/lab_pin.sym} -490 -500 0 0 {name=ld71 sig_type=std_logic lab=PRE}
-C {devices/lab_pin.sym} -450 -500 0 1 {name=ld72 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -450 -530 0 1 {name=ld77 sig_type=std_logic lab=CHARGE_B_stack_b}
+C {devices/lab_pin.sym} -450 -470 0 1 {name=ld78 sig_type=std_logic lab=CHARGE_B_stack_a}
+C {devices/lab_pin.sym} -490 -500 0 0 {name=ld79 sig_type=std_logic lab=PRE}
+C {devices/lab_pin.sym} -450 -500 0 1 {name=ld80 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -690 -390 0 0 {name=MN9
 L=0.3
 W=0.84
@@ -361,10 +397,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -670 -420 0 1 {name=ld73 sig_type=std_logic lab=CHARGE_B}
-C {devices/lab_pin.sym} -670 -360 0 1 {name=ld74 sig_type=std_logic lab=CHARGE_B_stack_b}
-C {devices/lab_pin.sym} -710 -390 0 0 {name=ld75 sig_type=std_logic lab=SE}
-C {devices/lab_pin.sym} -670 -390 0 1 {name=ld76 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -670 -420 0 1 {name=ld81 sig_type=std_logic lab=CHARGE_B}
+C {devices/lab_pin.sym} -670 -360 0 1 {name=ld82 sig_type=std_logic lab=CHARGE_B_stack_b}
+C {devices/lab_pin.sym} -710 -390 0 0 {name=ld83 sig_type=std_logic lab=SE}
+C {devices/lab_pin.sym} -670 -390 0 1 {name=ld84 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -580 -390 0 0 {name=MN10
 L=0.3
 W=0.84
@@ -379,12 +415,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -560 -420 0 1 {name=ld77 sig_type=std_logic lab=CHARGE_B}
-C {devices/lab_pin.sym} -560 -360 0 1 {name=ld78 sig_type=std_logic lab=CHARGE_B_stack_b}
-C {devices/lab_pin.sym} -600 -390 0 0 {name=ld79 sig_type=std_logic lab=TRACK}
-C {devices/lab_pin.sym} -560 -390 0 1 {name=ld80 sig_type=std_logic lab=VSS}
-T {ZERO: Q5 auto-zero} -400 -560 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} -340 -500 0 0 {name=MP11
+C {devices/lab_pin.sym} -560 -420 0 1 {name=ld85 sig_type=std_logic lab=CHARGE_B}
+C {devices/lab_pin.sym} -560 -360 0 1 {name=ld86 sig_type=std_logic lab=CHARGE_B_stack_b}
+C {devices/lab_pin.sym} -600 -390 0 0 {name=ld87 sig_type=std_logic lab=TRACK}
+C {devices/lab_pin.sym} -560 -390 0 1 {name=ld88 sig_type=std_logic lab=VSS}
+T {ZERO: Q5 auto-zero} -1100 -460 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1040 -400 0 0 {name=MP11
 L=0.3
 W=0.84
 nf=1
@@ -398,11 +434,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -320 -470 0 1 {name=ld81 sig_type=std_logic lab=ZERO}
-C {devices/lab_pin.sym} -320 -530 0 1 {name=ld82 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -360 -500 0 0 {name=ld83 sig_type=std_logic lab=CHARGE_B}
-C {devices/lab_pin.sym} -320 -500 0 1 {name=ld84 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -230 -500 0 0 {name=MN11
+C {devices/lab_pin.sym} -1020 -370 0 1 {name=ld89 sig_type=std_logic lab=ZERO}
+C {devices/lab_pin.sym} -1020 -430 0 1 {name=ld90 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -1060 -400 0 0 {name=ld91 sig_type=std_logic lab=CHARGE_B}
+C {devices/lab_pin.sym} -1020 -400 0 1 {name=ld92 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -930 -400 0 0 {name=MN11
 L=0.3
 W=0.42
 nf=1
@@ -416,12 +452,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -210 -530 0 1 {name=ld85 sig_type=std_logic lab=ZERO}
-C {devices/lab_pin.sym} -210 -470 0 1 {name=ld86 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -250 -500 0 0 {name=ld87 sig_type=std_logic lab=CHARGE_B}
-C {devices/lab_pin.sym} -210 -500 0 1 {name=ld88 sig_type=std_logic lab=VSS}
-T {SENSE decode: PRECHARGE and ISOLATE} -1100 -460 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1040 -400 0 0 {name=MP12
+C {devices/lab_pin.sym} -910 -430 0 1 {name=ld93 sig_type=std_logic lab=ZERO}
+C {devices/lab_pin.sym} -910 -370 0 1 {name=ld94 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -950 -400 0 0 {name=ld95 sig_type=std_logic lab=CHARGE_B}
+C {devices/lab_pin.sym} -910 -400 0 1 {name=ld96 sig_type=std_logic lab=VSS}
+T {SENSE decode: PRECHARGE and ISOLATE} -400 -450 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -340 -390 0 0 {name=MP12
 L=0.3
 W=0.84
 nf=1
@@ -435,11 +471,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -1020 -370 0 1 {name=ld89 sig_type=std_logic lab=SENSE_B}
-C {devices/lab_pin.sym} -1020 -430 0 1 {name=ld90 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -1060 -400 0 0 {name=ld91 sig_type=std_logic lab=ZERO}
-C {devices/lab_pin.sym} -1020 -400 0 1 {name=ld92 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -930 -400 0 0 {name=MP13
+C {devices/lab_pin.sym} -320 -360 0 1 {name=ld97 sig_type=std_logic lab=SENSE_B}
+C {devices/lab_pin.sym} -320 -420 0 1 {name=ld98 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -360 -390 0 0 {name=ld99 sig_type=std_logic lab=ZERO}
+C {devices/lab_pin.sym} -320 -390 0 1 {name=ld100 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -230 -390 0 0 {name=MP13
 L=0.3
 W=0.84
 nf=1
@@ -453,11 +489,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -910 -370 0 1 {name=ld93 sig_type=std_logic lab=SENSE_B}
-C {devices/lab_pin.sym} -910 -430 0 1 {name=ld94 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -950 -400 0 0 {name=ld95 sig_type=std_logic lab=SE}
-C {devices/lab_pin.sym} -910 -400 0 1 {name=ld96 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -820 -400 0 0 {name=MN12
+C {devices/lab_pin.sym} -210 -360 0 1 {name=ld101 sig_type=std_logic lab=SENSE_B}
+C {devices/lab_pin.sym} -210 -420 0 1 {name=ld102 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -250 -390 0 0 {name=ld103 sig_type=std_logic lab=SE}
+C {devices/lab_pin.sym} -210 -390 0 1 {name=ld104 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -120 -390 0 0 {name=MN12
 L=0.3
 W=0.84
 nf=1
@@ -471,11 +507,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -800 -430 0 1 {name=ld97 sig_type=std_logic lab=SENSE_B}
-C {devices/lab_pin.sym} -800 -370 0 1 {name=ld98 sig_type=std_logic lab=SENSE_B_stack}
-C {devices/lab_pin.sym} -840 -400 0 0 {name=ld99 sig_type=std_logic lab=ZERO}
-C {devices/lab_pin.sym} -800 -400 0 1 {name=ld100 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -1040 -290 0 0 {name=MN13
+C {devices/lab_pin.sym} -100 -420 0 1 {name=ld105 sig_type=std_logic lab=SENSE_B}
+C {devices/lab_pin.sym} -100 -360 0 1 {name=ld106 sig_type=std_logic lab=SENSE_B_stack}
+C {devices/lab_pin.sym} -140 -390 0 0 {name=ld107 sig_type=std_logic lab=ZERO}
+C {devices/lab_pin.sym} -100 -390 0 1 {name=ld108 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -340 -280 0 0 {name=MN13
 L=0.3
 W=0.84
 nf=1
@@ -489,12 +525,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -1020 -320 0 1 {name=ld101 sig_type=std_logic lab=SENSE_B_stack}
-C {devices/lab_pin.sym} -1020 -260 0 1 {name=ld102 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -1060 -290 0 0 {name=ld103 sig_type=std_logic lab=SE}
-C {devices/lab_pin.sym} -1020 -290 0 1 {name=ld104 sig_type=std_logic lab=VSS}
-T {SENSE inverter, drives both Cs. Its pfet has L 0.3, since at 0.15 it leaked 55 nA in a disabled cell at ff and 70 C} -400 -350 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} -340 -290 0 0 {name=MP14
+C {devices/lab_pin.sym} -320 -310 0 1 {name=ld109 sig_type=std_logic lab=SENSE_B_stack}
+C {devices/lab_pin.sym} -320 -250 0 1 {name=ld110 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -360 -280 0 0 {name=ld111 sig_type=std_logic lab=SE}
+C {devices/lab_pin.sym} -320 -280 0 1 {name=ld112 sig_type=std_logic lab=VSS}
+T {SENSE inverter, drives both Cs. Its pfet has L 0.3, since at 0.15 it leaked 55 nA in a disabled cell at ff and 70 C} -1100 -250 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1040 -190 0 0 {name=MP14
 L=0.3
 W=2
 nf=1
@@ -508,11 +544,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -320 -260 0 1 {name=ld105 sig_type=std_logic lab=SENSE}
-C {devices/lab_pin.sym} -320 -320 0 1 {name=ld106 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -360 -290 0 0 {name=ld107 sig_type=std_logic lab=SENSE_B}
-C {devices/lab_pin.sym} -320 -290 0 1 {name=ld108 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -230 -290 0 0 {name=MN14
+C {devices/lab_pin.sym} -1020 -160 0 1 {name=ld113 sig_type=std_logic lab=SENSE}
+C {devices/lab_pin.sym} -1020 -220 0 1 {name=ld114 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -1060 -190 0 0 {name=ld115 sig_type=std_logic lab=SENSE_B}
+C {devices/lab_pin.sym} -1020 -190 0 1 {name=ld116 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -930 -190 0 0 {name=MN14
 L=0.15
 W=1
 nf=1
@@ -526,10 +562,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -210 -320 0 1 {name=ld109 sig_type=std_logic lab=SENSE}
-C {devices/lab_pin.sym} -210 -260 0 1 {name=ld110 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -250 -290 0 0 {name=ld111 sig_type=std_logic lab=SENSE_B}
-C {devices/lab_pin.sym} -210 -290 0 1 {name=ld112 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -910 -220 0 1 {name=ld117 sig_type=std_logic lab=SENSE}
+C {devices/lab_pin.sym} -910 -160 0 1 {name=ld118 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -950 -190 0 0 {name=ld119 sig_type=std_logic lab=SENSE_B}
+C {devices/lab_pin.sym} -910 -190 0 1 {name=ld120 sig_type=std_logic lab=VSS}
 T {SETTLE or TRANSFER: holds RESET low while PRE falls} -750 -240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -690 -180 0 0 {name=MP15
 L=0.3
@@ -545,10 +581,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -670 -150 0 1 {name=ld113 sig_type=std_logic lab=settle_or_transfer_stack_a}
-C {devices/lab_pin.sym} -670 -210 0 1 {name=ld114 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -710 -180 0 0 {name=ld115 sig_type=std_logic lab=SE}
-C {devices/lab_pin.sym} -670 -180 0 1 {name=ld116 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -670 -150 0 1 {name=ld121 sig_type=std_logic lab=settle_or_transfer_stack_a}
+C {devices/lab_pin.sym} -670 -210 0 1 {name=ld122 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -710 -180 0 0 {name=ld123 sig_type=std_logic lab=SE}
+C {devices/lab_pin.sym} -670 -180 0 1 {name=ld124 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} -580 -180 0 0 {name=MP16
 L=0.3
 W=0.84
@@ -563,10 +599,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -560 -150 0 1 {name=ld117 sig_type=std_logic lab=settle_or_transfer_stack_b}
-C {devices/lab_pin.sym} -560 -210 0 1 {name=ld118 sig_type=std_logic lab=settle_or_transfer_stack_a}
-C {devices/lab_pin.sym} -600 -180 0 0 {name=ld119 sig_type=std_logic lab=track_b}
-C {devices/lab_pin.sym} -560 -180 0 1 {name=ld120 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -560 -150 0 1 {name=ld125 sig_type=std_logic lab=settle_or_transfer_stack_b}
+C {devices/lab_pin.sym} -560 -210 0 1 {name=ld126 sig_type=std_logic lab=settle_or_transfer_stack_a}
+C {devices/lab_pin.sym} -600 -180 0 0 {name=ld127 sig_type=std_logic lab=track_b}
+C {devices/lab_pin.sym} -560 -180 0 1 {name=ld128 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} -470 -180 0 0 {name=MP17
 L=0.3
 W=0.84
@@ -581,10 +617,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -450 -150 0 1 {name=ld121 sig_type=std_logic lab=settle_or_transfer}
-C {devices/lab_pin.sym} -450 -210 0 1 {name=ld122 sig_type=std_logic lab=settle_or_transfer_stack_b}
-C {devices/lab_pin.sym} -490 -180 0 0 {name=ld123 sig_type=std_logic lab=enable_b}
-C {devices/lab_pin.sym} -450 -180 0 1 {name=ld124 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -450 -150 0 1 {name=ld129 sig_type=std_logic lab=settle_or_transfer}
+C {devices/lab_pin.sym} -450 -210 0 1 {name=ld130 sig_type=std_logic lab=settle_or_transfer_stack_b}
+C {devices/lab_pin.sym} -490 -180 0 0 {name=ld131 sig_type=std_logic lab=enable_b}
+C {devices/lab_pin.sym} -450 -180 0 1 {name=ld132 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -690 -70 0 0 {name=MN15
 L=0.3
 W=0.42
@@ -599,10 +635,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -670 -100 0 1 {name=ld125 sig_type=std_logic lab=settle_or_transfer}
-C {devices/lab_pin.sym} -670 -40 0 1 {name=ld126 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -710 -70 0 0 {name=ld127 sig_type=std_logic lab=SE}
-C {devices/lab_pin.sym} -670 -70 0 1 {name=ld128 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -670 -100 0 1 {name=ld133 sig_type=std_logic lab=settle_or_transfer}
+C {devices/lab_pin.sym} -670 -40 0 1 {name=ld134 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -710 -70 0 0 {name=ld135 sig_type=std_logic lab=SE}
+C {devices/lab_pin.sym} -670 -70 0 1 {name=ld136 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -580 -70 0 0 {name=MN16
 L=0.3
 W=0.42
@@ -617,10 +653,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -560 -100 0 1 {name=ld129 sig_type=std_logic lab=settle_or_transfer}
-C {devices/lab_pin.sym} -560 -40 0 1 {name=ld130 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -600 -70 0 0 {name=ld131 sig_type=std_logic lab=track_b}
-C {devices/lab_pin.sym} -560 -70 0 1 {name=ld132 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -560 -100 0 1 {name=ld137 sig_type=std_logic lab=settle_or_transfer}
+C {devices/lab_pin.sym} -560 -40 0 1 {name=ld138 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -600 -70 0 0 {name=ld139 sig_type=std_logic lab=track_b}
+C {devices/lab_pin.sym} -560 -70 0 1 {name=ld140 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -470 -70 0 0 {name=MN17
 L=0.3
 W=0.42
@@ -635,12 +671,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -450 -100 0 1 {name=ld133 sig_type=std_logic lab=settle_or_transfer}
-C {devices/lab_pin.sym} -450 -40 0 1 {name=ld134 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -490 -70 0 0 {name=ld135 sig_type=std_logic lab=enable_b}
-C {devices/lab_pin.sym} -450 -70 0 1 {name=ld136 sig_type=std_logic lab=VSS}
-T {RESET: neither charging, converting nor settling} -1100 -140 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1040 -80 0 0 {name=MP18
+C {devices/lab_pin.sym} -450 -100 0 1 {name=ld141 sig_type=std_logic lab=settle_or_transfer}
+C {devices/lab_pin.sym} -450 -40 0 1 {name=ld142 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -490 -70 0 0 {name=ld143 sig_type=std_logic lab=enable_b}
+C {devices/lab_pin.sym} -450 -70 0 1 {name=ld144 sig_type=std_logic lab=VSS}
+T {RESET: neither charging, converting nor settling} -400 -130 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -340 -70 0 0 {name=MP18
 L=0.3
 W=2.52
 nf=1
@@ -654,11 +690,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -1020 -50 0 1 {name=ld137 sig_type=std_logic lab=RESET_stack_a}
-C {devices/lab_pin.sym} -1020 -110 0 1 {name=ld138 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -1060 -80 0 0 {name=ld139 sig_type=std_logic lab=ZERO}
-C {devices/lab_pin.sym} -1020 -80 0 1 {name=ld140 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -930 -80 0 0 {name=MP19
+C {devices/lab_pin.sym} -320 -40 0 1 {name=ld145 sig_type=std_logic lab=RESET_stack_a}
+C {devices/lab_pin.sym} -320 -100 0 1 {name=ld146 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -360 -70 0 0 {name=ld147 sig_type=std_logic lab=ZERO}
+C {devices/lab_pin.sym} -320 -70 0 1 {name=ld148 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -230 -70 0 0 {name=MP19
 L=0.3
 W=2.52
 nf=1
@@ -672,11 +708,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -910 -50 0 1 {name=ld141 sig_type=std_logic lab=RESET_stack_b}
-C {devices/lab_pin.sym} -910 -110 0 1 {name=ld142 sig_type=std_logic lab=RESET_stack_a}
-C {devices/lab_pin.sym} -950 -80 0 0 {name=ld143 sig_type=std_logic lab=PRE_B}
-C {devices/lab_pin.sym} -910 -80 0 1 {name=ld144 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -820 -80 0 0 {name=MP20
+C {devices/lab_pin.sym} -210 -40 0 1 {name=ld149 sig_type=std_logic lab=RESET_stack_b}
+C {devices/lab_pin.sym} -210 -100 0 1 {name=ld150 sig_type=std_logic lab=RESET_stack_a}
+C {devices/lab_pin.sym} -250 -70 0 0 {name=ld151 sig_type=std_logic lab=PRE_B}
+C {devices/lab_pin.sym} -210 -70 0 1 {name=ld152 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -120 -70 0 0 {name=MP20
 L=0.3
 W=2.52
 nf=1
@@ -690,11 +726,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -800 -50 0 1 {name=ld145 sig_type=std_logic lab=RESET}
-C {devices/lab_pin.sym} -800 -110 0 1 {name=ld146 sig_type=std_logic lab=RESET_stack_b}
-C {devices/lab_pin.sym} -840 -80 0 0 {name=ld147 sig_type=std_logic lab=settle_or_transfer}
-C {devices/lab_pin.sym} -800 -80 0 1 {name=ld148 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -1040 30 0 0 {name=MN18
+C {devices/lab_pin.sym} -100 -40 0 1 {name=ld153 sig_type=std_logic lab=RESET}
+C {devices/lab_pin.sym} -100 -100 0 1 {name=ld154 sig_type=std_logic lab=RESET_stack_b}
+C {devices/lab_pin.sym} -140 -70 0 0 {name=ld155 sig_type=std_logic lab=settle_or_transfer}
+C {devices/lab_pin.sym} -100 -70 0 1 {name=ld156 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -340 40 0 0 {name=MN18
 L=0.3
 W=0.42
 nf=1
@@ -708,11 +744,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -1020 0 0 1 {name=ld149 sig_type=std_logic lab=RESET}
-C {devices/lab_pin.sym} -1020 60 0 1 {name=ld150 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -1060 30 0 0 {name=ld151 sig_type=std_logic lab=ZERO}
-C {devices/lab_pin.sym} -1020 30 0 1 {name=ld152 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -930 30 0 0 {name=MN19
+C {devices/lab_pin.sym} -320 10 0 1 {name=ld157 sig_type=std_logic lab=RESET}
+C {devices/lab_pin.sym} -320 70 0 1 {name=ld158 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -360 40 0 0 {name=ld159 sig_type=std_logic lab=ZERO}
+C {devices/lab_pin.sym} -320 40 0 1 {name=ld160 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -230 40 0 0 {name=MN19
 L=0.3
 W=0.42
 nf=1
@@ -726,11 +762,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -910 0 0 1 {name=ld153 sig_type=std_logic lab=RESET}
-C {devices/lab_pin.sym} -910 60 0 1 {name=ld154 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -950 30 0 0 {name=ld155 sig_type=std_logic lab=PRE_B}
-C {devices/lab_pin.sym} -910 30 0 1 {name=ld156 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -820 30 0 0 {name=MN20
+C {devices/lab_pin.sym} -210 10 0 1 {name=ld161 sig_type=std_logic lab=RESET}
+C {devices/lab_pin.sym} -210 70 0 1 {name=ld162 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -250 40 0 0 {name=ld163 sig_type=std_logic lab=PRE_B}
+C {devices/lab_pin.sym} -210 40 0 1 {name=ld164 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -120 40 0 0 {name=MN20
 L=0.3
 W=0.42
 nf=1
@@ -744,12 +780,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -800 0 0 1 {name=ld157 sig_type=std_logic lab=RESET}
-C {devices/lab_pin.sym} -800 60 0 1 {name=ld158 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -840 30 0 0 {name=ld159 sig_type=std_logic lab=settle_or_transfer}
-C {devices/lab_pin.sym} -800 30 0 1 {name=ld160 sig_type=std_logic lab=VSS}
-T {SETTLE decode: RESET or PRE with TRACK, so the drain switches are open in RESET, ISOLATE, SETTLE and with EN low} -400 -140 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} -340 -80 0 0 {name=MP21
+C {devices/lab_pin.sym} -100 10 0 1 {name=ld165 sig_type=std_logic lab=RESET}
+C {devices/lab_pin.sym} -100 70 0 1 {name=ld166 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -140 40 0 0 {name=ld167 sig_type=std_logic lab=settle_or_transfer}
+C {devices/lab_pin.sym} -100 40 0 1 {name=ld168 sig_type=std_logic lab=VSS}
+T {SETTLE decode: RESET or the PRE line with TRACK, so the drain switches are open in RESET, ISOLATE, SETTLE and with EN low, and close at TRANSFER only once PRE_B has released N4} -1100 -40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1040 20 0 0 {name=MP21
 L=0.3
 W=1.68
 nf=1
@@ -763,11 +799,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -320 -50 0 1 {name=ld161 sig_type=std_logic lab=settle_b_stack}
-C {devices/lab_pin.sym} -320 -110 0 1 {name=ld162 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -360 -80 0 0 {name=ld163 sig_type=std_logic lab=PRE}
-C {devices/lab_pin.sym} -320 -80 0 1 {name=ld164 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -230 -80 0 0 {name=MP22
+C {devices/lab_pin.sym} -1020 50 0 1 {name=ld169 sig_type=std_logic lab=settle_b_stack}
+C {devices/lab_pin.sym} -1020 -10 0 1 {name=ld170 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -1060 20 0 0 {name=ld171 sig_type=std_logic lab=PRE_LINE}
+C {devices/lab_pin.sym} -1020 20 0 1 {name=ld172 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -930 20 0 0 {name=MP22
 L=0.3
 W=1.68
 nf=1
@@ -781,11 +817,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -210 -50 0 1 {name=ld165 sig_type=std_logic lab=settle_b_stack}
-C {devices/lab_pin.sym} -210 -110 0 1 {name=ld166 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -250 -80 0 0 {name=ld167 sig_type=std_logic lab=TRACK}
-C {devices/lab_pin.sym} -210 -80 0 1 {name=ld168 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -120 -80 0 0 {name=MP23
+C {devices/lab_pin.sym} -910 50 0 1 {name=ld173 sig_type=std_logic lab=settle_b_stack}
+C {devices/lab_pin.sym} -910 -10 0 1 {name=ld174 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -950 20 0 0 {name=ld175 sig_type=std_logic lab=TRACK}
+C {devices/lab_pin.sym} -910 20 0 1 {name=ld176 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -820 20 0 0 {name=MP23
 L=0.3
 W=1.68
 nf=1
@@ -799,11 +835,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -100 -50 0 1 {name=ld169 sig_type=std_logic lab=settle_b}
-C {devices/lab_pin.sym} -100 -110 0 1 {name=ld170 sig_type=std_logic lab=settle_b_stack}
-C {devices/lab_pin.sym} -140 -80 0 0 {name=ld171 sig_type=std_logic lab=RESET}
-C {devices/lab_pin.sym} -100 -80 0 1 {name=ld172 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -340 30 0 0 {name=MN21
+C {devices/lab_pin.sym} -800 50 0 1 {name=ld177 sig_type=std_logic lab=settle_b}
+C {devices/lab_pin.sym} -800 -10 0 1 {name=ld178 sig_type=std_logic lab=settle_b_stack}
+C {devices/lab_pin.sym} -840 20 0 0 {name=ld179 sig_type=std_logic lab=RESET}
+C {devices/lab_pin.sym} -800 20 0 1 {name=ld180 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -1040 130 0 0 {name=MN21
 L=0.3
 W=0.42
 nf=1
@@ -817,11 +853,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -320 0 0 1 {name=ld173 sig_type=std_logic lab=settle_b}
-C {devices/lab_pin.sym} -320 60 0 1 {name=ld174 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -360 30 0 0 {name=ld175 sig_type=std_logic lab=RESET}
-C {devices/lab_pin.sym} -320 30 0 1 {name=ld176 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -230 30 0 0 {name=MN22
+C {devices/lab_pin.sym} -1020 100 0 1 {name=ld181 sig_type=std_logic lab=settle_b}
+C {devices/lab_pin.sym} -1020 160 0 1 {name=ld182 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -1060 130 0 0 {name=ld183 sig_type=std_logic lab=RESET}
+C {devices/lab_pin.sym} -1020 130 0 1 {name=ld184 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -930 130 0 0 {name=MN22
 L=0.3
 W=0.84
 nf=1
@@ -835,11 +871,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -210 0 0 1 {name=ld177 sig_type=std_logic lab=settle_b}
-C {devices/lab_pin.sym} -210 60 0 1 {name=ld178 sig_type=std_logic lab=settle_b_stack_down}
-C {devices/lab_pin.sym} -250 30 0 0 {name=ld179 sig_type=std_logic lab=PRE}
-C {devices/lab_pin.sym} -210 30 0 1 {name=ld180 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -120 30 0 0 {name=MN23
+C {devices/lab_pin.sym} -910 100 0 1 {name=ld185 sig_type=std_logic lab=settle_b}
+C {devices/lab_pin.sym} -910 160 0 1 {name=ld186 sig_type=std_logic lab=settle_b_stack_down}
+C {devices/lab_pin.sym} -950 130 0 0 {name=ld187 sig_type=std_logic lab=PRE_LINE}
+C {devices/lab_pin.sym} -910 130 0 1 {name=ld188 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -820 130 0 0 {name=MN23
 L=0.3
 W=0.84
 nf=1
@@ -853,10 +889,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -100 0 0 1 {name=ld181 sig_type=std_logic lab=settle_b_stack_down}
-C {devices/lab_pin.sym} -100 60 0 1 {name=ld182 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -140 30 0 0 {name=ld183 sig_type=std_logic lab=TRACK}
-C {devices/lab_pin.sym} -100 30 0 1 {name=ld184 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -800 100 0 1 {name=ld189 sig_type=std_logic lab=settle_b_stack_down}
+C {devices/lab_pin.sym} -800 160 0 1 {name=ld190 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -840 130 0 0 {name=ld191 sig_type=std_logic lab=TRACK}
+C {devices/lab_pin.sym} -800 130 0 1 {name=ld192 sig_type=std_logic lab=VSS}
 T {SETTLE line, pair drain switches} -750 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -690 140 0 0 {name=MP24
 L=0.3
@@ -872,10 +908,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -670 170 0 1 {name=ld185 sig_type=std_logic lab=SETTLE}
-C {devices/lab_pin.sym} -670 110 0 1 {name=ld186 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -710 140 0 0 {name=ld187 sig_type=std_logic lab=settle_b}
-C {devices/lab_pin.sym} -670 140 0 1 {name=ld188 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -670 170 0 1 {name=ld193 sig_type=std_logic lab=SETTLE}
+C {devices/lab_pin.sym} -670 110 0 1 {name=ld194 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -710 140 0 0 {name=ld195 sig_type=std_logic lab=settle_b}
+C {devices/lab_pin.sym} -670 140 0 1 {name=ld196 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -580 140 0 0 {name=MN24
 L=0.3
 W=0.42
@@ -890,12 +926,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -560 110 0 1 {name=ld189 sig_type=std_logic lab=SETTLE}
-C {devices/lab_pin.sym} -560 170 0 1 {name=ld190 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -600 140 0 0 {name=ld191 sig_type=std_logic lab=settle_b}
-C {devices/lab_pin.sym} -560 140 0 1 {name=ld192 sig_type=std_logic lab=VSS}
-T {FREEZE line: CONVERT only} -1100 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1040 240 0 0 {name=MP25
+C {devices/lab_pin.sym} -560 110 0 1 {name=ld197 sig_type=std_logic lab=SETTLE}
+C {devices/lab_pin.sym} -560 170 0 1 {name=ld198 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -600 140 0 0 {name=ld199 sig_type=std_logic lab=settle_b}
+C {devices/lab_pin.sym} -560 140 0 1 {name=ld200 sig_type=std_logic lab=VSS}
+T {FREEZE line: CONVERT only} -400 190 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -340 250 0 0 {name=MP25
 L=0.3
 W=1.68
 nf=1
@@ -909,11 +945,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -1020 270 0 1 {name=ld193 sig_type=std_logic lab=FREEZE_stack}
-C {devices/lab_pin.sym} -1020 210 0 1 {name=ld194 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -1060 240 0 0 {name=ld195 sig_type=std_logic lab=PRE_LINE}
-C {devices/lab_pin.sym} -1020 240 0 1 {name=ld196 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -930 240 0 0 {name=MP26
+C {devices/lab_pin.sym} -320 280 0 1 {name=ld201 sig_type=std_logic lab=FREEZE_stack}
+C {devices/lab_pin.sym} -320 220 0 1 {name=ld202 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -360 250 0 0 {name=ld203 sig_type=std_logic lab=PRE_LINE}
+C {devices/lab_pin.sym} -320 250 0 1 {name=ld204 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -230 250 0 0 {name=MP26
 L=0.3
 W=1.68
 nf=1
@@ -927,11 +963,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -910 270 0 1 {name=ld197 sig_type=std_logic lab=FREEZE}
-C {devices/lab_pin.sym} -910 210 0 1 {name=ld198 sig_type=std_logic lab=FREEZE_stack}
-C {devices/lab_pin.sym} -950 240 0 0 {name=ld199 sig_type=std_logic lab=TRACK}
-C {devices/lab_pin.sym} -910 240 0 1 {name=ld200 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -820 240 0 0 {name=MN25
+C {devices/lab_pin.sym} -210 280 0 1 {name=ld205 sig_type=std_logic lab=FREEZE}
+C {devices/lab_pin.sym} -210 220 0 1 {name=ld206 sig_type=std_logic lab=FREEZE_stack}
+C {devices/lab_pin.sym} -250 250 0 0 {name=ld207 sig_type=std_logic lab=TRACK}
+C {devices/lab_pin.sym} -210 250 0 1 {name=ld208 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -120 250 0 0 {name=MN25
 L=0.3
 W=0.42
 nf=1
@@ -945,11 +981,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -800 210 0 1 {name=ld201 sig_type=std_logic lab=FREEZE}
-C {devices/lab_pin.sym} -800 270 0 1 {name=ld202 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -840 240 0 0 {name=ld203 sig_type=std_logic lab=PRE_LINE}
-C {devices/lab_pin.sym} -800 240 0 1 {name=ld204 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -1040 350 0 0 {name=MN26
+C {devices/lab_pin.sym} -100 220 0 1 {name=ld209 sig_type=std_logic lab=FREEZE}
+C {devices/lab_pin.sym} -100 280 0 1 {name=ld210 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -140 250 0 0 {name=ld211 sig_type=std_logic lab=PRE_LINE}
+C {devices/lab_pin.sym} -100 250 0 1 {name=ld212 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -340 360 0 0 {name=MN26
 L=0.3
 W=0.42
 nf=1
@@ -963,12 +999,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -1020 320 0 1 {name=ld205 sig_type=std_logic lab=FREEZE}
-C {devices/lab_pin.sym} -1020 380 0 1 {name=ld206 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -1060 350 0 0 {name=ld207 sig_type=std_logic lab=TRACK}
-C {devices/lab_pin.sym} -1020 350 0 1 {name=ld208 sig_type=std_logic lab=VSS}
-T {DRAIN: TRANSFER and CONVERT until OUT rises, gated by the ZERO line itself so Q5's diode switch opens first} -400 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} -340 240 0 0 {name=MP27
+C {devices/lab_pin.sym} -320 330 0 1 {name=ld213 sig_type=std_logic lab=FREEZE}
+C {devices/lab_pin.sym} -320 390 0 1 {name=ld214 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -360 360 0 0 {name=ld215 sig_type=std_logic lab=TRACK}
+C {devices/lab_pin.sym} -320 360 0 1 {name=ld216 sig_type=std_logic lab=VSS}
+T {DRAIN: TRANSFER and CONVERT until OUT rises, gated by the ZERO line itself so Q5's diode switch opens first} -1100 280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1040 340 0 0 {name=MP27
 L=0.3
 W=2.52
 nf=1
@@ -982,11 +1018,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -320 270 0 1 {name=ld209 sig_type=std_logic lab=DRAIN_stack_a}
-C {devices/lab_pin.sym} -320 210 0 1 {name=ld210 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -360 240 0 0 {name=ld211 sig_type=std_logic lab=PRE_LINE}
-C {devices/lab_pin.sym} -320 240 0 1 {name=ld212 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -230 240 0 0 {name=MP28
+C {devices/lab_pin.sym} -1020 370 0 1 {name=ld217 sig_type=std_logic lab=DRAIN_stack_a}
+C {devices/lab_pin.sym} -1020 310 0 1 {name=ld218 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -1060 340 0 0 {name=ld219 sig_type=std_logic lab=PRE_LINE}
+C {devices/lab_pin.sym} -1020 340 0 1 {name=ld220 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -930 340 0 0 {name=MP28
 L=0.3
 W=2.52
 nf=1
@@ -1000,11 +1036,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -210 270 0 1 {name=ld213 sig_type=std_logic lab=DRAIN_stack_b}
-C {devices/lab_pin.sym} -210 210 0 1 {name=ld214 sig_type=std_logic lab=DRAIN_stack_a}
-C {devices/lab_pin.sym} -250 240 0 0 {name=ld215 sig_type=std_logic lab=ZERO}
-C {devices/lab_pin.sym} -210 240 0 1 {name=ld216 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -120 240 0 0 {name=MP29
+C {devices/lab_pin.sym} -910 370 0 1 {name=ld221 sig_type=std_logic lab=DRAIN_stack_b}
+C {devices/lab_pin.sym} -910 310 0 1 {name=ld222 sig_type=std_logic lab=DRAIN_stack_a}
+C {devices/lab_pin.sym} -950 340 0 0 {name=ld223 sig_type=std_logic lab=ZERO}
+C {devices/lab_pin.sym} -910 340 0 1 {name=ld224 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -820 340 0 0 {name=MP29
 L=0.3
 W=2.52
 nf=1
@@ -1018,11 +1054,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -100 270 0 1 {name=ld217 sig_type=std_logic lab=DRAIN}
-C {devices/lab_pin.sym} -100 210 0 1 {name=ld218 sig_type=std_logic lab=DRAIN_stack_b}
-C {devices/lab_pin.sym} -140 240 0 0 {name=ld219 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} -100 240 0 1 {name=ld220 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -340 350 0 0 {name=MN27
+C {devices/lab_pin.sym} -800 370 0 1 {name=ld225 sig_type=std_logic lab=DRAIN}
+C {devices/lab_pin.sym} -800 310 0 1 {name=ld226 sig_type=std_logic lab=DRAIN_stack_b}
+C {devices/lab_pin.sym} -840 340 0 0 {name=ld227 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} -800 340 0 1 {name=ld228 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -1040 450 0 0 {name=MN27
 L=0.3
 W=0.42
 nf=1
@@ -1036,11 +1072,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -320 320 0 1 {name=ld221 sig_type=std_logic lab=DRAIN}
-C {devices/lab_pin.sym} -320 380 0 1 {name=ld222 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -360 350 0 0 {name=ld223 sig_type=std_logic lab=PRE_LINE}
-C {devices/lab_pin.sym} -320 350 0 1 {name=ld224 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -230 350 0 0 {name=MN28
+C {devices/lab_pin.sym} -1020 420 0 1 {name=ld229 sig_type=std_logic lab=DRAIN}
+C {devices/lab_pin.sym} -1020 480 0 1 {name=ld230 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -1060 450 0 0 {name=ld231 sig_type=std_logic lab=PRE_LINE}
+C {devices/lab_pin.sym} -1020 450 0 1 {name=ld232 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -930 450 0 0 {name=MN28
 L=0.3
 W=0.42
 nf=1
@@ -1054,11 +1090,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -210 320 0 1 {name=ld225 sig_type=std_logic lab=DRAIN}
-C {devices/lab_pin.sym} -210 380 0 1 {name=ld226 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -250 350 0 0 {name=ld227 sig_type=std_logic lab=ZERO}
-C {devices/lab_pin.sym} -210 350 0 1 {name=ld228 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -120 350 0 0 {name=MN29
+C {devices/lab_pin.sym} -910 420 0 1 {name=ld233 sig_type=std_logic lab=DRAIN}
+C {devices/lab_pin.sym} -910 480 0 1 {name=ld234 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -950 450 0 0 {name=ld235 sig_type=std_logic lab=ZERO}
+C {devices/lab_pin.sym} -910 450 0 1 {name=ld236 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -820 450 0 0 {name=MN29
 L=0.3
 W=0.42
 nf=1
@@ -1072,10 +1108,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -100 320 0 1 {name=ld229 sig_type=std_logic lab=DRAIN}
-C {devices/lab_pin.sym} -100 380 0 1 {name=ld230 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -140 350 0 0 {name=ld231 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} -100 350 0 1 {name=ld232 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -800 420 0 1 {name=ld237 sig_type=std_logic lab=DRAIN}
+C {devices/lab_pin.sym} -800 480 0 1 {name=ld238 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -840 450 0 0 {name=ld239 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} -800 450 0 1 {name=ld240 sig_type=std_logic lab=VSS}
 T {FINE_B, fast range} -750 290 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -690 350 0 0 {name=MP30
 L=0.3
@@ -1091,10 +1127,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -670 380 0 1 {name=ld233 sig_type=std_logic lab=FINE_B}
-C {devices/lab_pin.sym} -670 320 0 1 {name=ld234 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -710 350 0 0 {name=ld235 sig_type=std_logic lab=FINE}
-C {devices/lab_pin.sym} -670 350 0 1 {name=ld236 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -670 380 0 1 {name=ld241 sig_type=std_logic lab=FINE_B}
+C {devices/lab_pin.sym} -670 320 0 1 {name=ld242 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -710 350 0 0 {name=ld243 sig_type=std_logic lab=FINE}
+C {devices/lab_pin.sym} -670 350 0 1 {name=ld244 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -580 350 0 0 {name=MN30
 L=0.3
 W=0.42
@@ -1109,10 +1145,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -560 320 0 1 {name=ld237 sig_type=std_logic lab=FINE_B}
-C {devices/lab_pin.sym} -560 380 0 1 {name=ld238 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -600 350 0 0 {name=ld239 sig_type=std_logic lab=FINE}
-C {devices/lab_pin.sym} -560 350 0 1 {name=ld240 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -560 320 0 1 {name=ld245 sig_type=std_logic lab=FINE_B}
+C {devices/lab_pin.sym} -560 380 0 1 {name=ld246 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -600 350 0 0 {name=ld247 sig_type=std_logic lab=FINE}
+C {devices/lab_pin.sym} -560 350 0 1 {name=ld248 sig_type=std_logic lab=VSS}
 T {BLOCKS} 300 -1000 0 0 0.4 0.4 {}
 C {didtra_precharge.sym} 500 -900 0 0 {name=xprecharge}
 C {devices/lab_pin.sym} 380 -900 0 0 {name=l292 sig_type=std_logic lab=VDD}
