@@ -10,7 +10,7 @@ module didtra_control (
     input  logic [3:0]  FIRED,
     output logic        PRE,
     output logic        SE,
-    output logic        HOLD,
+    output logic        TRACK,
     output logic        FINE,
     output logic        EN,
     output logic [11:0] CODE0,
@@ -25,6 +25,7 @@ module didtra_control (
     // PARAMETERS
     localparam int RESET_CLOCKS     = 10;
     localparam int PRECHARGE_CLOCKS = 40;
+    localparam int ISOLATE_CLOCKS   = 1;
     localparam int SETTLE_CLOCKS    = 10;
     localparam int TRANSFER_CLOCKS  = 40;
     localparam int CODE_MAX         = 4095;
@@ -40,6 +41,7 @@ module didtra_control (
         PHASE_IDLE,
         PHASE_RESET,
         PHASE_PRECHARGE,
+        PHASE_ISOLATE,
         PHASE_SETTLE,
         PHASE_TRANSFER,
         PHASE_CONVERT
@@ -122,6 +124,12 @@ module didtra_control (
             end
             PHASE_PRECHARGE: begin
                 if (phase_count == 6'(PRECHARGE_CLOCKS - 1)) begin
+                    phase_next = PHASE_ISOLATE;
+                    phase_count_next = '0;
+                end
+            end
+            PHASE_ISOLATE: begin
+                if (phase_count == 6'(ISOLATE_CLOCKS - 1)) begin
                     phase_next = PHASE_SETTLE;
                     phase_count_next = '0;
                 end
@@ -150,7 +158,8 @@ module didtra_control (
     end
 
     // STATE AND OUTPUT REGISTERS
-    // Phase lines decode phase_next, so each comes straight from a register.
+    // Phase lines decode phase_next, so each comes straight from a register. Their code
+    // {PRE, SE, TRACK} steps through 100, 110, 111, 101, 001 and 000, one line at each boundary.
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             phase       <= PHASE_IDLE;
@@ -158,7 +167,7 @@ module didtra_control (
             count       <= '0;
             PRE         <= 1'b1;
             SE          <= 1'b0;
-            HOLD        <= 1'b0;
+            TRACK       <= 1'b0;
             FINE        <= 1'b0;
             EN          <= 1'b0;
             BUSY        <= 1'b0;
@@ -171,9 +180,11 @@ module didtra_control (
             phase_count <= phase_count_next;
             count       <= count_next;
             PRE         <= (phase_next == PHASE_IDLE) || (phase_next == PHASE_RESET)
-                        || (phase_next == PHASE_PRECHARGE) || (phase_next == PHASE_SETTLE);
-            SE          <= (phase_next == PHASE_PRECHARGE);
-            HOLD        <= (phase_next == PHASE_SETTLE) || (phase_next == PHASE_CONVERT);
+                        || (phase_next == PHASE_PRECHARGE) || (phase_next == PHASE_ISOLATE)
+                        || (phase_next == PHASE_SETTLE);
+            SE          <= (phase_next == PHASE_PRECHARGE) || (phase_next == PHASE_ISOLATE);
+            TRACK       <= (phase_next == PHASE_ISOLATE) || (phase_next == PHASE_SETTLE)
+                        || (phase_next == PHASE_TRANSFER);
             BUSY        <= (phase_next != PHASE_IDLE);
 
             // Keep EN low in idle, so the row sits in RESET with every static path cut until

@@ -15,7 +15,7 @@ module didtra_control_cosim (
     logic [58:0] digital_out;
     logic [11:0] code0, code1, code2, code3;
     logic [3:0]  overflow;
-    logic        pre, se, hold, fine, en, busy, done;
+    logic        pre, se, track, fine, en, busy, done;
 
     didtra_control control (
         .CLK(digital_in[0]),
@@ -26,7 +26,7 @@ module didtra_control_cosim (
         .FIRED(digital_in[8:5]),
         .PRE(pre),
         .SE(se),
-        .HOLD(hold),
+        .TRACK(track),
         .FINE(fine),
         .EN(en),
         .CODE0(code0),
@@ -38,7 +38,7 @@ module didtra_control_cosim (
         .DONE(done)
     );
 
-    assign digital_out = {pre, se, hold, fine, en, busy, done, overflow, code0, code1, code2, code3};
+    assign digital_out = {pre, se, track, fine, en, busy, done, overflow, code0, code1, code2, code3};
     assign digital_out_upper = digital_out[58:32];
     assign digital_out_lower = digital_out[31:0];
 

@@ -1,7 +1,7 @@
 DIDTRA controller in ngspice through d_cosim and Icarus
 
 * CLOCK AND CONTROL INPUTS
-* Counter edge n (SE falling is edge 0) is the clock edge at 2675.5 ns + n * 50 ns.
+* Counter edge n (SE falling is edge 0) is the clock edge at 2725.5 ns + n * 50 ns.
 vclk clk 0 pulse(0 1.8 25n 1n 1n 24n 50n)
 vrst_n rst_n 0 pwl(0 0 100n 0 101n 1.8)
 vstart start 0 pwl(0 0 160n 0 161n 1.8 210n 1.8 211n 0)
@@ -10,10 +10,10 @@ venable enable 0 1.8
 
 * FIRED STANDS FOR THE EXTERNAL FLOPS
 * FIRED rising between counter edges n and n+1 reads code n: 11, 17, 30 and 60.
-vfired0 fired0 0 pwl(0 0 3250n 0 3251n 1.8)
-vfired1 fired1 0 pwl(0 0 3550n 0 3551n 1.8)
-vfired2 fired2 0 pwl(0 0 4200n 0 4201n 1.8)
-vfired3 fired3 0 pwl(0 0 5700n 0 5701n 1.8)
+vfired0 fired0 0 pwl(0 0 3300n 0 3301n 1.8)
+vfired1 fired1 0 pwl(0 0 3600n 0 3601n 1.8)
+vfired2 fired2 0 pwl(0 0 4250n 0 4251n 1.8)
+vfired3 fired3 0 pwl(0 0 5750n 0 5751n 1.8)
 
 * ANALOG TO DIGITAL
 * Keep in_low equal to in_high: an unknown state on a rising clock gives Icarus two posedges.
@@ -24,7 +24,7 @@ aadc [fired3 fired2 fired1 fired0 enable fine_req start rst_n clk]
 * CONTROLLER
 * Input list is digital_in[8] down to 0, output list digital_out[58] down to 0.
 acontrol [dfired3 dfired2 dfired1 dfired0 denable dfine_req dstart drst_n dclk]
-+ [dpre dse dhold dfine den dbusy ddone dov3 dov2 dov1 dov0
++ [dpre dse dtrack dfine den dbusy ddone dov3 dov2 dov1 dov0
 + dcode0_b11 dcode0_b10 dcode0_b9 dcode0_b8 dcode0_b7 dcode0_b6 dcode0_b5 dcode0_b4 dcode0_b3
 + dcode0_b2 dcode0_b1 dcode0_b0 dcode1_b11 dcode1_b10 dcode1_b9 dcode1_b8 dcode1_b7 dcode1_b6
 + dcode1_b5 dcode1_b4 dcode1_b3 dcode1_b2 dcode1_b1 dcode1_b0 dcode2_b11 dcode2_b10 dcode2_b9
@@ -35,8 +35,8 @@ acontrol [dfired3 dfired2 dfired1 dfired0 denable dfine_req dstart drst_n dclk]
 .model didtra_control d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/didtra_control.vvp"]
 
 * DIGITAL TO ANALOG
-adac [dpre dse dhold dfine den dbusy ddone dov3 dov2 dov1 dov0]
-+ [pre se hold fine en busy done ov3 ov2 ov1 ov0] level18
+adac [dpre dse dtrack dfine den dbusy ddone dov3 dov2 dov1 dov0]
++ [pre se track fine en busy done ov3 ov2 ov1 ov0] level18
 acode [dcode0_b11
 + dcode0_b10 dcode0_b9 dcode0_b8 dcode0_b7 dcode0_b6 dcode0_b5 dcode0_b4 dcode0_b3 dcode0_b2
 + dcode0_b1 dcode0_b0 dcode1_b11 dcode1_b10 dcode1_b9 dcode1_b8 dcode1_b7 dcode1_b6 dcode1_b5
@@ -59,34 +59,34 @@ tran 1n 6.2u
 let failures = 0
 
 * EDGE TIMES
-* HOLD rises first in SETTLE and again in CONVERT.
+* TRACK rises at the start of ISOLATE and falls at the start of CONVERT.
 let se_rise = -1
 let se_fall = -1
-let settle_hold_rise = -1
+let track_rise = -1
 let pre_fall = -1
-let hold_rise = -1
+let track_fall = -1
 let done_rise = -1
 meas tran se_rise when v(se)=0.9 rise=1
 meas tran se_fall when v(se)=0.9 fall=1
-meas tran settle_hold_rise when v(hold)=0.9 rise=1
+meas tran track_rise when v(track)=0.9 rise=1
 meas tran pre_fall when v(pre)=0.9 fall=1
-meas tran hold_rise when v(hold)=0.9 rise=2
+meas tran track_fall when v(track)=0.9 fall=1
 meas tran done_rise when v(done)=0.9 rise=1
-if se_rise < 0 | se_fall < 0 | settle_hold_rise < 0 | pre_fall < 0 | hold_rise < 0 | done_rise < 0
-  echo error: an edge of SE, HOLD, PRE or DONE is missing
+if se_rise < 0 | se_fall < 0 | track_rise < 0 | pre_fall < 0 | track_fall < 0 | done_rise < 0
+  echo error: an edge of SE, TRACK, PRE or DONE is missing
   let failures = failures + 1
 end
 let se_rise_ns = se_rise * 1e9
 let se_fall_ns = se_fall * 1e9
-let settle_hold_rise_ns = settle_hold_rise * 1e9
+let track_rise_ns = track_rise * 1e9
 let pre_fall_ns = pre_fall * 1e9
-let hold_rise_ns = hold_rise * 1e9
+let track_fall_ns = track_fall * 1e9
 let done_rise_ns = done_rise * 1e9
 echo se_rise_ns = $&se_rise_ns
 echo se_fall_ns = $&se_fall_ns
-echo settle_hold_rise_ns = $&settle_hold_rise_ns
+echo track_rise_ns = $&track_rise_ns
 echo pre_fall_ns = $&pre_fall_ns
-echo hold_rise_ns = $&hold_rise_ns
+echo track_fall_ns = $&track_fall_ns
 echo done_rise_ns = $&done_rise_ns
 
 * CODES AND OVERFLOW AT 6.1 US

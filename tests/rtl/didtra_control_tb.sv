@@ -14,7 +14,7 @@ module didtra_control_tb;
     logic        ENABLE = 1'b0;
     logic [3:0]  FIRED;
     logic [3:0]  OUT = 4'b0000;
-    logic        PRE, SE, HOLD, FINE, EN, BUSY, DONE;
+    logic        PRE, SE, TRACK, FINE, EN, BUSY, DONE;
     logic [11:0] CODE0, CODE1, CODE2, CODE3;
     logic [3:0]  OVERFLOW;
 
@@ -24,14 +24,14 @@ module didtra_control_tb;
 
     // Edge indices recorded by the monitors
     int edge_index = 0;
-    int busy_rise, se_rise, se_fall, pre_fall, hold_rise, done_rise;
-    int se_rises, pre_falls, hold_rises, fine_changes, en_rises;
+    int busy_rise, se_rise, se_fall, pre_fall, track_rise, track_fall, done_rise;
+    int se_rises, pre_falls, track_rises, track_falls, fine_changes, en_rises;
 
-    // {PRE, SE, HOLD} of each phase while BUSY
-    string      phase_names [5] = '{"RESET", "PRECHARGE", "SETTLE", "TRANSFER", "CONVERT"};
-    logic [2:0] phase_lines [5] = '{3'b100, 3'b110, 3'b101, 3'b000, 3'b001};
+    // {PRE, SE, TRACK} of each phase while BUSY
+    string      phase_names [6] = '{"RESET", "PRECHARGE", "ISOLATE", "SETTLE", "TRANSFER", "CONVERT"};
+    logic [2:0] phase_lines [6] = '{3'b100, 3'b110, 3'b111, 3'b101, 3'b001, 3'b000};
 
-    // Runs of equal {PRE, SE, HOLD} while BUSY, one entry per phase
+    // Runs of equal {PRE, SE, TRACK} while BUSY, one entry per phase
     logic [2:0] run_lines [$];
     int         run_clocks [$];
 
@@ -42,7 +42,7 @@ module didtra_control_tb;
 
     didtra_control dut (
         .CLK(CLK), .RST_N(RST_N), .START(START), .FINE_REQ(FINE_REQ), .ENABLE(ENABLE),
-        .FIRED(FIRED), .PRE(PRE), .SE(SE), .HOLD(HOLD), .FINE(FINE), .EN(EN),
+        .FIRED(FIRED), .PRE(PRE), .SE(SE), .TRACK(TRACK), .FINE(FINE), .EN(EN),
         .CODE0(CODE0), .CODE1(CODE1), .CODE2(CODE2), .CODE3(CODE3),
         .OVERFLOW(OVERFLOW), .BUSY(BUSY), .DONE(DONE)
     );
@@ -78,9 +78,13 @@ module didtra_control_tb;
         pre_fall = edge_index;
         pre_falls = pre_falls + 1;
     end
-    always @(posedge HOLD) begin
-        hold_rise = edge_index;
-        hold_rises = hold_rises + 1;
+    always @(posedge TRACK) begin
+        track_rise = edge_index;
+        track_rises = track_rises + 1;
+    end
+    always @(negedge TRACK) begin
+        track_fall = edge_index;
+        track_falls = track_falls + 1;
     end
     always @(posedge DONE) done_rise = edge_index;
     always @(posedge EN) en_rises = en_rises + 1;
@@ -90,10 +94,10 @@ module didtra_control_tb;
     always @(posedge CLK) begin
         #1;
         if (BUSY === 1'b1) begin
-            if (run_lines.size() != 0 && run_lines[run_lines.size() - 1] === {PRE, SE, HOLD}) begin
+            if (run_lines.size() != 0 && run_lines[run_lines.size() - 1] === {PRE, SE, TRACK}) begin
                 run_clocks[run_clocks.size() - 1] = run_clocks[run_clocks.size() - 1] + 1;
             end else begin
-                run_lines.push_back({PRE, SE, HOLD});
+                run_lines.push_back({PRE, SE, TRACK});
                 run_clocks.push_back(1);
             end
         end
@@ -134,7 +138,8 @@ module didtra_control_tb;
         START = 1'b1;
         se_rises = 0;
         pre_falls = 0;
-        hold_rises = 0;
+        track_rises = 0;
+        track_falls = 0;
         run_lines.delete();
         run_clocks.delete();
         @(negedge CLK);
@@ -159,23 +164,26 @@ module didtra_control_tb;
         check(DONE === 1'b1, $sformatf("DONE within %0d clocks", limit));
     endtask
 
-    // A conversion that ends in TRANSFER has no CONVERT run, so pass convert_clocks = 0
+    // A conversion that ends in TRANSFER has no CONVERT run, so pass convert_clocks = 0.
+    // TRACK falls once either way, at the start of CONVERT or at the end of the conversion.
     task automatic check_phases(input string name, input int transfer_clocks, input int convert_clocks);
-        int         want_clocks [5];
+        int         want_clocks [6];
         int         want_runs;
-        want_clocks = '{10, 40, 10, transfer_clocks, convert_clocks};
-        want_runs = (convert_clocks == 0) ? 4 : 5;
+        want_clocks = '{10, 40, 1, 10, transfer_clocks, convert_clocks};
+        want_runs = (convert_clocks == 0) ? 5 : 6;
         check_value(run_lines.size(), want_runs, {name, " phases while BUSY"});
         for (int i = 0; i < want_runs && i < run_lines.size(); i++) begin
-            check_value(run_lines[i], phase_lines[i], {name, " ", phase_names[i], " {PRE, SE, HOLD}"});
+            check_value(run_lines[i], phase_lines[i], {name, " ", phase_names[i], " {PRE, SE, TRACK}"});
             check_value(run_clocks[i], want_clocks[i], {name, " ", phase_names[i], " clocks"});
         end
-        check_value(se_fall - busy_rise, 50, {name, " SE fall after RESET start"});
+        check_value(track_rise - busy_rise, 50, {name, " TRACK rise after RESET start"});
+        check_value(se_fall - busy_rise, 51, {name, " SE fall after RESET start"});
         check_value(pre_fall - se_fall, 10, {name, " count at TRANSFER start"});
-        if (convert_clocks != 0) check_value(hold_rise - se_fall, 50, {name, " count at CONVERT start"});
+        if (convert_clocks != 0) check_value(track_fall - se_fall, 50, {name, " count at CONVERT start"});
         check_value(se_rises, 1, {name, " SE pulses"});
         check_value(pre_falls, 1, {name, " PRE falls"});
-        check_value(hold_rises, want_runs - 3, {name, " HOLD pulses"});
+        check_value(track_rises, 1, {name, " TRACK rises"});
+        check_value(track_falls, 1, {name, " TRACK falls"});
     endtask
 
     task automatic check_codes(input string name, input int want0, input int want1, input int want2,
@@ -189,7 +197,7 @@ module didtra_control_tb;
     endtask
 
     task automatic check_idle(input string name);
-        check(PRE === 1'b1 && SE === 1'b0 && HOLD === 1'b0, {name, ": PRE SE HOLD back to RESET state"});
+        check(PRE === 1'b1 && SE === 1'b0 && TRACK === 1'b0, {name, ": PRE SE TRACK back to RESET state"});
         check(BUSY === 1'b0, {name, ": BUSY low"});
     endtask
 
@@ -197,7 +205,7 @@ module didtra_control_tb;
     function automatic int unknown_outputs;
         logic [58:0] outputs;
         int count = 0;
-        outputs = {PRE, SE, HOLD, FINE, EN, BUSY, DONE, OVERFLOW, CODE0, CODE1, CODE2, CODE3};
+        outputs = {PRE, SE, TRACK, FINE, EN, BUSY, DONE, OVERFLOW, CODE0, CODE1, CODE2, CODE3};
         for (int i = 0; i < $bits(outputs); i++) if ($isunknown(outputs[i])) count++;
         return count;
     endfunction
@@ -207,7 +215,7 @@ module didtra_control_tb;
         check_value(run_lines.size(), phase_index + 1, {name, " phases while BUSY"});
         if (run_lines.size() != 0) begin
             check_value(run_lines[run_lines.size() - 1], phase_lines[phase_index],
-                        {name, " ", phase_names[phase_index], " {PRE, SE, HOLD}"});
+                        {name, " ", phase_names[phase_index], " {PRE, SE, TRACK}"});
         end
     endtask
 
@@ -254,8 +262,8 @@ module didtra_control_tb;
         start_conversion(1'b0);
         en_rises = 0;
         wait_clocks(clocks);
-        check_last_phase(name, phase_index);
         @(negedge CLK);
+        check_last_phase(name, phase_index);
         ENABLE = 1'b1;
         wait_done(5000);
         check_value(en_rises, 0, {name, " EN rises"});
@@ -309,15 +317,18 @@ module didtra_control_tb;
         wait_clocks(3);
         pulse_start();
         wait_clocks(20);
-        check(PRE === 1'b1 && SE === 1'b1 && HOLD === 1'b0, "conversion 1: PRECHARGE phase lines");
+        check(PRE === 1'b1 && SE === 1'b1 && TRACK === 1'b0, "conversion 1: PRECHARGE phase lines");
         pulse_start();
-        wait_clocks(28);
-        check(PRE === 1'b1 && SE === 1'b0 && HOLD === 1'b1, "conversion 1: SETTLE phase lines");
+        wait_clocks(25);
+        check(PRE === 1'b1 && SE === 1'b1 && TRACK === 1'b1, "conversion 1: ISOLATE phase lines");
         pulse_start();
-        wait_clocks(10);
-        check(PRE === 1'b0 && SE === 1'b0 && HOLD === 1'b0, "conversion 1: TRANSFER phase lines");
+        wait_clocks(2);
+        check(PRE === 1'b1 && SE === 1'b0 && TRACK === 1'b1, "conversion 1: SETTLE phase lines");
+        pulse_start();
+        wait_clocks(9);
+        check(PRE === 1'b0 && SE === 1'b0 && TRACK === 1'b1, "conversion 1: TRANSFER phase lines");
         wait_clocks(100);
-        check(PRE === 1'b0 && SE === 1'b0 && HOLD === 1'b1, "conversion 1: CONVERT phase lines");
+        check(PRE === 1'b0 && SE === 1'b0 && TRACK === 1'b0, "conversion 1: CONVERT phase lines");
         check_value(CODE0, 11 + expect_shift, "conversion 1 CODE0 before DONE");
         check_value(CODE1, 12, "conversion 1 CODE1 before DONE");
         check(DONE === 1'b0, "conversion 1: DONE low while a cell is unfired");
@@ -368,7 +379,7 @@ module didtra_control_tb;
         check_idle("conversion 4 DONE");
         check_codes("conversion 4", 20, 11, 44, 33, 4'b0000);
 
-        // CONVERSION 5: DONE AT THE EDGE WHERE CONVERT WOULD START, HOLD STAYS LOW
+        // CONVERSION 5: DONE AT THE EDGE WHERE CONVERT WOULD START
         fire_count = '{12, 47, 13, 14};
         fire_offset = '{25.0, 49.0, 25.0, 25.0};
         start_conversion(1'b0);
@@ -397,16 +408,18 @@ module didtra_control_tb;
         ENABLE = 1'b1;
         check_enable_fall("enable fall in RESET", 4, 0);
         check_enable_fall("enable fall in PRECHARGE", 20, 1);
-        check_enable_fall("enable fall in SETTLE", 54, 2);
-        check_enable_fall("enable fall in TRANSFER", 80, 3);
-        check_enable_fall("enable fall in CONVERT", 300, 4);
+        check_enable_fall("enable fall in ISOLATE", 50, 2);
+        check_enable_fall("enable fall in SETTLE", 54, 3);
+        check_enable_fall("enable fall in TRANSFER", 80, 4);
+        check_enable_fall("enable fall in CONVERT", 300, 5);
 
         // ENABLE RISING IN EACH PHASE OF A CONVERSION STARTED WITH ENABLE LOW
         check_enable_rise("enable rise in RESET", 4, 0);
         check_enable_rise("enable rise in PRECHARGE", 20, 1);
-        check_enable_rise("enable rise in SETTLE", 54, 2);
-        check_enable_rise("enable rise in TRANSFER", 80, 3);
-        check_enable_rise("enable rise in CONVERT", 300, 4);
+        check_enable_rise("enable rise in ISOLATE", 50, 2);
+        check_enable_rise("enable rise in SETTLE", 54, 3);
+        check_enable_rise("enable rise in TRANSFER", 80, 4);
+        check_enable_rise("enable rise in CONVERT", 300, 5);
 
         // ENABLE RISING AND FALLING IN A CONVERSION STARTED WITH ENABLE LOW
         @(negedge CLK);
@@ -420,7 +433,7 @@ module didtra_control_tb;
         @(negedge CLK);
         ENABLE = 1'b0;
         wait_clocks(1);
-        check_last_phase("enable rise and fall", 4);
+        check_last_phase("enable rise and fall", 5);
         check(DONE === 1'b1, "enable rise and fall: DONE high");
         check_idle("enable rise and fall");
         check_codes("enable rise and fall", 4095, 4095, 4095, 4095, 4'b1111);
@@ -445,7 +458,7 @@ module didtra_control_tb;
         fire_count = '{NEVER, NEVER, NEVER, NEVER};
         start_conversion(1'b1);
         wait_clocks(200);
-        check(HOLD === 1'b1, "reset during CONVERT: HOLD high before reset");
+        check(PRE === 1'b0 && SE === 1'b0 && TRACK === 1'b0, "reset during CONVERT: CONVERT phase lines before reset");
         #10;
         RST_N = 1'b0;
         #1;
