@@ -21,10 +21,10 @@ xplate2 plate2 didtra_plate cf=40f
 xplate3 plate3 didtra_plate cf=80f
 rpre pre_drive pre 1k
 rse se_drive se 1k
-rhold hold_drive hold 1k
+rtrack track_drive track 1k
 rfine fine_drive fine 1k
 ren en_drive en 1k
-xrow vdd 0 plate0 plate1 plate2 plate3 pre se hold fine en vddv out0 out1 out2 out3 didtra_row
+xrow vdd 0 plate0 plate1 plate2 plate3 pre se track fine en vddv out0 out1 out2 out3 didtra_row
 
 * COUNTER FLOPS
 xflop0 clk out0 0 0 vdd vdd fired0 sky130_fd_sc_hd__dfxtp_1
@@ -38,7 +38,7 @@ aadc [fired3 fired2 fired1 fired0 enable fine_req start rst_n clk]
 + [dfired3 dfired2 dfired1 dfired0 denable dfine_req dstart drst_n dclk] threshold
 .model threshold adc_bridge in_low={vdd/2} in_high={vdd/2}
 acontrol [dfired3 dfired2 dfired1 dfired0 denable dfine_req dstart drst_n dclk]
-+ [dpre dse dhold dfine den dbusy ddone dov3 dov2 dov1 dov0
++ [dpre dse dtrack dfine den dbusy ddone dov3 dov2 dov1 dov0
 + dcode0_b11 dcode0_b10 dcode0_b9 dcode0_b8 dcode0_b7 dcode0_b6 dcode0_b5 dcode0_b4 dcode0_b3 dcode0_b2
 + dcode0_b1 dcode0_b0 dcode1_b11 dcode1_b10 dcode1_b9 dcode1_b8 dcode1_b7 dcode1_b6 dcode1_b5 dcode1_b4
 + dcode1_b3 dcode1_b2 dcode1_b1 dcode1_b0 dcode2_b11 dcode2_b10 dcode2_b9 dcode2_b8 dcode2_b7 dcode2_b6
@@ -46,8 +46,8 @@ acontrol [dfired3 dfired2 dfired1 dfired0 denable dfine_req dstart drst_n dclk]
 + dcode3_b7 dcode3_b6 dcode3_b5 dcode3_b4 dcode3_b3 dcode3_b2 dcode3_b1 dcode3_b0]
 + didtra_control
 .model didtra_control d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/didtra_control.vvp"]
-adrive [dpre dse dhold dfine den ddone dov3 dov2 dov1 dov0]
-+ [pre_drive se_drive hold_drive fine_drive en_drive done ov3 ov2 ov1 ov0] level
+adrive [dpre dse dtrack dfine den ddone dov3 dov2 dov1 dov0]
++ [pre_drive se_drive track_drive fine_drive en_drive done ov3 ov2 ov1 ov0] level
 acode [dcode0_b11 dcode0_b10 dcode0_b9 dcode0_b8 dcode0_b7 dcode0_b6 dcode0_b5 dcode0_b4 dcode0_b3 dcode0_b2 dcode0_b1 dcode0_b0
 + dcode1_b11 dcode1_b10 dcode1_b9 dcode1_b8 dcode1_b7 dcode1_b6 dcode1_b5 dcode1_b4 dcode1_b3 dcode1_b2
 + dcode1_b1 dcode1_b0 dcode2_b11 dcode2_b10 dcode2_b9 dcode2_b8 dcode2_b7 dcode2_b6 dcode2_b5 dcode2_b4

@@ -1,14 +1,14 @@
 * Known-answer stand-in for the row and the kit's flop in the row bench
 * Each cell's OUT rises a set time after SE falls through VDD/2, once PRE is low. The times sit
 * a known fraction of a 50 ns count past a whole count, so each code and its error are known.
-.subckt didtra_row VDD VSS PLATE0 PLATE1 PLATE2 PLATE3 PRE SE HOLD FINE EN VDDV OUT0 OUT1 OUT2 OUT3
+.subckt didtra_row VDD VSS PLATE0 PLATE1 PLATE2 PLATE3 PRE SE TRACK FINE EN VDDV OUT0 OUT1 OUT2 OUT3
 x0 PRE SE FINE VSS OUT0 known_cell ts_fast=15.025u ts_fine=70.035u
 x1 PRE SE FINE VSS OUT1 known_cell ts_fast=12.51u ts_fine=45.03u
 x2 PRE SE FINE VSS OUT2 known_cell ts_fast=6.035u ts_fine=25.025u
 x3 PRE SE FINE VSS OUT3 known_cell ts_fast=3.02u ts_fine=23.505u
 cpre PRE VSS 4f
 cse SE VSS 4f
-chold HOLD VSS 4f
+ctrack TRACK VSS 4f
 cfine FINE VSS 4f
 cen EN VSS 4f
 rvddv VDDV VSS 1meg
