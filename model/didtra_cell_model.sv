@@ -1,11 +1,11 @@
 `timescale 1ns/1ps
 
-// Real-number model of one DIDTRA sensing cell, from PRE, SE, HOLD, FINE and EN to OUT and its kick on VDDV.
+// Real-number model of one DIDTRA sensing cell, from PRE, SE, TRACK, FINE and EN to OUT and its kick on VDDV.
 module didtra_cell_model #(
     // SUPPLY
     parameter real VDD = 1.8,              // V
 
-    // PAIR: N4's drop when HOLD rises, at three finger capacitances
+    // PAIR: N4's drop when TRACK falls, at three finger capacitances
     parameter real CF_LOW = 15.0,          // fF
     parameter real CF_MID = 40.0,          // fF
     parameter real CF_HIGH = 80.0,         // fF
@@ -15,7 +15,7 @@ module didtra_cell_model #(
 
     // Q5
     parameter real G5_COUPLING = 0.53,     // G5's fall per volt of N4's drop
-    parameter real G5_STEP = 0.007,        // V, G5's rise from the ZERO and HOLD switches
+    parameter real G5_STEP = 0.007,        // V, G5's rise from the ZERO and FREEZE switches
     parameter real Q5_SLOPE = 0.05,        // V of G5 per e-fold of Q5's current
     parameter real Q5_ZERO = 3.3,          // nA, Q5 converting with G5 at its auto-zero level
 
@@ -39,7 +39,7 @@ module didtra_cell_model #(
     parameter real SCHMITT_2 = 110.0,
     parameter real SCHMITT_3 = 1400.0
 ) (
-    input  logic PRE, SE, HOLD, FINE, EN,
+    input  logic PRE, SE, TRACK, FINE, EN,
     input  real  CF,
     input  real  VDDV,
     output real  KICK,
@@ -50,14 +50,39 @@ module didtra_cell_model #(
 
     // DECODE
     // The decode sees its pins 1 ns late and inertially, as its gates would, so the zero-width codes
-    // between two edges of one clock move nothing. An unknown PRE or EN counts as RESET.
+    // between two edges of one clock move nothing.
+    typedef enum logic [2:0] {
+        PHASE_RESET,
+        PHASE_PRECHARGE,
+        PHASE_ISOLATE,
+        PHASE_SETTLE,
+        PHASE_TRANSFER,
+        PHASE_CONVERT
+    } phase_t;
+
     logic [3:0] pins;
 
-    assign #1 pins = {PRE, SE, HOLD, EN};
+    assign #1 pins = {PRE, SE, TRACK, EN};
+
+    // The unused codes 010 and 011, EN low and an unknown pin count as RESET.
+    function automatic phase_t decode(input logic [3:0] lines);
+        if ($isunknown(lines) || !lines[0])
+            decode = PHASE_RESET;
+        else
+            case (lines[3:1])
+                3'b110:  decode = PHASE_PRECHARGE;
+                3'b111:  decode = PHASE_ISOLATE;
+                3'b101:  decode = PHASE_SETTLE;
+                3'b001:  decode = PHASE_TRANSFER;
+                3'b000:  decode = PHASE_CONVERT;
+                default: decode = PHASE_RESET;
+            endcase
+    endfunction
 
     // CONVERSION STATE
     logic reset_done = 1'b0;
     logic precharged = 1'b0;
+    logic isolated = 1'b0;
     logic settled = 1'b0;
     logic converting = 1'b0;
     real  ramp_start;                      // ns, VL leaves VDD
@@ -119,8 +144,9 @@ module didtra_cell_model #(
 
     // TRANSFER
     // The pair decides at once on the Cf that has settled into N1, and the mirror's gate takes START
-    // charge from Q5 before VL moves. Q5 carries the current that HOLD freezes after the controller's
-    // 40 clocks of TRANSFER, which the block runs use, so HOLD itself moves nothing here.
+    // charge from Q5 before VL moves. Q5 carries the current that G5 is frozen at when TRACK falls
+    // after the controller's 40 clocks of TRANSFER, which the block runs use, so TRACK's fall itself
+    // moves nothing here.
     task automatic start_conversion;
         real dvo, q5, start_charge, load, vl_to_g5;
         dvo = pair_drop(CF);
@@ -136,36 +162,46 @@ module didtra_cell_model #(
     endtask
 
     // PHASES
-    // A TRANSFER starts a conversion only after RESET, PRECHARGE and SETTLE in that order, so a
-    // sequence that skips one shows as a cell that never fires.
+    // A TRANSFER starts a conversion only after RESET, PRECHARGE, ISOLATE and SETTLE in that order,
+    // so a sequence that skips one shows as a cell that never fires. OUT is cleared while the PRE
+    // line is high, from RESET to SETTLE.
     always @(pins) begin : phases
-        logic enabled, pre_line, sense_request, hold_request;
-        enabled = (pins[0] === 1'b1);
-        pre_line = (pins[3] !== 1'b0) || !enabled;
-        sense_request = (pins[2] === 1'b1) && enabled;
-        hold_request = (pins[1] === 1'b1) && enabled;
-        if (pre_line) begin
+        phase_t phase;
+        phase = decode(pins);
+        if (phase != PHASE_TRANSFER && phase != PHASE_CONVERT) begin
             converting = 1'b0;
             ticket = ticket + 1;
             OUT = 1'b0;
             KICK = 0.0;
-            if (!sense_request && !hold_request) begin
+        end
+        case (phase)
+            PHASE_RESET: begin
                 reset_done = 1'b1;
                 precharged = 1'b0;
+                isolated = 1'b0;
                 settled = 1'b0;
-            end else if (sense_request) begin
-                precharged = reset_done;
-                settled = 1'b0;
-            end else begin
-                settled = precharged;
             end
-        end else begin
-            if (settled && !converting)
-                start_conversion();
-            reset_done = 1'b0;
-            precharged = 1'b0;
-            settled = 1'b0;
-        end
+            PHASE_PRECHARGE: begin
+                precharged = reset_done;
+                isolated = 1'b0;
+                settled = 1'b0;
+            end
+            PHASE_ISOLATE: begin
+                isolated = precharged;
+                settled = 1'b0;
+            end
+            PHASE_SETTLE: begin
+                settled = isolated;
+            end
+            default: begin
+                if (phase == PHASE_TRANSFER && settled && !converting)
+                    start_conversion();
+                reset_done = 1'b0;
+                precharged = 1'b0;
+                isolated = 1'b0;
+                settled = 1'b0;
+            end
+        endcase
     end
 
     // CONTRAST

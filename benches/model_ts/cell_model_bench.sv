@@ -6,7 +6,7 @@ module cell_model_bench;
 
     logic pre = 1'b1;
     logic se = 1'b0;
-    logic hold = 1'b0;
+    logic track = 1'b0;
     logic fine = 1'b0;
     logic en = 1'b1;
     real  cf = 0.0;
@@ -20,7 +20,7 @@ module cell_model_bench;
     assign vddv = kick;
 
     didtra_cell_model #(`DIDTRA_CELL_PARAMETERS) dut (
-        .PRE(pre), .SE(se), .HOLD(hold), .FINE(fine), .EN(en),
+        .PRE(pre), .SE(se), .TRACK(track), .FINE(fine), .EN(en),
         .CF(cf), .VDDV(vddv), .KICK(kick), .OUT(out)
     );
 
@@ -34,15 +34,15 @@ module cell_model_bench;
     end
 
     // PHASES
-    // SE falls (t0) at 2.5 us, PRE falls 10 clocks later and HOLD rises again 40 clocks after that.
+    // TRACK rises at 2.5 us, SE falls (t0) one clock later, PRE falls 10 clocks after t0 and TRACK
+    // falls 40 clocks after that.
     initial begin
         #500 se = 1'b1;
-        #2000 se = 1'b0;
-        hold = 1'b1;
+        #2000 track = 1'b1;
+        #50 se = 1'b0;
         t0 = $realtime;
         #500 pre = 1'b0;
-        hold = 1'b0;
-        #2000 hold = 1'b1;
+        #2000 track = 1'b0;
     end
 
     // TS
