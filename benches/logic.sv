@@ -14,7 +14,7 @@ module didtra_logic_tb;
     logic        FINE_REQ = 1'b0;
     logic        ENABLE = 1'b1;
     logic [3:0]  OUT, FIRED;
-    logic        PRE, SE, HOLD, FINE, EN, BUSY, DONE;
+    logic        PRE, SE, TRACK, FINE, EN, BUSY, DONE;
     logic [11:0] CODE0, CODE1, CODE2, CODE3;
     logic [3:0]  OVERFLOW;
     logic [11:0] code [4];
@@ -35,14 +35,14 @@ module didtra_logic_tb;
     // DESIGN
     didtra_control control (
         .CLK(CLK), .RST_N(RST_N), .START(START), .FINE_REQ(FINE_REQ), .ENABLE(ENABLE),
-        .FIRED(FIRED), .PRE(PRE), .SE(SE), .HOLD(HOLD), .FINE(FINE), .EN(EN),
+        .FIRED(FIRED), .PRE(PRE), .SE(SE), .TRACK(TRACK), .FINE(FINE), .EN(EN),
         .CODE0(CODE0), .CODE1(CODE1), .CODE2(CODE2), .CODE3(CODE3),
         .OVERFLOW(OVERFLOW), .BUSY(BUSY), .DONE(DONE)
     );
 
     for (genvar i = 0; i < 4; i++) begin : cells
         didtra_cell_model #(`DIDTRA_CELL_PARAMETERS) model (
-            .PRE(PRE), .SE(SE), .HOLD(HOLD), .FINE(FINE), .EN(EN),
+            .PRE(PRE), .SE(SE), .TRACK(TRACK), .FINE(FINE), .EN(EN),
             .CF(cf[i]), .VDDV(vddv), .KICK(kick[i]), .OUT(OUT[i])
         );
     end
@@ -87,7 +87,7 @@ module didtra_logic_tb;
     function automatic int unknown_outputs;
         logic [58:0] outputs;
         int count = 0;
-        outputs = {PRE, SE, HOLD, FINE, EN, BUSY, DONE, OVERFLOW, CODE0, CODE1, CODE2, CODE3, OUT};
+        outputs = {PRE, SE, TRACK, FINE, EN, BUSY, DONE, OVERFLOW, CODE0, CODE1, CODE2, CODE3, OUT};
         for (int i = 0; i < $bits(outputs); i++) if ($isunknown(outputs[i])) count++;
         for (int i = 0; i < 4; i++) if (kick[i] != kick[i]) count++;
         return count;
@@ -100,11 +100,55 @@ module didtra_logic_tb;
         check(count == 0, $sformatf("%0d unknown outputs %s", count, when));
     endtask
 
+    // PHASE CODE
+    // At each clock edge with EN high on both sides, {PRE, SE, TRACK} keeps its code or takes the next
+    // one of the conversion's sequence, which changes one line. An edge that ends a conversion or
+    // returns the lines to the idle code leaves EN low.
+    localparam logic [2:0] IDLE_CODE = 3'b100;
+    localparam string      SEQUENCE = "100 110 111 101 001 000";
+
+    logic [2:0] phase_codes [6] = '{3'b100, 3'b110, 3'b111, 3'b101, 3'b001, 3'b000};
+    logic [2:0] codes_seen [$];  // codes with EN high in this conversion
+
+    function automatic logic [2:0] next_code(input logic [2:0] lines);
+        next_code = 3'bxxx;
+        for (int i = 0; i < 5; i++) if (lines === phase_codes[i]) next_code = phase_codes[i + 1];
+    endfunction
+
+    function automatic string codes_text;
+        codes_text = "";
+        foreach (codes_seen[i]) codes_text = {codes_text, (i == 0) ? "" : " ", $sformatf("%b", codes_seen[i])};
+    endfunction
+
+    always @(posedge CLK) begin : phase_code
+        logic [2:0] lines_before, lines_after, changed;
+        logic       en_before, busy_before;
+        lines_before = {PRE, SE, TRACK};
+        en_before = EN;
+        busy_before = BUSY;
+        #1;
+        lines_after = {PRE, SE, TRACK};
+
+        // Count the changed lines in a variable: Icarus miscounts $countones of an expression.
+        changed = lines_after ^ lines_before;
+        if (en_before === 1'b1 && EN === 1'b1 && lines_after !== lines_before) begin
+            check($countones(changed) == 1,
+                  $sformatf("phase code: %b to %b with EN high changes more than one line", lines_before, lines_after));
+            check(lines_after === next_code(lines_before),
+                  $sformatf("phase code: %b to %b with EN high is out of sequence", lines_before, lines_after));
+        end
+        if ((busy_before === 1'b1 && BUSY === 1'b0) || (lines_before !== IDLE_CODE && lines_after === IDLE_CODE))
+            check(EN === 1'b0, $sformatf("phase code: %b to %b with EN %b after the edge", lines_before, lines_after, EN));
+        if (EN === 1'b1 && (codes_seen.size() == 0 || codes_seen[codes_seen.size() - 1] !== lines_after))
+            codes_seen.push_back(lines_after);
+    end
+
     // Drive inputs on the falling edge, away from the sampling edge
     task automatic start_conversion(input bit fine_request);
         @(negedge CLK);
         FINE_REQ = fine_request;
         START = 1'b1;
+        codes_seen.delete();
         @(negedge CLK);
         START = 1'b0;
         for (int i = 0; i < 4; i++) t_fired[i] = -1.0;
@@ -146,6 +190,7 @@ module didtra_logic_tb;
     task automatic convert(input string name, input bit fine_range, input int run);
         start_conversion(fine_range);
         wait_done(name);
+        check(codes_text() == SEQUENCE, $sformatf("%s: codes with EN high %s", name, codes_text()));
         check_conversion(name, fine_range);
         for (int i = 0; i < 4; i++) codes[run][i] = code[i];
         wait_idle(name);
@@ -158,8 +203,12 @@ module didtra_logic_tb;
     endtask
 
     // ENABLE falls on the falling edge the given clocks after START, or rises there
-    // in a conversion started with ENABLE low.
-    task automatic enable_case(input string name, input bit rising, input int clocks);
+    // in a conversion started with ENABLE low. The lines are then in phase last_phase.
+    task automatic enable_case(input string name, input bit rising, input int clocks, input int last_phase);
+        string seen, expected, sequence_text;
+
+        // Copy SEQUENCE into a variable, since Icarus has no string methods on a parameter
+        sequence_text = SEQUENCE;
         for (int i = 0; i < 4; i++) rises_after_enable[i] = 0;
         ENABLE = rising ? 1'b0 : 1'b1;
         start_conversion(1'b0);
@@ -173,6 +222,10 @@ module didtra_logic_tb;
                                $sformatf("%s: cell %0d fired after ENABLE fell", name, i));
         end
         check(OVERFLOW === 4'b1111, $sformatf("%s: overflow %b", name, OVERFLOW));
+        seen = codes_text();
+        expected = "";
+        if (!rising) expected = sequence_text.substr(0, 4 * last_phase + 2);
+        check(seen == expected, $sformatf("%s: codes with EN high %s, expected %s", name, seen, expected));
         check(!rising || OUT === 4'b0000, $sformatf("%s: no cell fired with EN low", name));
         t_enable_fall = -1.0;
         ENABLE = 1'b1;
@@ -180,8 +233,8 @@ module didtra_logic_tb;
     endtask
 
     // SEQUENCE
-    string phase_names [5] = '{"RESET", "PRECHARGE", "SETTLE", "TRANSFER", "CONVERT"};
-    int    phase_clocks [5] = '{3, 20, 55, 80, 200};
+    string phase_names [6] = '{"RESET", "PRECHARGE", "ISOLATE", "SETTLE", "TRANSFER", "CONVERT"};
+    int    phase_clocks [6] = '{3, 20, 50, 55, 80, 200};
 
     initial begin
         // RESET TEST
@@ -225,8 +278,8 @@ module didtra_logic_tb;
                                                       i, codes[OVERFLOWED][i], codes[FAST][i]));
 
         // ENABLE EDGES IN EACH PHASE
-        for (int p = 0; p < 5; p++) enable_case({"ENABLE falling in ", phase_names[p]}, 1'b0, phase_clocks[p]);
-        for (int p = 0; p < 5; p++) enable_case({"ENABLE rising in ", phase_names[p]}, 1'b1, phase_clocks[p]);
+        for (int p = 0; p < 6; p++) enable_case({"ENABLE falling in ", phase_names[p]}, 1'b0, phase_clocks[p], p);
+        for (int p = 0; p < 6; p++) enable_case({"ENABLE rising in ", phase_names[p]}, 1'b1, phase_clocks[p], p);
 
         // BACK TO BACK AFTER THE ENABLE CASES
         convert("fast range again", 1'b0, AGAIN);
