@@ -3,11 +3,11 @@
 DIDTRA is a dual-range capacitive sensing channel for a single-chip fingerprint sensor on SKY130 at 1.8 V. One row holds four sensing cells. Each cell turns the finger capacitance Cf (15 to 80 fF) on its sensor plate into a pulse width Ts, with little dependence on the plate's own parasitic Cp0, and a small controller counts Ts at 20 MHz. The defining circuit is the cross-coupled differential charge-transfer amplifier of "A Novel Sensor Cell Architecture and Sensing Circuit Scheme for Capacitive Fingerprint Sensors" (Section III-A). The cells share a contrast node VDDV, so ridge cells that fire first lengthen Ts of the valley cells still sensing (Section III-C of the same paper).
 
 ```
-          PRE  SE  HOLD  FINE  EN                      CLK 20 MHz
-           |    |    |     |    |                           |
+          PRE  SE  TRACK  FINE  EN                     CLK 20 MHz
+           |    |    |      |    |                          |
   PLATE0 --[ cell 0 ]-- OUT0 --> D-FF --+        +-----------------+
   PLATE1 --[ cell 1 ]-- OUT1 --> D-FF --+------> | didtra_control  | --> CODE0..3, OVERFLOW, DONE
-  PLATE2 --[ cell 2 ]-- OUT2 --> D-FF --+        | sequencer,      | --> PRE, SE, HOLD, FINE, EN
+  PLATE2 --[ cell 2 ]-- OUT2 --> D-FF --+        | sequencer,      | --> PRE, SE, TRACK, FINE, EN
   PLATE3 --[ cell 3 ]-- OUT3 --> D-FF --+        | 12-bit counter  |
            |_________VDDV__________|             +-----------------+
 
@@ -24,7 +24,7 @@ DIDTRA is a dual-range capacitive sensing channel for a single-chip fingerprint 
 | didtra_schmitt | xschem/didtra_schmitt.sch | starved inverting trigger on VL with the N6 sink cut, Cv from OUT to VDDV and the VDDV reset |
 | didtra_cell | xschem/didtra_cell.sch | the four blocks, the phase decode and the enable gating |
 | didtra_cell layout | layout/didtra_cell.tcl and one script a block | the cell drawn in Magic, 60.6 um by 46.6 um (2824 um^2) |
-| didtra_row | spice/didtra_row.spice | four cells sharing PRE, SE, HOLD, FINE, EN and VDDV |
+| didtra_row | spice/didtra_row.spice | four cells sharing PRE, SE, TRACK, FINE, EN and VDDV |
 | didtra_control | rtl/didtra_control.sv | sequencer, range latch, 12-bit counter, synchronisers, code capture |
 | controller layout | flow/ | the controller through the stock OpenROAD flow on sky130hd |
 | closed form and integration | model/didtra_model | equation 21 with unequal node capacitances, and the node equations integrated with scipy |
@@ -127,7 +127,7 @@ Gear lengthens every Ts by 0.5% to 0.9%, and the codes follow, so the code error
 
 The controller (rtl/didtra_control.sv) goes through the stock OpenROAD flow on sky130hd with `bash flow/run.sh` (or `make flow`), from RTL to a routed block under build/flow in about two minutes on 2 cores. The flow reads the SystemVerilog through Yosys's slang front end and repairs at two corners, ss at 100 C and 1.60 V and ff at -40 C and 1.95 V, under a 5% timing derate and a 0.2 ns hold margin. The clock is 50 ns (20 MHz). START, ENABLE, FINE_REQ and RST_N come from the host on CLK, and the asynchronous FIRED inputs have a 5 ns bound into their synchroniser. A fresh OpenROAD session then checks the final block for routing-rule and antenna violations and times both corners on the flow's extracted parasitics. The flow bench prints the results, and CI runs it.
 
-In the run of `.ci/run` on commit 85f208b, the routed block had 454 standard cells (94 flip-flops) in 5,567 um^2 on a 108.6 um square die, no routing or antenna violation, and a worst slack of 0.21 ns, a hold check between the two synchroniser stages at the fast corner. The worst setup slack was 4.37 ns, on the FIRED bound at the slow corner. Both corners use the flow's one nominal extraction. KLayout's DRC and LVS are not run on this block. `make flow-png` draws doc/figures/didtra_control_routed.png from the routed GDS.
+In our run of `bash flow/run.sh` on commit 93d1fb4, with the six-phase sequencer, the routed block had 94 flip-flops, 342 combinational cells and 19 inverters, with 96 buffers and 140 tap cells, in 5,597 um^2 on a 107.8 um square die. It had no routing or antenna violation and a worst slack of 0.20 ns, a hold check between the two synchroniser stages at the fast corner. The worst setup slack was 4.38 ns, on the FIRED bound at the slow corner. Both corners use the flow's one nominal extraction. KLayout's DRC and LVS are not run on this block. `make flow-png` draws doc/figures/didtra_control_routed.png from the routed GDS.
 
 ## Closed-form model
 
@@ -141,13 +141,13 @@ The model_dvo bench holds equation 21 against the extracted cell at tt, with C1,
 
 ## Real-number model
 
-`model/didtra_cell_model.sv` is a real-number model of one cell for Icarus. It takes the pins PRE, SE, HOLD, FINE and EN, the finger capacitance CF in fF and the row's VDDV as inputs, and gives OUT and the cell's own step on VDDV (KICK), so a row is four models with VDDV the sum of their kicks. At TRANSFER it takes N4's drop for CF, turns it into Q5's current through G5, and waits for the mirror's start-up charge. It then ramps VL down at the range's load, bent by G5 following VL (see the note on that coupling). OUT rises one Schmitt delay after VL crosses a trip point that falls as cells of the row fire.
+`model/didtra_cell_model.sv` is a real-number model of one cell for Icarus. It takes the pins PRE, SE, TRACK, FINE and EN, the finger capacitance CF in fF and the row's VDDV as inputs, and gives OUT and the cell's own step on VDDV (KICK), so a row is four models with VDDV the sum of their kicks. It decodes the six phases as the cell does, with the unused codes 010 and 011 and EN low as RESET, and starts a conversion at TRANSFER only after RESET, PRECHARGE, ISOLATE and SETTLE in that order. At TRANSFER it takes N4's drop for CF, turns it into Q5's current through G5, and waits for the mirror's start-up charge. It then ramps VL down at the range's load, bent by G5 following VL (see the note on that coupling). OUT rises one Schmitt delay after VL crosses a trip point that falls as cells of the row fire.
 
 The model_ts bench (`benches/model_ts.py`) measures every parameter at the corner of its run on the extracted blocks, which signoff extracts as cells of their own. It runs the pair with the converter on N4 at 15, 40 and 80 fF, the converter driven by the pair's own N4 waveform and loaded by the Schmitt block, a row of Schmitt blocks for VDDV's step, and the Schmitt block on ramps of both ranges' slopes at four VDDV levels. It then compares the model's Ts(15 fF) with the extracted cell's. In the run of `.ci/run` on commit 85f208b the model agreed with the extracted cell within 1.2% to 2.7% at every corner and range (the worst at fast in the fine range), always a little early, and each run took about one CPU minute. `make model-params` writes `model/didtra_cell_tt.svh` from both tt runs for the logic bench.
 
 ## Logic bench
 
-`benches/logic.sv` holds the controller, four real-number cells with the tt parameters, the row's four flip-flops and VDDV. It checks every code against the model's own Ts (the count of the first clock edge after OUT rises), in both ranges, the contrast case (a valley cell's code grows with three ridges), a cell that never fires (4095 with OVERFLOW, the others unchanged), ENABLE falling and rising in each of the five phases, a back-to-back conversion after those cases, and a reset in the middle of a conversion. The reset test counts unknown bits on every output of the controller and the cells at time zero, in reset and after it, and again around the mid-conversion reset. The flip-flops between OUT and FIRED have no reset, as the kit's, so they are left out of that count. The logic bench prints failures (188 checks) and reset_unknowns, and the controller's own bench (tests/rtl) still runs in pytest with its cases at counts 4093 to 4096.
+`benches/logic.sv` holds the controller, four real-number cells with the tt parameters, the row's four flip-flops and VDDV. It checks every code against the model's own Ts (the count of the first clock edge after OUT rises), in both ranges, the contrast case (a valley cell's code grows with three ridges), a cell that never fires (4095 with OVERFLOW, the others unchanged), ENABLE falling and rising in each of the six phases, a back-to-back conversion after those cases, and a reset in the middle of a conversion. At every clock edge with EN high on both sides it checks that PRE, SE and TRACK change in one line at most and only to the next code of 100, 110, 111, 101, 001, 000, and each conversion must run that whole sequence. At an abort or a finish EN must fall on the same edge as the lines or earlier. The reset test counts unknown bits on every output of the controller and the cells at time zero, in reset and after it, and again around the mid-conversion reset. The flip-flops between OUT and FIRED have no reset, as the kit's, so they are left out of that count. The logic bench prints failures and reset_unknowns (344 checks, 0 failures and 0 unknowns in our run of `signoff sim signoff/didtra.toml logic` on commit 3a21308). The controller's own bench (tests/rtl) still runs in pytest with its cases at counts 4093 to 4096, and checks the six phases and their clocks (10, 40, 1, 10, 40 and the rest of the window).
 
 ## Measurement tests
 
@@ -164,3 +164,4 @@ The measurement lines that the benches write themselves are tested in pytest on 
 | the HOLD line gated by the SE request, in the schematic and the layout | circuit, moves the model's figure | model_ts15 (at tt the cell's Ts(15 fF) falls by 28% in the fast range and 36% in the fine range, and the ratio rows still hold) |
 | the via from Q1's gate to N4 left out | layout | LVS of the drawn cell |
 | the code capture without its guard on cells already seen | logic | logic_failures |
+| the controller going from PRECHARGE straight to SETTLE, skipping ISOLATE | logic | logic_failures (in our run of the logic bench on a patched copy of commit 93d1fb4, 86 failures, 22 of them from the check of the phase code) |
