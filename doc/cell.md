@@ -24,21 +24,21 @@ SETTLE replaces the one-clock RELEASE of the first plan. The finger's 500 kOhm k
 | Line | High in | Logic | Drives |
 |---|---|---|---|
 | RESET | RESET | not (ZERO or PRE_B or settle_or_transfer) | N1 and N2 resets, G5 reset |
-| PRE | RESET, PRECHARGE, ISOLATE, SETTLE | PRE or SE or not EN | mirror gate reset, VDDV reset |
-| PRE_B | TRANSFER, CONVERT | not PRE line | N4 pull-up (PMOS), VL hold (PMOS) |
+| PRE | RESET, PRECHARGE, ISOLATE, SETTLE | not PRE_B | mirror gate reset, VDDV reset |
+| PRE_B | TRANSFER, CONVERT | not (PRE or SE or not EN or ZERO) | N4 pull-up (PMOS), VL hold (PMOS) |
 | CHARGE_B | RESET, TRANSFER, CONVERT | not (EN and PRE and (SE or TRACK)) | N3 pull-up (PMOS), Q5 diode switch (PMOS) |
 | ZERO | PRECHARGE, ISOLATE, SETTLE | not CHARGE_B | Q5 diode switch (NMOS) |
 | SENSE | PRECHARGE, ISOLATE | ZERO and SE | Cs bottom plates |
-| SETTLE | RESET, ISOLATE, SETTLE | RESET or (PRE and TRACK) | pair drain switches (PMOS) |
+| SETTLE | RESET, ISOLATE, SETTLE | RESET or (PRE line and TRACK) | pair drain switches (PMOS) |
 | DRAIN | TRANSFER, CONVERT until OUT rises | not (PRE line or ZERO or OUT) | Q5 drain switch |
 | FREEZE | CONVERT | not (PRE line or TRACK) | switch between N4 and Cc (PMOS) |
 | FINE, FINE_B | fine range, fast range | FINE and its complement | load bank switch (transmission gate) |
 
 Every line is free of static hazards at each boundary of the sequence: each one that must hold its level across a boundary keeps a term whose inputs do not change there, so it cannot glitch whatever the edge rate or the thresholds of the gates. RESET needs a third term for this, settle_or_transfer (EN and TRACK and not SE, high in SETTLE and TRANSFER), which holds RESET low while PRE falls. Without it, ZERO falling and PRE_B rising race at SETTLE to TRANSFER, and a short RESET pulse would pull N1, N2 and G5 down in the middle of the transfer.
 
-EN enters every gate that must take its RESET level with EN low (PRE line, CHARGE_B, settle_or_transfer), and the others follow from those. With EN low the cell sits in RESET whatever PRE, SE and TRACK do, so OUT is low and no static path remains. The controller idles in RESET too, so an idle row draws only leakage.
+EN enters every gate that must take its RESET level with EN low (PRE_B, CHARGE_B, settle_or_transfer), and the others follow from those. With EN low the cell sits in RESET whatever PRE, SE and TRACK do, so OUT is low and no static path remains. The controller idles in RESET too, so an idle row draws only leakage.
 
-DRAIN is decoded from the ZERO line, so Q5's drain switch closes only after its diode switch has opened. The start-up bench prints both delays of the lines' order (settle_to_sense_ns, from the drain switches opening to SENSE falling, and zero_to_drain_ns), which must be positive.
+The lines that change together at SETTLE to TRANSFER are ordered by the logic itself, since a slow PRE edge would otherwise order them by the gates' thresholds (see the note on the slow PRE edge). CHARGE_B releases N3 and lowers ZERO, PRE_B waits for ZERO before it releases N4, and the SETTLE line waits for the PRE line, the inverse of PRE_B, before it closes the pair's drain switches. DRAIN is decoded from the ZERO line and the PRE line, so Q5's drain switch closes only after its diode switch has opened and VL has been released. The start-up bench prints two delays of the lines' order (settle_to_sense_ns, from the drain switches opening to SENSE falling, and zero_to_drain_ns), which must be positive.
 
 ## Block ports
 
@@ -66,7 +66,7 @@ The cell is drawn in Magic by one script a block under `layout/`, from the kit's
 | didtra_precharge | right column, upside down above the transfer block, so their VDD rails merge and N1 to N4 join directly | 26.6 um by 16.3 um |
 | didtra_schmitt | left column, bottom | 17.5 um by 8.6 um |
 | didtra_converter | left column, above the Schmitt | 28.6 um by 30.6 um |
-| phase decode | left column, on the converter's top edge, where the converter takes its controls | 27.4 um by 6.0 um, one row of 15 gates |
+| phase decode | left column, on the converter's top edge, where the converter takes its controls | 28.7 um by 6.0 um, one row of 15 gates |
 
 Matching follows the circuit:
 - Q1 and Q2 share one centroid. Each is drawn as two halves of W 2 um in the row Q1a Q2a Q2b Q1b, the halves of each device mirror each other about the pair's centre line, and a shorted dummy closes each end. The gates of Q1 (N4) and Q2 (N3) run on two tracks of equal length with equal drops, and so do the two drains.
