@@ -4,13 +4,13 @@ DIDTRA energy bench: a row at 80, 80, 80 and 15 fF in each range, each cell on i
 .include benches/plate.inc
 
 * PHASE DRIVERS
-* Two conversions back to back, with SE falling at 2.55 us and at 122.55 us. The second is counted,
+* Two conversions back to back, with SE falling at 2.5 us and at 122.5 us. The second is counted,
 * so that it starts from the state that a conversion leaves behind.
-vpre_drive pre_drive 0 pwl(0 {vdd} 3.05u {vdd} 3.051u 0 120u 0 120.001u {vdd} 123.05u {vdd} 123.051u 0)
-vse_drive se_drive 0 pwl(0 0 0.5u 0 0.501u {vdd} 2.55u {vdd} 2.551u 0
-+ 120.5u 0 120.501u {vdd} 122.55u {vdd} 122.551u 0)
-vtrack_drive track_drive 0 pwl(0 0 2.5u 0 2.501u {vdd} 5.05u {vdd} 5.051u 0
-+ 122.5u 0 122.501u {vdd} 125.05u {vdd} 125.051u 0)
+vpre_drive pre_drive 0 pwl(0 {vdd} 3u {vdd} 3.001u 0 120u 0 120.001u {vdd} 123u {vdd} 123.001u 0)
+vse_drive se_drive 0 pwl(0 0 0.5u 0 0.501u {vdd} 2.5u {vdd} 2.501u 0
++ 120.5u 0 120.501u {vdd} 122.5u {vdd} 122.501u 0)
+vtrack_drive track_drive 0 pwl(0 0 2.45u 0 2.451u {vdd} 5u {vdd} 5.001u 0
++ 122.45u 0 122.451u {vdd} 125u {vdd} 125.001u 0)
 
 vdd vdd 0 {vdd}
 vfast fast 0 0
@@ -53,7 +53,7 @@ xfine3 supply_fine3 fine fine_vddv fine_out3 pre_drive se_drive track_drive clk 
 * END OF THE COUNT
 * Bench-side flags that rise about 1.1 us after the last cell of a row fires in the second
 * conversion, so the run stops once both windows are over.
-varmed armed 0 pwl(0 0 122.55u 0 122.551u 1)
+varmed armed 0 pwl(0 0 122.5u 0 122.501u 1)
 bfast_fired fast_fired 0 v = (v(armed) > 0.5 && v(fast_out0) > 1.3 && v(fast_out1) > 1.3 && v(fast_out2) > 1.3 && v(fast_out3) > 1.3) ? 1 : 0
 bfine_fired fine_fired 0 v = (v(armed) > 0.5 && v(fine_out0) > 1.3 && v(fine_out1) > 1.3 && v(fine_out2) > 1.3 && v(fine_out3) > 1.3) ? 1 : 0
 rfast_late fast_fired fast_late 1meg

@@ -234,7 +234,7 @@ module didtra_logic_tb;
 
     // SEQUENCE
     string phase_names [6] = '{"RESET", "PRECHARGE", "ISOLATE", "SETTLE", "TRANSFER", "CONVERT"};
-    int    phase_clocks [6] = '{3, 20, 50, 55, 80, 200};
+    int    phase_clocks [6] = '{3, 20, 49, 55, 80, 200};
 
     initial begin
         // RESET TEST

@@ -24,12 +24,12 @@ INJECT_UA = 0.5
 INJECT_NS = (1.0, 9.0, 1.0)
 INJECT_FC = INJECT_UA * (INJECT_NS[0] / 2 + INJECT_NS[1] + INJECT_NS[2] / 2)
 
-# Windows, us: N1 and N2 during SETTLE (2.55 to 3.05), N3 and N4 late in TRANSFER (3.05 to 5.05).
+# Windows, us: N1 and N2 during SETTLE (2.5 to 3.0), N3 and N4 late in TRANSFER (3.0 to 5.0).
 # Each charge added in SETTLE is taken out again before the drains reconnect.
-N1_WINDOW = (2.65, 2.80)
-N2_WINDOW = (2.82, 2.90)
-TRANSFER_WINDOW = (4.35, 4.55)
-STOP_US = 5.07
+N1_WINDOW = (2.60, 2.75)
+N2_WINDOW = (2.77, 2.85)
+TRANSFER_WINDOW = (4.30, 4.50)
+STOP_US = 5.02
 
 
 # DECKS

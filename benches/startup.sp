@@ -6,15 +6,15 @@ DIDTRA start-up bench: conversions at 15 fF after a supply ramp, back to back, a
 
 * SUPPLY AND PHASE DRIVERS
 * The drivers run from the same supply, so PRE rises with it and the cell idles in RESET.
-* Conversions start at 20 us and 60 us, and SE falls 2.55 us into each. After the second the cell
+* Conversions start at 20 us and 60 us, and SE falls 2.5 us into each. After the second the cell
 * idles in RESET from 100 us, as the controller leaves it, and a third conversion starts at 1100 us.
 vdd vdd 0 pwl(0 0 10u {vdd})
-vpre_drive pre_drive 0 pwl(0 0 10u {vdd} 23.05u {vdd} 23.051u 0 57.5u 0 57.501u {vdd}
-+ 63.05u {vdd} 63.051u 0 100u 0 100.001u {vdd} 1103.05u {vdd} 1103.051u 0)
-vse_drive se_drive 0 pwl(0 0 20.5u 0 20.501u {vdd} 22.55u {vdd} 22.551u 0
-+ 60.5u 0 60.501u {vdd} 62.55u {vdd} 62.551u 0 1100.5u 0 1100.501u {vdd} 1102.55u {vdd} 1102.551u 0)
-vtrack_drive track_drive 0 pwl(0 0 22.5u 0 22.501u {vdd} 25.05u {vdd} 25.051u 0
-+ 62.5u 0 62.501u {vdd} 65.05u {vdd} 65.051u 0 1102.5u 0 1102.501u {vdd} 1105.05u {vdd} 1105.051u 0)
+vpre_drive pre_drive 0 pwl(0 0 10u {vdd} 23u {vdd} 23.001u 0 57.5u 0 57.501u {vdd}
++ 63u {vdd} 63.001u 0 100u 0 100.001u {vdd} 1103u {vdd} 1103.001u 0)
+vse_drive se_drive 0 pwl(0 0 20.5u 0 20.501u {vdd} 22.5u {vdd} 22.501u 0
++ 60.5u 0 60.501u {vdd} 62.5u {vdd} 62.501u 0 1100.5u 0 1100.501u {vdd} 1102.5u {vdd} 1102.501u 0)
+vtrack_drive track_drive 0 pwl(0 0 22.45u 0 22.451u {vdd} 25u {vdd} 25.001u 0
++ 62.45u 0 62.451u {vdd} 65u {vdd} 65.001u 0 1102.45u 0 1102.451u {vdd} 1105u {vdd} 1105.001u 0)
 vclk clk 0 0
 
 * CELL
@@ -23,7 +23,7 @@ vfast fast 0 0
 xcell cell_vdd fast out pre_drive se_drive track_drive clk bench_cell cf=15f
 
 * END OF THE THIRD CONVERSION
-varmed armed 0 pwl(0 0 1102.55u 0 1102.551u 1)
+varmed armed 0 pwl(0 0 1102.5u 0 1102.501u 1)
 
 .control
 set num_threads=1

@@ -24,7 +24,7 @@ module didtra_control (
 
     // PARAMETERS
     localparam int RESET_CLOCKS     = 10;
-    localparam int PRECHARGE_CLOCKS = 40;
+    localparam int PRECHARGE_CLOCKS = 39;
     localparam int ISOLATE_CLOCKS   = 1;
     localparam int SETTLE_CLOCKS    = 10;
     localparam int TRANSFER_CLOCKS  = 40;

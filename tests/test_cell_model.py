@@ -77,14 +77,14 @@ def test_one_conversion(tmp_path, fine, expected):
 
 
 # PHASE DECODE
-# The cell benches' phases: PRECHARGE at 0.5 us, ISOLATE at 2.5 us, SETTLE (t0) at 2.55 us,
-# TRANSFER at 3.05 us and CONVERT at 5.05 us. With the round parameters OUT rises 12.601 us after t0.
-SIX_PHASES = [(500, "1101"), (2000, "1111"), (50, "1011"), (500, "0011"), (2000, "0001")]
+# The cell benches' phases: PRECHARGE at 0.5 us, ISOLATE at 2.45 us, SETTLE (t0) at 2.5 us,
+# TRANSFER at 3 us and CONVERT at 5 us. With the round parameters OUT rises 12.601 us after t0.
+SIX_PHASES = [(500, "1101"), (1950, "1111"), (50, "1011"), (500, "0011"), (2000, "0001")]
 
 
 def test_six_phases_fire_at_the_known_time(tmp_path):
     first_rise, out = run_sequence(tmp_path, SIX_PHASES)
-    assert first_rise == pytest.approx(2.55 + 12.601, abs=2e-4)
+    assert first_rise == pytest.approx(2.5 + 12.601, abs=2e-4)
     assert out == 1
 
 
@@ -98,7 +98,7 @@ def test_a_skipped_phase_never_fires(tmp_path, skipped):
 @pytest.mark.parametrize("code, out", [("0001", 1), ("0101", 0), ("0111", 0), ("0000", 0)])
 def test_codes_after_firing(tmp_path, code, out):
     first_rise, out_at_end = run_sequence(tmp_path, SIX_PHASES + [(12000, code)])
-    assert first_rise == pytest.approx(2.55 + 12.601, abs=2e-4)
+    assert first_rise == pytest.approx(2.5 + 12.601, abs=2e-4)
     assert out_at_end == out
 
 

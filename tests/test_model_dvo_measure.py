@@ -260,7 +260,7 @@ def test_windows_lie_in_their_phases():
     t0 = next(time for time, after in edges("se") if after == 0.0)
     transfer = next(time for time, after in edges("pre") if after == 0.0)
     convert = next(time for time, after in edges("track") if after == 0.0)
-    assert (t0, transfer, convert) == pytest.approx((2.55, 3.05, 5.05))
+    assert (t0, transfer, convert) == pytest.approx((2.5, 3.0, 5.0))
     injection_us = sum(bench.INJECT_NS) / 1e3
     assert t0 < bench.N1_WINDOW[0] < bench.N1_WINDOW[1] + injection_us < bench.N2_WINDOW[0]
     assert bench.N2_WINDOW[1] + injection_us < transfer

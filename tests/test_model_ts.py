@@ -20,8 +20,8 @@ UPPER = 0.9 * VDD
 TRANSFER = 3e-6
 
 # Phases of the six-phase code in the bench timing, us, and the phases in which each decoded line is high
-PHASES = {"RESET": (0.0, 0.5), "PRECHARGE": (0.5, 2.5), "ISOLATE": (2.5, 2.55), "SETTLE": (2.55, 3.05),
-          "TRANSFER": (3.05, 5.05), "CONVERT": (5.05, 6.0)}
+PHASES = {"RESET": (0.0, 0.5), "PRECHARGE": (0.5, 2.45), "ISOLATE": (2.45, 2.5), "SETTLE": (2.5, 3.0),
+          "TRANSFER": (3.0, 5.0), "CONVERT": (5.0, 6.0)}
 DECODE = {
     "reset": {"RESET"},
     "pre": {"RESET", "PRECHARGE", "ISOLATE", "SETTLE"},

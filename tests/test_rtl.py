@@ -106,10 +106,10 @@ def test_cosim_smoke_codes(tmp_path, cosim_image):
     assert codes == [11, 17, 30, 60], result.stdout
     assert [figures.get(f"overflow{cell}") for cell in range(4)] == [0, 0, 0, 0]
 
-    # SE falls at clock edge 54 (2725.5 ns) plus the bridge and d_cosim delays
+    # SE falls at clock edge 53 (2675.5 ns) plus the bridge and d_cosim delays
     se_fall = figures["se_fall_ns"]
-    assert se_fall == pytest.approx(2728.2, abs=2.0)
-    assert se_fall - figures["se_rise_ns"] == pytest.approx(41 * 50, abs=1.0)
+    assert se_fall == pytest.approx(2678.2, abs=2.0)
+    assert se_fall - figures["se_rise_ns"] == pytest.approx(40 * 50, abs=1.0)
     assert se_fall - figures["track_rise_ns"] == pytest.approx(1 * 50, abs=1.0)
     assert figures["pre_fall_ns"] - se_fall == pytest.approx(10 * 50, abs=1.0)
     assert figures["track_fall_ns"] - se_fall == pytest.approx(50 * 50, abs=1.0)

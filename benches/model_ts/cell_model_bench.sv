@@ -34,11 +34,11 @@ module cell_model_bench;
     end
 
     // PHASES
-    // TRACK rises at 2.5 us, SE falls (t0) one clock later, PRE falls 10 clocks after t0 and TRACK
+    // TRACK rises at 2.45 us, SE falls (t0) one clock later, PRE falls 10 clocks after t0 and TRACK
     // falls 40 clocks after that.
     initial begin
         #500 se = 1'b1;
-        #2000 track = 1'b1;
+        #1950 track = 1'b1;
         #50 se = 1'b0;
         t0 = $realtime;
         #500 pre = 1'b0;

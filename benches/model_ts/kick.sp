@@ -5,7 +5,7 @@ DIDTRA model_ts kick bench: VDDV's step as three Schmitt blocks of a row fire on
 * Cells 0 to 2 fire at 4, 5 and 6 us, when their VL falls within 10 ns, and cell 3 waits with VL at VDD.
 vdd vdd 0 {vdd}
 vclk clk 0 0
-vpre_drive pre_drive 0 pwl(0 {vdd} 3.05u {vdd} 3.051u 0)
+vpre_drive pre_drive 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
 rpre pre_drive pre 1k
 vvl0 vl0_drive 0 pwl(0 {vdd} 4u {vdd} 4.01u 0)
 vvl1 vl1_drive 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)

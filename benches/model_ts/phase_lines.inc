@@ -1,16 +1,16 @@
 * DECODED PHASE LINES
-* RESET to 0.5 us, PRECHARGE to 2.5 us, ISOLATE to 2.55 us (SE falls at t0 = 2.55 us), SETTLE to 3.05 us,
-* TRANSFER to 5.05 us, then CONVERT. DRAIN rises 1 ns after ZERO falls, in the order that the decode sets.
+* RESET to 0.5 us, PRECHARGE to 2.45 us, ISOLATE to 2.5 us (SE falls at t0 = 2.5 us), SETTLE to 3 us,
+* TRANSFER to 5 us, then CONVERT. DRAIN rises 1 ns after ZERO falls, in the order that the decode sets.
 vreset_drive reset_drive 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
-vpre_drive pre_drive 0 pwl(0 {vdd} 3.05u {vdd} 3.051u 0)
-vpre_b_drive pre_b_drive 0 pwl(0 0 3.05u 0 3.051u {vdd})
-vcharge_b_drive charge_b_drive 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 3.05u 0 3.051u {vdd})
-vzero_drive zero_drive 0 pwl(0 0 0.5u 0 0.501u {vdd} 3.05u {vdd} 3.051u 0)
-vzero_b_drive zero_b_drive 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 3.05u 0 3.051u {vdd})
-vsettle_drive settle_drive 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 2.5u 0 2.501u {vdd} 3.05u {vdd} 3.051u 0)
-vsense_drive sense_drive 0 pwl(0 0 0.5u 0 0.501u {vdd} 2.55u {vdd} 2.551u 0)
-vdrain_drive drain_drive 0 pwl(0 0 3.051u 0 3.052u {vdd})
-vfreeze_drive freeze_drive 0 pwl(0 0 5.05u 0 5.051u {vdd})
+vpre_drive pre_drive 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
+vpre_b_drive pre_b_drive 0 pwl(0 0 3u 0 3.001u {vdd})
+vcharge_b_drive charge_b_drive 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 3u 0 3.001u {vdd})
+vzero_drive zero_drive 0 pwl(0 0 0.5u 0 0.501u {vdd} 3u {vdd} 3.001u 0)
+vzero_b_drive zero_b_drive 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 3u 0 3.001u {vdd})
+vsettle_drive settle_drive 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 2.45u 0 2.451u {vdd} 3u {vdd} 3.001u 0)
+vsense_drive sense_drive 0 pwl(0 0 0.5u 0 0.501u {vdd} 2.5u {vdd} 2.501u 0)
+vdrain_drive drain_drive 0 pwl(0 0 3.001u 0 3.002u {vdd})
+vfreeze_drive freeze_drive 0 pwl(0 0 5u 0 5.001u {vdd})
 
 * Each line through 1 kOhm, standing in for the decode gate that drives it
 rreset reset_drive reset 1k

@@ -1,12 +1,12 @@
 DIDTRA model_ts trip bench: the Schmitt block's firing time on VL ramps of two slopes at four levels of VDDV
 
 * TRIP COPY
-* VL falls from VDD at 3.05 us at the slope given, and VDDV is held through 1 kOhm, once PRE has fallen,
+* VL falls from VDD at 3 us at the slope given, and VDDV is held through 1 kOhm, once PRE has fallen,
 * at the level that the kick bench found after 0, 1, 2 or 3 cells of the row had fired.
 .subckt trip_copy vdd pre clk vl out level=0 slope=0.1e6
-vramp ramp 0 pwl(0 {vdd} 3.05u {vdd} {3.05u + vdd / slope} 0)
+vramp ramp 0 pwl(0 {vdd} 3u {vdd} {3u + vdd / slope} 0)
 rvl ramp vl 1k
-vlevel level_drive 0 pwl(0 0 3.05u 0 3.051u {level})
+vlevel level_drive 0 pwl(0 0 3u 0 3.001u {level})
 rlevel level_drive vddv 1k
 xschmitt vdd 0 vl pre vddv out didtra_schmitt
 xflop clk out 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
@@ -14,7 +14,7 @@ xflop clk out 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 
 vdd vdd 0 {vdd}
 vclk clk 0 0
-vpre_drive pre_drive 0 pwl(0 {vdd} 3.05u {vdd} 3.051u 0)
+vpre_drive pre_drive 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
 rpre pre_drive pre 1k
 xfast_0 vdd pre clk vl_fast_0 out_fast_0 trip_copy level={level_0} slope={slope_fast}
 xfast_1 vdd pre clk vl_fast_1 out_fast_1 trip_copy level={level_1} slope={slope_fast}

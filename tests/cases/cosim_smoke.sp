@@ -1,7 +1,7 @@
 DIDTRA controller in ngspice through d_cosim and Icarus
 
 * CLOCK AND CONTROL INPUTS
-* Counter edge n (SE falling is edge 0) is the clock edge at 2725.5 ns + n * 50 ns.
+* Counter edge n (SE falling is edge 0) is the clock edge at 2675.5 ns + n * 50 ns.
 vclk clk 0 pulse(0 1.8 25n 1n 1n 24n 50n)
 vrst_n rst_n 0 pwl(0 0 100n 0 101n 1.8)
 vstart start 0 pwl(0 0 160n 0 161n 1.8 210n 1.8 211n 0)
@@ -10,10 +10,10 @@ venable enable 0 1.8
 
 * FIRED STANDS FOR THE EXTERNAL FLOPS
 * FIRED rising between counter edges n and n+1 reads code n: 11, 17, 30 and 60.
-vfired0 fired0 0 pwl(0 0 3300n 0 3301n 1.8)
-vfired1 fired1 0 pwl(0 0 3600n 0 3601n 1.8)
-vfired2 fired2 0 pwl(0 0 4250n 0 4251n 1.8)
-vfired3 fired3 0 pwl(0 0 5750n 0 5751n 1.8)
+vfired0 fired0 0 pwl(0 0 3250n 0 3251n 1.8)
+vfired1 fired1 0 pwl(0 0 3550n 0 3551n 1.8)
+vfired2 fired2 0 pwl(0 0 4200n 0 4201n 1.8)
+vfired3 fired3 0 pwl(0 0 5700n 0 5701n 1.8)
 
 * ANALOG TO DIGITAL
 * Keep in_low equal to in_high: an unknown state on a rising clock gives Icarus two posedges.

@@ -9,7 +9,7 @@ A conversion runs six phases in a cyclic Gray code on PRE, SE and TRACK, so ever
 | Phase | PRE | SE | TRACK | Clocks | What happens |
 |---|---|---|---|---|---|
 | RESET | 1 | 0 | 0 | 10 | N1, N2 and G5 are pulled to VSS, N4 is held at VDD, the pair's drain switches are open so no DC path remains, VL is held at VDD, the mirror gate and VDDV are pulled to VSS |
-| PRECHARGE | 1 | 1 | 0 | 40 | N3 and N4 are held at VDD, the drain switches close, the Cs plates rise, N1 and N2 charge through Q1 and Q2, Q5 auto-zeroes |
+| PRECHARGE | 1 | 1 | 0 | 39 | N3 and N4 are held at VDD, the drain switches close, the Cs plates rise, N1 and N2 charge through Q1 and Q2, Q5 auto-zeroes |
 | ISOLATE | 1 | 1 | 1 | 1 | the drain switches open while the Cs plates are still high and N3 and N4 are still held |
 | SETTLE | 1 | 0 | 1 | 10 | SE falls (t0) and removes dQ from N1 and N2 while the pair's drains are disconnected from N3 and N4, so Cf settles into N1 through the finger's resistance |
 | TRANSFER | 0 | 0 | 1 | 40 | N3 and N4 float, the pair reconnects and moves N4, G5 follows through Cc and Q5 feeds the mirror |
@@ -54,7 +54,7 @@ N1 is the plate node PLATE. The transfer block's dummy load on N3 copies the con
 
 ## Timing
 
-At 20 MHz TRACK rises 2.5 us after RESET starts and SE falls (t0) one clock later. The pair's drains reconnect 0.5 us after t0, and TRACK falls 2.5 us after t0. Ts runs from SE falling through VDD/2 at the cell to OUT rising through VDD/2, and the counter counts from the same clock edge.
+At 20 MHz TRACK rises 2.45 us after RESET starts and SE falls (t0) one clock later, 2.5 us after RESET starts. The pair's drains reconnect 0.5 us after t0, and TRACK falls 2.5 us after t0. ISOLATE takes its clock from PRECHARGE, so Q5's auto-zero still lasts 2.5 us from the start of PRECHARGE to the start of TRANSFER, as in the five-phase code, and Ts keeps its dependence on that time (see the note on the auto-zero time). Ts runs from SE falling through VDD/2 at the cell to OUT rising through VDD/2, and the counter counts from the same clock edge.
 
 ## Layout
 
