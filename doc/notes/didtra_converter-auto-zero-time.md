@@ -8,4 +8,4 @@ Diode-connected, Q5's current decays as (C_G5 + Cc) nVt/t while it charges G5, s
 
 ## Fix
 
-ISOLATE takes its clock from PRECHARGE, which now lasts 39 clocks, so RESET, PRECHARGE and ISOLATE span 50 clocks as before and t0 falls 2.5 us after RESET starts. The auto-zero is 2.5 us again. With this timing the cp0 bench at the fast corner gave 3.90% in the fast range and 4.01% in the fine range on the extracted cell, with the new decode. The plan's table of phases gives PRECHARGE 40 clocks, and "DIDTRA cell: ports and phase lines" records the 39 that the controller uses.
+ISOLATE takes its clock from PRECHARGE, which now lasts 39 clocks, so RESET, PRECHARGE and ISOLATE span 50 clocks as before and t0 falls 2.5 us after RESET starts. The auto-zero is 2.5 us again. With this timing the cp0 bench at the fast corner gave 3.90% in the fast range and 4.00% in the fine range on the extracted cell, with the new decode. The plan's table of phases gives PRECHARGE 40 clocks, and "DIDTRA cell: ports and phase lines" records the 39 that the controller uses.
