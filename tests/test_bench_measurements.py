@@ -1,4 +1,5 @@
 import shutil
+import subprocess
 
 import pytest
 
@@ -103,3 +104,89 @@ def test_row_codes_of_known_pulse_widths(tmp_path, fine, times_us, least_step):
 def test_row_fails_without_its_cells(tmp_path):
     with pytest.raises(spice.SimulationError):
         run_row(tmp_path, 0, "* no row here\n")
+
+
+# EDGE BENCH
+
+EDGE_DECK = ROOT / "benches" / "edge.sp"
+EDGE_CELL = ROOT / "tests" / "cases" / "edge_known_cell.inc"
+EDGE_FIGURES = ["slow_edges_pct", "finish_en_early_pct", "finish_en_late_pct", "abort_en_early_pct",
+                "abort_en_late_pct", "ts_change_pct"]
+
+
+# The stand-in's Ts grows as Cp0 + Cf, which is 45 fF in the reference cell.
+def edge_deck(plates=None, replace=()):
+    deck = absolute_includes(EDGE_DECK.read_text())
+    deck = deck.replace(f".include {ROOT / 'build/xschem/didtra_cell.spice'}",
+                        f".param vdd={VDD}\n.include known_cell.inc")
+    lines = deck.splitlines()
+    for cell, cf in (plates or {}).items():
+        index = next(i for i, line in enumerate(lines) if line.startswith(f"x{cell} "))
+        lines[index] += f" cf={cf}"
+    deck = "\n".join(lines) + "\n"
+    for old, new in replace:
+        assert old in deck
+        deck = deck.replace(old, new)
+    return deck
+
+
+def run_edge(folder, **options):
+    (folder / "known_cell.inc").write_text(EDGE_CELL.read_text())
+    return spice.run(edge_deck(**options), folder, "edge", EDGE_FIGURES)
+
+
+# A missing edge fails its meas, which spice.run refuses, so the figures are read from the log.
+def run_edge_with_missing_edges(folder, **options):
+    (folder / "known_cell.inc").write_text(EDGE_CELL.read_text())
+    (folder / "edge.sp").write_text(edge_deck(**options))
+    result = subprocess.run(["ngspice", "-b", "edge.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "edge.log").write_text(result.stdout + result.stderr)
+    assert result.returncode == 0
+    return spice.require(spice.parse_figures(result.stdout), EDGE_FIGURES, folder / "edge.sp")
+
+
+def test_edge_changes_of_known_plates(tmp_path):
+    figures = run_edge(tmp_path, plates={"slow": "15.9f", "finish_early": "14.1f", "finish_late": "17.25f",
+                                         "abort_early": "12.75f", "abort_late": "19.5f"})
+    assert figures["slow_edges_pct"] == pytest.approx(2, abs=0.02)
+    assert figures["finish_en_early_pct"] == pytest.approx(-2, abs=0.02)
+    assert figures["finish_en_late_pct"] == pytest.approx(5, abs=0.02)
+    assert figures["abort_en_early_pct"] == pytest.approx(-5, abs=0.02)
+    assert figures["abort_en_late_pct"] == pytest.approx(10, abs=0.02)
+    assert figures["ts_change_pct"] == pytest.approx(10, abs=0.02)
+
+
+@pytest.mark.parametrize("finish_early, abort_late, largest", [
+    ("9.6f", "19.5f", 12),
+    ("14.1f", "20.4f", 12),
+])
+def test_edge_picks_the_largest_case_in_either_order(tmp_path, finish_early, abort_late, largest):
+    figures = run_edge(tmp_path, plates={"finish_early": finish_early, "abort_late": abort_late})
+    assert figures["ts_change_pct"] == pytest.approx(largest, abs=0.02)
+
+
+# Holding PRE high until 12 us after t0 holds OUT low for 2 us past the plate's 10 us.
+@pytest.mark.parametrize("old, new", [
+    ("3.05u {vdd} 3.07u 0", "14.55u {vdd} 14.57u 0"),
+    ("38.05u {vdd} 38.07u 0", "49.55u {vdd} 49.57u 0"),
+])
+def test_edge_picks_the_larger_conversion_with_slow_edges(tmp_path, old, new):
+    figures = run_edge(tmp_path, replace=[(old, new)])
+    assert figures["slow_edges_pct"] == pytest.approx(20, abs=0.05)
+    assert figures["ts_change_pct"] == pytest.approx(20, abs=0.05)
+
+
+@pytest.mark.parametrize("plates, failed", [
+    ({"abort_late": "1000f"}, "abort_en_late_pct"),
+    ({"reference": "1000f"}, "slow_edges_pct"),
+])
+def test_edge_fails_a_cell_that_never_fires(tmp_path, plates, failed):
+    figures = run_edge_with_missing_edges(tmp_path, plates=plates)
+    assert figures[failed] == 100
+    assert figures["ts_change_pct"] == 100
+
+
+def test_edge_fails_without_its_cell(tmp_path):
+    (tmp_path / "known_cell.inc").write_text("* no cell here\n")
+    with pytest.raises(spice.SimulationError):
+        spice.run(edge_deck(), tmp_path, "edge", EDGE_FIGURES)
