@@ -21,29 +21,29 @@ vclk clk 0 0
 * Conversion 1 runs from RESET at 0 as in the other cell benches. At 33 us the lines go to the idle
 * code 100 and EN falls, over 9 us after OUT rises at the slow corner, where Ts(15 fF) is about 21 us.
 * Conversion 2 starts at 35 us with EN rising, and its phases follow 35 us after those of conversion 1.
-vpre_drive pre_drive 0 pwl(0 {vdd} 3.05u {vdd} 3.051u 0 33u 0 33.001u {vdd} 38.05u {vdd} 38.051u 0)
-vse_drive se_drive 0 pwl(0 0 0.5u 0 0.501u {vdd} 2.55u {vdd} 2.551u 0
-+ 35.5u 0 35.501u {vdd} 37.55u {vdd} 37.551u 0)
-vtrack_drive track_drive 0 pwl(0 0 2.5u 0 2.501u {vdd} 5.05u {vdd} 5.051u 0
-+ 37.5u 0 37.501u {vdd} 40.05u {vdd} 40.051u 0)
+vpre_drive pre_drive 0 pwl(0 {vdd} 3u {vdd} 3.001u 0 33u 0 33.001u {vdd} 38u {vdd} 38.001u 0)
+vse_drive se_drive 0 pwl(0 0 0.5u 0 0.501u {vdd} 2.5u {vdd} 2.501u 0
++ 35.5u 0 35.501u {vdd} 37.5u {vdd} 37.501u 0)
+vtrack_drive track_drive 0 pwl(0 0 2.45u 0 2.451u {vdd} 5u {vdd} 5.001u 0
++ 37.45u 0 37.451u {vdd} 40u {vdd} 40.001u 0)
 ven_drive en_drive 0 pwl(0 {vdd} 33u {vdd} 33.001u 0 35u 0 35.001u {vdd})
 ven_early_drive en_early_drive 0 pwl(0 {vdd} 32.998u {vdd} 32.999u 0 35u 0 35.001u {vdd})
 ven_late_drive en_late_drive 0 pwl(0 {vdd} 33.002u {vdd} 33.003u 0 35u 0 35.001u {vdd})
 
 * PHASE DRIVERS, 20 NS EDGES
-vslow_pre_drive slow_pre_drive 0 pwl(0 {vdd} 3.05u {vdd} 3.07u 0 33u 0 33.02u {vdd} 38.05u {vdd} 38.07u 0)
-vslow_se_drive slow_se_drive 0 pwl(0 0 0.5u 0 0.52u {vdd} 2.55u {vdd} 2.57u 0
-+ 35.5u 0 35.52u {vdd} 37.55u {vdd} 37.57u 0)
-vslow_track_drive slow_track_drive 0 pwl(0 0 2.5u 0 2.52u {vdd} 5.05u {vdd} 5.07u 0
-+ 37.5u 0 37.52u {vdd} 40.05u {vdd} 40.07u 0)
+vslow_pre_drive slow_pre_drive 0 pwl(0 {vdd} 3u {vdd} 3.02u 0 33u 0 33.02u {vdd} 38u {vdd} 38.02u 0)
+vslow_se_drive slow_se_drive 0 pwl(0 0 0.5u 0 0.52u {vdd} 2.5u {vdd} 2.52u 0
++ 35.5u 0 35.52u {vdd} 37.5u {vdd} 37.52u 0)
+vslow_track_drive slow_track_drive 0 pwl(0 0 2.45u 0 2.47u {vdd} 5u {vdd} 5.02u 0
++ 37.45u 0 37.47u {vdd} 40u {vdd} 40.02u 0)
 vslow_en_drive slow_en_drive 0 pwl(0 {vdd} 33u {vdd} 33.02u 0 35u 0 35.02u {vdd})
 
 * ABORT DRIVERS
 * At 4.05 us, in TRANSFER, the lines go from 001 to the idle code 100 on one edge, so PRE and
 * TRACK change together. SE is low from t0 to conversion 2 and shares the reference's driver.
-vabort_pre_drive abort_pre_drive 0 pwl(0 {vdd} 3.05u {vdd} 3.051u 0 4.05u 0 4.051u {vdd} 38.05u {vdd} 38.051u 0)
-vabort_track_drive abort_track_drive 0 pwl(0 0 2.5u 0 2.501u {vdd} 4.05u {vdd} 4.051u 0
-+ 37.5u 0 37.501u {vdd} 40.05u {vdd} 40.051u 0)
+vabort_pre_drive abort_pre_drive 0 pwl(0 {vdd} 3u {vdd} 3.001u 0 4.05u 0 4.051u {vdd} 38u {vdd} 38.001u 0)
+vabort_track_drive abort_track_drive 0 pwl(0 0 2.45u 0 2.451u {vdd} 4.05u {vdd} 4.051u 0
++ 37.45u 0 37.451u {vdd} 40u {vdd} 40.001u 0)
 vabort_early_en_drive abort_early_en_drive 0 pwl(0 {vdd} 4.048u {vdd} 4.049u 0 35u 0 35.001u {vdd})
 vabort_late_en_drive abort_late_en_drive 0 pwl(0 {vdd} 4.052u {vdd} 4.053u 0 35u 0 35.001u {vdd})
 
