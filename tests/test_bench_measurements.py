@@ -167,8 +167,8 @@ def test_edge_picks_the_largest_case_in_either_order(tmp_path, finish_early, abo
 
 # Holding PRE high until 12 us after t0 holds OUT low for 2 us past the plate's 10 us.
 @pytest.mark.parametrize("old, new", [
-    ("3.05u {vdd} 3.07u 0", "14.55u {vdd} 14.57u 0"),
-    ("38.05u {vdd} 38.07u 0", "49.55u {vdd} 49.57u 0"),
+    ("3u {vdd} 3.02u 0", "14.5u {vdd} 14.52u 0"),
+    ("38u {vdd} 38.02u 0", "49.5u {vdd} 49.52u 0"),
 ])
 def test_edge_picks_the_larger_conversion_with_slow_edges(tmp_path, old, new):
     figures = run_edge(tmp_path, replace=[(old, new)])
