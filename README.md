@@ -139,6 +139,10 @@ The transistor pair does not follow it at those sizes. A Cs of 8 fF is below the
 
 The model_dvo bench holds equation 21 against the extracted cell at tt, with C1, C2 and Cp1 measured by charge injection on the cell, alpha from a DC sweep of the pair's own devices and gamma as C2/(C2 + Cp1) from the measured capacitances. Neither alpha nor gamma is fitted to dVo. The bench prints equation 21 with the paper's gamma of 0.5 beside it (paper_gamma_error_pct). The pair, sized for strong inversion, runs near balance (C1/C2 - 1 of 0.03 to 0.27, since Cr offsets Cp0) with Cp1 1.35 times C2, whereas the paper assumes Cp1 far below Cp0. On the extracted six-phase cell at tt gamma from the circuit is 0.425 and alpha 1.82, and the closed form agrees with the cell within 4.8%, against 13.3% with the paper's gamma. The integration with the same measured figures agrees within 6.0%, so strong inversion itself is not the main cause. The note on the closed form against the extracted cell keeps the decision and the attempts that led to it.
 
+## Phase edges
+
+The edge bench (`benches/edge.sp`) holds seven cells of the extracted cell at 15 fF in the fast range, each with its own drivers through 1 kOhm, and runs two conversions with a finish and an idle between them. A reference cell has 1 ns edges. One cell has 20 ns edges on PRE, SE, TRACK and EN at every boundary of both conversions. Two cells see the finish with EN 2 ns early and 2 ns late against the lines, and two see an abort in TRANSFER (001 straight to the idle code 100, so PRE and TRACK move on one edge) with EN 2 ns early and late. Each prints its change of Ts against the reference's same conversion, read from the SE and OUT pins alone, and ts_change_pct is the largest. The deck runs at a relative tolerance of 1e-4, since at 1e-3 the slow-edge figure moved by up to 2.6 points. The row edge_ts_change, at most 2% at every corner, is the project's own and stands in `signoff/didtra.toml` beside the specification's rows.
+
 ## Real-number model
 
 `model/didtra_cell_model.sv` is a real-number model of one cell for Icarus. It takes the pins PRE, SE, TRACK, FINE and EN, the finger capacitance CF in fF and the row's VDDV as inputs, and gives OUT and the cell's own step on VDDV (KICK), so a row is four models with VDDV the sum of their kicks. It decodes the six phases as the cell does, with the unused codes 010 and 011 and EN low as RESET, and starts a conversion at TRANSFER only after RESET, PRECHARGE, ISOLATE and SETTLE in that order. At TRANSFER it takes N4's drop for CF, turns it into Q5's current through G5, and waits for the mirror's start-up charge. It then ramps VL down at the range's load, bent by G5 following VL (see the note on that coupling). OUT rises one Schmitt delay after VL crosses a trip point that falls as cells of the row fire.
@@ -154,6 +158,7 @@ The model_ts bench (`benches/model_ts.py`) measures every parameter at the corne
 The measurement lines that the benches write themselves are tested in pytest on known-answer stand-ins under tests/cases, which replace the cell and keep the bench's own lines:
 - The energy bench's integration gets a stand-in that charges its plate from VDD with 100 times the plate's current, and a load on TRACK. It must read 100 (Cp0 + Cf) VDD^2 plus the TRACK driver's C VDD^2 within 3%, with the largest cell first in one row and last in the other. The bench's 10 ns step integrates the 110 ns charging edges about 1% high, and 1 ns steps bring that to 0.2%.
 - The row bench's read-out gets cells whose OUT rises a set time after SE falls, with the real co-simulated controller and XSPICE flip-flops. Each code must equal its count rounded up, the code error must equal the largest fraction left over (a different cell in each range), and the least code step must come out at either end of the row.
+- The edge bench's read-out gets cells that charge their plate at a set current from SE falling and fire at a set level once PRE is low. Known plate capacitances give known signed Ts changes for each case, the worst must be picked whichever case holds it, a cell that never fires must give 100%, and a missing cell must fail.
 - The ngspice runner of the command benches, the model_dvo and model_ts measurements (all three in `benches/didtra_bench`) and the flow's report reader have tests of their own, each with a known answer and a missing or garbled input that must fail.
 
 ## Planted faults

@@ -21,7 +21,7 @@ The row (spice/didtra_row.spice) and the controller (rtl/didtra_control.sv) are 
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | PLATE0 to PLATE3 | analog | sensor plate of each cell, on metal4 at the cell's top edge |
-| PRE, SE, HOLD | input | phase lines from the controller, through 1 kOhm in the benches |
+| PRE, SE, TRACK | input | phase lines from the controller, through 1 kOhm in the benches |
 | FINE | input | fine range when high, fast range when low |
 | EN | input | cells enabled when high, every cell held in RESET when low |
 | VDDV | analog | contrast node shared by the four cells, reset to VSS in every RESET |
@@ -35,22 +35,25 @@ The row (spice/didtra_row.spice) and the controller (rtl/didtra_control.sv) are 
 | FINE_REQ | input | range of the next conversion, latched at START |
 | ENABLE | input | latched at START as EN, and ends the conversion if it falls while busy |
 | FIRED[3:0] | input | the four flip-flops' outputs, synchronised inside |
-| PRE, SE, HOLD, FINE, EN | output | phase lines of the row |
+| PRE, SE, TRACK, FINE, EN | output | phase lines of the row |
 | CODE0 to CODE3 | output | 12-bit codes, valid while DONE is high |
 | OVERFLOW[3:0] | output | set for a cell that did not fire inside the window, whose code reads 4095 |
 | BUSY, DONE | output | high during a conversion, and high from its end to the next START |
 
 ## Timing
 
-A conversion runs five phases, counted in clock periods of 50 ns.
+A conversion runs six phases, counted in clock periods of 50 ns. They follow a cyclic Gray code on PRE, SE and TRACK, so every boundary changes exactly one line, and skew between the three lines across a row cannot put a third code on a cell.
 
-| Phase | PRE | SE | HOLD | Clocks | What happens |
+| Phase | PRE | SE | TRACK | Clocks | What happens |
 |---|---|---|---|---|---|
 | RESET | 1 | 0 | 0 | 10 | the nodes are cleared and the pair's drains are open, so no DC path remains |
-| PRECHARGE | 1 | 1 | 0 | 40 | N1 and N2 charge through the pair, and Q5 auto-zeroes |
+| PRECHARGE | 1 | 1 | 0 | 39 | N1 and N2 charge through the pair, and Q5 auto-zeroes |
+| ISOLATE | 1 | 1 | 1 | 1 | the pair's drain switches open while the charge packet is still held |
 | SETTLE | 1 | 0 | 1 | 10 | SE falls (t0), the charge packet leaves N1 and N2, and Cf settles into N1 through the finger |
-| TRANSFER | 0 | 0 | 0 | 40 | the pair reconnects and moves N4 by dVo, which G5 follows |
-| CONVERT | 0 | 0 | 1 | to the end of the window | G5 is frozen and the mirror discharges VL until the Schmitt trigger fires |
+| TRANSFER | 0 | 0 | 1 | 40 | the pair reconnects and moves N4 by dVo, which G5 follows |
+| CONVERT | 0 | 0 | 0 | to the end of the window | G5 is frozen and the mirror discharges VL until the Schmitt trigger fires |
+
+The codes 010 and 011 and EN low act as RESET. The edge bench holds Ts within 2% of a reference cell with 20 ns edges on every line at every boundary, and after a finish or an abort with EN 2 ns early or late against the lines.
 
 Ts runs from SE falling through VDD/2 at the cell to OUT rising through VDD/2. The counter counts from the clock edge where SE falls. A cell's code is the count of the first clock edge after its OUT rises, since the controller takes off the delay of the flip-flop and its two synchroniser stages, so the code is Ts in counts rounded up. The window closes 4098 counts after t0, so that a cell firing at count 4095 (204.75 us) still reads 4095 with OVERFLOW clear, and a cell that has not fired by then reads 4095 with OVERFLOW set. The conversion ends when every cell has fired or the window has closed, and DONE then rises with the codes.
 
@@ -140,7 +143,6 @@ The last two show the cell as drawn (wells, diffusion, poly, li, metals 1 to 4 a
 
 | Item | Figure | Reason |
 |---|---|---|
-| closed-form dVo against the cell (model_dvo) | 14.2% at tt, limit 10% | Equation 21 with the paper's gamma of 0.5 falls short at 15 fF, where the pair runs near balance with Cp1 above C2. Three attempts at a better closed form are recorded in the note on the closed form against the extracted cell, the best at 3.9% with gamma at balance, which the specification's gamma of 0.5 leaves unadopted. |
 | separation of 15 and 22 fF in the fine range (stretch) | 4.2% at tt, aim 10% | The Cx that holds the Cp0 move under 5% also flattens Ts against Cf, and the plan expects this row unmet beside the Cp0 row. |
 | cell area (aim of the plan) | 2824 um^2, aim 2500 um^2 | The MIM plates must keep 1.34 um from unrelated metal3, which sets most of the area. |
 | CPU time of all simulations (aim of the plan) | about 140 CPU minutes for the whole of `.ci/run`, aim 100 for the simulations | The row bench clocks four flip-flops and the co-simulated controller at 20 MHz, so every clock edge is a breakpoint. |
