@@ -40,25 +40,29 @@ The cell is drawn in Magic, block by block, and the whole cell passes DRC in the
 
 ## Results
 
-The datasheet ("DIDTRA datasheet") holds the table of every row, with its corner and netlist, from the run of `.ci/run` on a clean clone of commit 85f208b. In that run `signoff run signoff/didtra_cell.toml` (kind analog) ended SIGNOFF PASS: the drawn cell is DRC clean in the kit's KLayout deck and Magic's full rules, matches its schematic in LVS (120 devices once parallel halves are merged and shorted dummies dropped, 60 nets), and meets ratio_fast, ratio_fine and cp0_shift on its extraction at all five corners. `signoff run signoff/didtra.toml` (kind models) ended SIGNOFF OPEN, with model_dvo missed (14.2% at tt, limit 10%) and the stretch row resolution_fine missed. Every other row is met, and all four planted faults were caught. That configuration simulates the same extraction in every cell bench, although its table labels the status "on the schematic".
+The figures below come from the run of `.ci/run` on a clean clone of commit 0ea4924 with ../shared beside it and an empty HOME, on 8 cores. In that run pytest passed (238 cases) and `signoff run signoff/didtra.toml` (kind models) ended SIGNOFF FAIL for one reason alone: the row bench's fine-range run at slow had not finished after 30 minutes, so row_code_step had no value there. Every other row was met at every corner on the extracted cell, model_dvo included (4.34% at tt), and all four planted faults of that configuration were caught. The run stopped there, so `signoff run signoff/didtra_cell.toml` did not run in it. Commit 5110b66 gives the row bench a 30-minute time-out, and the datasheet's tables of the earlier run on commit 85f208b are kept where this run has no figure. The drawn cell is DRC clean in both decks and matches its schematic in LVS (`signoff extract` and `signoff run signoff/didtra_cell.toml --only drc` on the final decode).
 
-Margins of the binding rows on the extracted cell, worst corner against the limit, from the same run (the same figures as the run on commit ae7e2d8, since no circuit has changed since):
+Margins of the binding rows on the extracted cell, worst corner against the limit, from the run on commit 0ea4924, beside the five-phase cell's figures from the run on commit 85f208b:
 
-| Row | Worst | Limit | Margin |
+| Row | Worst, six phases | Worst, five phases | Limit |
 |---|---|---|---|
-| ratio_fast | 1.327 (hot_low) | at least 1.25 | 6.2% |
-| ratio_fine | 1.337 (hot_low) | at least 1.25 | 7.0% |
-| ts15_fast | 20.5 us (slow) | at most 25 us | 18% |
-| fine_over_fast | 3.91 (hot_low) to 4.18 (slow) | 3.5 to 6 | 12% above the floor |
-| cp0_shift | 4.05% (fast, fine range) | at most 5% | 19% |
-| energy_fast, energy_fine | 5.5 pJ and 10.9 pJ (tt) | at most 40 pJ | 86% and 73% |
-| contrast_gain | 39.6% (hot_low, fast range) | at least 30% | 32% |
-| mismatch goals, mean(Ts15 - Ts80) - 3 (sigma15 + sigma80) | 3.03 us (tt, fast range), 10.33 us (tt, fine), 3.31 us (slow, fast), 10.11 us (slow, fine) | at least 0 | positive in all four |
-| row_code_error | 0.83 LSB (tt) | at most 2 LSB | 59% |
-| row_code_step | 22 LSB (fast, fast range) | at least 2 LSB | 11 times |
-| startup_error | 0.19% (slow) | at most 2% | 90% |
+| ratio_fast | 1.3286 (hot_low) | 1.3272 (hot_low) | at least 1.25 |
+| ratio_fine | 1.3371 (hot_low) | 1.3374 (hot_low) | at least 1.25 |
+| ts15_fast | 20.35 us (slow) | 20.48 us (slow) | at most 25 us |
+| fine_over_fast | 3.9095 (hot_low) to 4.1811 (slow) | 3.9099 (hot_low) to 4.1787 (slow) | 3.5 to 6 |
+| cp0_shift | 4.00% (fast, fine range) | 4.05% (fast, fine range) | at most 5% |
+| energy_fast, energy_fine | 5.2 pJ and 10.5 pJ (tt) | 5.5 pJ and 10.9 pJ (tt) | at most 40 pJ |
+| contrast_gain | 39.66% (hot_low, fast range) | 39.63% (hot_low, fast range) | at least 30% |
+| mismatch, mean(Ts15 - Ts80)/(sigma15 + sigma80), tt, fast and fine | 8.70 and 7.60 | 10.13 and 7.01 | at least 3 |
+| mismatch, the same at slow, fast and fine | 6.73 and 5.75 | 7.98 and 5.31 | at least 3 |
+| row_code_error | 0.75 LSB (tt) | 0.83 LSB (tt) | at most 2 LSB |
+| row_code_step | 23 LSB (fast, fast range), slow fine range not finished | 22 LSB (fast, fast range) | at least 2 LSB |
+| startup_error | 0.21% (slow) | 0.19% (slow) | at most 2% |
+| edge_ts_change (the project's own row) | 1.64% (fast) | not built | at most 2% |
 
-The longest conversion, a valley cell with three ridge neighbours in the fine range, lasts 148 us at slow (contrast bench), inside the 4095-count window of 204.75 us. The start-up bench also prints the order of the phase lines on the extracted cell: SENSE falls 0.52 to 1.11 ns after SETTLE rises, and DRAIN rises 0.40 to 0.77 ns after ZERO falls, the shortest at fast and the longest at slow. A conversion after 1 ms idle in RESET differs from a back-to-back one by at most 0.02%, and the idle cell draws 0.11 to 0.40 nA.
+Every row holds its limit. Three figures fell below the five-phase cell's own: the mismatch margin in the fast range (8.70 against 10.13 at tt, 6.73 against 7.98 at slow, with sigma of Ts(15 fF) up from 0.20 to 0.24 us at tt), and ratio_fine and the floor of fine_over_fast by 0.0003 and 0.0004. We did not find the cause of the larger spread in the time left, and no attempt at it is recorded.
+
+The longest conversion in the run on commit 0ea4924, a contrast-bench cell at slow in the fine range, ends 148 us after t0, inside the 4095-count window of 204.75 us. The start-up bench also prints the order of the phase lines on the extracted cell: SENSE falls 50.0 to 50.2 ns after SETTLE rises (one ISOLATE clock), and DRAIN rises 1.4 to 3.2 ns after ZERO falls, the shortest at fast and the longest at slow. A conversion after 1 ms idle in RESET differs from a back-to-back one by at most 0.01%, and the idle cell draws 0.11 to 0.40 nA.
 
 Rows not met, and every row, cell and fault not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -87,30 +91,27 @@ Two commands do all the set-up on a fresh machine with the kit at `$PDK_ROOT`:
 
 The benches of the cell end their transients once the last measured edge has passed (ngspice's `stop when`), and the row bench already stopped shortly after DONE. The row bench also runs with a relative tolerance of 3e-3, which took 45% off its fine-range run at tt and moved its codes by at most 0.8%.
 
-Time of each bench in the models configuration's run above, as the file times of each run folder give it, with up to eight simulations at once on 8 cores. The command benches model_ts and model_dvo run two simulations at once, and a run's figure includes any time it waited for a core, so the sum exceeds the CPU time:
+Time of each bench in the models configuration's run on commit 0ea4924, as the file times of each run folder give it, with up to eight simulations at once on 8 cores:
 
 | Bench | Runs | Longest run, min | All runs, min |
 |---|---|---|---|
-| ratio | 5 | 0.7 | 2.8 |
-| cp0 | 10 | 0.9 | 5.2 |
-| energy | 1 | 6.0 | 6.0 |
-| mismatch | 60 | 0.4 | 17.8 |
-| contrast | 10 | 4.7 | 21.8 |
-| row | 11 | 19.3 | 148.6 |
-| startup | 5 | 0.8 | 3.7 |
-| disabled | 1 | 0.1 | 0.1 |
-| model_dvo | 1 | 0.3 | 0.3 |
-| model_ts | 10 | 1.0 | 8.2 |
-| logic | 1 | under 0.1 | under 0.1 |
-| flow | 1 | 1.9 | 1.9 |
+| ratio | 5 | 1.7 | 6 |
+| cp0 | 10 | 2.0 | 11 |
+| energy | 1 | 16.6 | 16.6 |
+| mismatch | 60 | 1.3 | 57 |
+| contrast | 10 | 11.3 | 52 |
+| row | 11 | 30, stopped by the time-out | 159 |
+| startup | 5 | 2.4 | 9 |
+| disabled | 1 | 0.3 | 0.3 |
+| edge | 5 | 2.9 | 13 |
 
-| Measure | Schematic, first cut | Extracted cell, commit ae7e2d8 | With the models, logic and flow, commit 85f208b |
-|---|---|---|---|
-| `signoff run signoff/didtra.toml`, wall time on 8 cores | 19 min | 19.9 min | 22.9 min (spec 18.8, faults 4.1) |
-| `signoff run signoff/didtra_cell.toml`, wall time | none | 0.9 min | 0.9 min |
-| the whole of `.ci/run` on a clean clone, 8 cores, empty HOME, wall time | 25 min | 21.1 min | 24.2 min |
-| the whole of `.ci/run`, CPU time (user and system) | not taken | about 116 min | 144 min |
-| `make run` on 8 cores, idle machine | 9.2 min | 7.1 min | not taken again |
+| Measure | Commit 85f208b | Commit 0ea4924 |
+|---|---|---|
+| `signoff run signoff/didtra.toml`, wall time on 8 cores | 22.9 min | 60 min (spec 51, faults 8.7), stopped by the row's time-out |
+| the whole of `.ci/run` on a clean clone, 8 cores, empty HOME, wall time | 24.2 min | 64 min |
+| the whole of `.ci/run`, CPU time (user and system) | 144 min | 416 min |
+
+Every simulation of the run on commit 0ea4924 took two to three times as long as in the run on 85f208b, while the same benches run alone on this machine took as long as before (the ratio bench 35 to 45 s, the cp0 bench 22 to 61 s a range). The slowdown comes with eight simulations at once, and we did not find out why. The whole of `.ci/run` misses its aim of 30 minutes by more than twice, and the three slowest benches are the row, the mismatch and the contrast benches.
 
 The CPU time misses the plan's aim of 100 minutes for the simulations, and `make run` misses its aim of 3 minutes. The row bench dominates both, and after it the contrast and mismatch benches. The row bench clocks four of the kit's flip-flops and the co-simulated controller at 20 MHz, so every clock edge is a breakpoint (about 570 time points a microsecond), and its fine-range runs last 70 to 150 us of simulated time. A clock from a sine through a buffer, which sets no breakpoints, made the co-simulation fail with a time reversal in Icarus, so the breakpoints stay. The energy bench (6 min) runs two back-to-back conversions of two rows to the end of the second fine-range conversion. The contrast bench holds eight cells at a 10 ns step, which the shared VDDV needs (see the note on the VDDV kick). The `make run` time was taken before the mirror units grew to L 2 um and the fine bank to 20 units.
 
