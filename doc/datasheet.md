@@ -65,61 +65,64 @@ ENABLE is latched at START with FINE_REQ and held to DONE. With EN low the cells
 
 ## Results
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 85f208b, on 8 cores with an empty HOME, which `make record` copied into doc/data. In that run `signoff run signoff/didtra_cell.toml` (kind analog) ended SIGNOFF PASS, with the cell clean in DRC (the kit's KLayout deck and Magic's full rules), matched in LVS, and its three rows met on the extraction at every corner. `signoff run signoff/didtra.toml` (kind models) ended SIGNOFF OPEN, since only rows of the pending list failed. Its table labels the cell's rows "on the schematic", but every cell bench of that configuration simulates the extracted cell, since the cell's layout is listed.
+Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 0ea4924, on 8 cores with an empty HOME, unless it names another run. In that run `signoff run signoff/didtra.toml` (kind models) met every row at every corner on the extracted cell except for one missing value: the row bench's fine-range run at slow had not finished after 30 minutes, so row_code_step has no figure there, and the run ended SIGNOFF FAIL on that alone. The drawn cell's own configuration did not run in it. Its rows are the same benches on the same extraction as ratio_fast, ratio_fine and cp0_shift below, and the cell's DRC and LVS were run alone on the same layout.
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C), fast (ff, 1.98 V, 70 C), hot_low (ff, 1.62 V, 70 C) and cold_high (ss, 1.98 V, 0 C), with fine=0 and fine=1 naming the fast and fine range. Where names the corner of the worst figure.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Ts(15 fF)/Ts(80 fF), fast range | at least 1.25 | 1.3272 | hot_low | extracted cell | met |
-| Ts(15 fF)/Ts(80 fF), fine range | at least 1.25 | 1.3374 | hot_low | extracted cell | met |
-| Ts(15 fF), fast range | at most 25 us | 20.483 us | slow | extracted cell | met |
-| Ts(15 fF) fine range over fast range | 3.5 to 6 | 3.9099 | hot_low | extracted cell | met |
-| largest Ts move for Cp0 steps of -20% and +20%, Cf 15 and 80 fF | at most 5% | 4.0523% | fast fine=1 | extracted cell | met |
-| energy per cell per conversion, fast range, largest cell of a row at 80, 80, 80 and 15 fF | at most 40 pJ | 5.5479 pJ | tt | extracted cell | met |
-| energy per cell per conversion, fine range, same row | at most 40 pJ | 10.896 pJ | tt | extracted cell | met |
-| growth of a 15 fF cell's Ts with three 80 fF neighbours firing first | at least 30% | 39.631% | hot_low fine=0 | extracted cell | met |
-| mismatch, mean(Ts15 - Ts80) - 3 (sigma15 + sigma80), 30 samples | at least 0 | 3.03 us | tt fine=0 | extracted cell | met (table below) |
-| whole row with logic, largest difference between a code and its Ts at 20 MHz, fast range | at most 2 LSB | 0.82676 LSB | tt | extracted cells, co-simulated controller RTL | met |
-| whole row with logic, least code step between neighbours in Cf of 15, 22, 40 and 80 fF | at least 2 LSB | 22 LSB | fast fine=0 | extracted cells, co-simulated controller RTL | met |
-| first conversion after a supply ramp against the second, Cf 15 fF, fast range | at most 2% | 0.1919% | slow | extracted cell | met |
-| closed-form dVo against the cell, worst over Cf 15 to 80 fF | at most 10% | 14.239% | tt | closed form against the extracted cell | missed |
-| real-number model against the transistors on Ts(15 fF) | at most 10% | 2.692% | fast fine=1 | model with parameters from the extracted blocks, against the extracted cell | met |
+| Ts(15 fF)/Ts(80 fF), fast range | at least 1.25 | 1.3286 | hot_low | extracted cell | met |
+| Ts(15 fF)/Ts(80 fF), fine range | at least 1.25 | 1.3371 | hot_low | extracted cell | met |
+| Ts(15 fF), fast range | at most 25 us | 20.349 us | slow | extracted cell | met |
+| Ts(15 fF) fine range over fast range | 3.5 to 6 | 3.9095 to 4.1811 | hot_low, slow | extracted cell | met |
+| largest Ts move for Cp0 steps of -20% and +20%, Cf 15 and 80 fF | at most 5% | 3.9986% | fast fine=1 | extracted cell | met |
+| energy per cell per conversion, fast range, largest cell of a row at 80, 80, 80 and 15 fF | at most 40 pJ | 5.1749 pJ | tt | extracted cell | met |
+| energy per cell per conversion, fine range, same row | at most 40 pJ | 10.524 pJ | tt | extracted cell | met |
+| growth of a 15 fF cell's Ts with three 80 fF neighbours firing first | at least 30% | 39.663% | hot_low fine=0 | extracted cell | met |
+| mismatch, mean(Ts15 - Ts80) - 3 (sigma15 + sigma80), 30 samples | at least 0 | 2.77 us | tt fine=0 | extracted cell | met (table below) |
+| whole row with logic, largest difference between a code and its Ts at 20 MHz, fast range | at most 2 LSB | 0.75412 LSB | tt | extracted cells, co-simulated controller RTL | met |
+| whole row with logic, least code step between neighbours in Cf of 15, 22, 40 and 80 fF | at least 2 LSB | 23 LSB | fast fine=0 | extracted cells, co-simulated controller RTL | met at nine of ten; no value at slow fine=1 |
+| first conversion after a supply ramp against the second, Cf 15 fF, fast range | at most 2% | 0.2096% | slow | extracted cell | met |
+| closed-form dVo against the cell, worst over Cf 15 to 80 fF | at most 10% | 4.3393% | tt | closed form with the circuit's alpha (1.82) and gamma (0.425), against the extracted cell | met |
+| real-number model against the transistors on Ts(15 fF) | at most 10% | 1.637% | fast fine=1 | model with parameters from the extracted blocks, against the extracted cell | met |
 | self-checking logic bench around the model, failed checks | at most 0 | 0 | Icarus | controller RTL and four models | met |
 | outputs unknown after reset | at most 0 | 0 | Icarus | controller RTL and four models | met |
-| worst setup or hold slack of the routed logic, 5% derate | at least 0 ns | 0.2077 ns | ff, -40 C, 1.95 V (hold) | routed controller | met |
+| worst setup or hold slack of the routed logic, 5% derate | at least 0 ns | 0.2073 ns | fast (hold) | routed controller | met |
 | routing and antenna violations of the routed logic | at most 0 | 0 | routed once | routed controller | met |
-| separation of Ts(15 fF) and Ts(22 fF), fine range (stretch) | at least 10% | 4.2096% | tt | extracted cell | missed |
-| supply current of a disabled cell at 70 C (stretch) | at most 5 nA | 0.2012 nA | fast | extracted cell | met |
+| largest Ts change with 20 ns edges, and after an abort or a finish with EN 2 ns early or late (the project's own row) | at most 2% | 1.6419% | fast | extracted cell | met |
+| separation of Ts(15 fF) and Ts(22 fF), fine range (stretch) | at least 10% | 4.1611% | tt | extracted cell | missed |
+| supply current of a disabled cell at 70 C (stretch) | at most 5 nA | 0.1881 nA | fast | extracted cell | met |
+
+The closed form applied to the cell takes gamma = C2/(C2 + Cp1) from the cell's measured capacitances. With the paper's gamma of 0.5 it misses by 13.8% at 15 fF, which the bench prints as a side figure.
 
 The mismatch criterion of the specification is judged as four goals over the 30 fixed-seed samples at tt and at slow. The figures below feed them, and each is printed as a stretch row.
 
 | Corner, range | mean(Ts15 - Ts80) | sigma15 | sigma80 | mean - 3 (sigma15 + sigma80) |
 |---|---|---|---|---|
-| tt, fast | 4.3126 us | 0.20233 us | 0.22389 us | 3.03 us |
-| tt, fine | 18.066 us | 1.5619 us | 1.0166 us | 10.33 us |
-| slow, fast | 5.3084 us | 0.32352 us | 0.34191 us | 3.31 us |
-| slow, fine | 23.246 us | 2.7014 us | 1.6777 us | 10.11 us |
+| tt, fast | 4.2324 us | 0.24090 us | 0.24536 us | 2.77 us |
+| tt, fine | 17.701 us | 1.5199 us | 0.81007 us | 10.71 us |
+| slow, fast | 5.2330 us | 0.36785 us | 0.41021 us | 2.90 us |
+| slow, fine | 22.708 us | 2.5297 us | 1.4180 us | 10.87 us |
 
-The real-number model's Ts(15 fF) against the extracted cell's, from the model_ts bench of the same run, with the model's parameters taken at each corner from block runs on the extracted blocks:
+The real-number model's error on Ts(15 fF) against the extracted cell's, from the model_ts bench of the same run, with the model's parameters taken at each corner from block runs on the extracted blocks:
 
-| Corner | Fast range, model | Fast range, cell | Error | Fine range, model | Fine range, cell | Error |
-|---|---|---|---|---|---|---|
-| tt | 14.82 us | 15.02 us | 1.36% | 59.76 us | 60.50 us | 1.23% |
-| slow | 20.17 us | 20.48 us | 1.52% | 84.41 us | 85.62 us | 1.41% |
-| fast | 10.56 us | 10.80 us | 2.27% | 41.14 us | 42.27 us | 2.69% |
-| hot_low | 15.59 us | 15.81 us | 1.43% | 60.91 us | 61.83 us | 1.49% |
-| cold_high | 13.20 us | 13.44 us | 1.78% | 55.08 us | 55.92 us | 1.50% |
+| Corner | Fast range, cell | Error | Fine range, cell | Error |
+|---|---|---|---|---|
+| tt | 14.86 us | 0.59% | 59.83 us | 0.70% |
+| slow | 20.32 us | 0.92% | 84.97 us | 0.88% |
+| fast | 10.66 us | 1.12% | 41.77 us | 1.64% |
+| hot_low | 15.64 us | 0.52% | 61.16 us | 0.61% |
+| cold_high | 13.30 us | 0.91% | 55.45 us | 0.96% |
 
-The planted faults of the same run were all caught: Q2's gate on N4 failed ratio_fast, the HOLD line gated by the SE request failed model_ts15, the code capture without its guard on cells already seen failed logic_failures, and the missing via on Q1's gate failed LVS of the drawn cell.
+The four planted faults of the models configuration were caught in the same run: Q2's gate on N4 failed ratio_fast, the FREEZE line on PRE_B failed model_ts15, and the code capture without its guard and the controller that skips ISOLATE both failed logic_failures. The missing via on Q1's gate, the fault of the drawn cell's configuration, did not run in it.
 
 ## Curves
 
-The first figure shows Ts against Cf in both ranges at tt, slow and fast, on the extracted cell. `make curves` recorded it in doc/data/ts_vs_cf.csv with benches/sweep.sp, which holds eight cells from 10 to 100 fF. The grey line is the 25 us limit on Ts(15 fF) in the fast range.
+The first figure shows Ts against Cf in both ranges at tt, slow and fast, on the extracted five-phase cell, since `make curves` was not run again on the six-phase cell. `make curves` recorded it in doc/data/ts_vs_cf.csv with benches/sweep.sp, which holds eight cells from 10 to 100 fF. The grey line is the 25 us limit on Ts(15 fF) in the fast range.
 
 ![Ts against Cf](figures/ts_vs_cf.png)
 
-The next three come from the recorded run. The cp0 bench gives the largest Ts move for Cp0 steps of -20% and +20% at Cf of 15 and 80 fF, against the 5% limit.
+The next three come from the run recorded in doc/data, on commit 85f208b and the five-phase cell, since `make record` needs both configurations' runs and the run on 0ea4924 stopped before the drawn cell's. The cp0 bench gives the largest Ts move for Cp0 steps of -20% and +20% at Cf of 15 and 80 fF, against the 5% limit.
 
 ![Cp0 move](figures/cp0_shift.png)
 
@@ -145,4 +148,5 @@ The last two show the cell as drawn (wells, diffusion, poly, li, metals 1 to 4 a
 |---|---|---|
 | separation of 15 and 22 fF in the fine range (stretch) | 4.2% at tt, aim 10% | The Cx that holds the Cp0 move under 5% also flattens Ts against Cf, and the plan expects this row unmet beside the Cp0 row. |
 | cell area (aim of the plan) | 2824 um^2, aim 2500 um^2 | The MIM plates must keep 1.34 um from unrelated metal3, which sets most of the area. |
-| CPU time of all simulations (aim of the plan) | about 140 CPU minutes for the whole of `.ci/run`, aim 100 for the simulations | The row bench clocks four flip-flops and the co-simulated controller at 20 MHz, so every clock edge is a breakpoint. |
+| CPU time of all simulations (aim of the plan) | 416 CPU minutes and 64 minutes of wall time for the whole of `.ci/run` on commit 0ea4924, aims 100 and 30 | The row bench clocks four flip-flops and the co-simulated controller at 20 MHz, so every clock edge is a breakpoint, and every simulation of that run took two to three times as long as the same bench alone. |
+| mismatch margin in the fast range (aim of the work) | mean/(sigma15 + sigma80) of 8.70 at tt and 6.73 at slow, against 10.13 and 7.98 on the five-phase cell | The limit of 3 holds, but sigma of Ts(15 fF) rose from 0.20 to 0.24 us at tt with the six-phase decode, and the cause was not found. |
