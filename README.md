@@ -167,7 +167,7 @@ The measurement lines that the benches write themselves are tested in pytest on 
 | Fault | Kind | Caught by |
 |---|---|---|
 | Q2's gate on N4, in the schematic and the layout | circuit | ratio_fast |
-| the FREEZE line's gate on PRE_B in place of TRACK, in the schematic and the layout | circuit, moves the model's figure | model_ts15 (at tt the cell's Ts(15 fF) falls by 28% in the fast range and 37% in the fine range, and the ratio rows still hold) |
+| the FREEZE line's gate on PRE_B in place of TRACK, in the schematic and the layout | circuit, moves the model's figure | model_ts15 (at tt the cell's Ts(15 fF) falls by 28% in the fast range and 36% in the fine range in the ratio bench, and the ratio rows still hold) |
 | the via from Q1's gate to N4 left out | layout | LVS of the drawn cell |
 | the code capture without its guard on cells already seen | logic | logic_failures |
 | the controller going from PRECHARGE straight to SETTLE, skipping ISOLATE | logic | logic_failures (in our run of the logic bench on a patched copy of commit 93d1fb4, 86 failures, 22 of them from the check of the phase code) |
