@@ -4,7 +4,7 @@ The mismatch goals are judged over the 30 fixed-seed samples of the mismatch ben
 
 ## Cause
 
-The same seeds give the two cells different sets of samples, and a sigma taken over 30 samples has a relative spread of about 13% from one set to the next. We ran the mismatch bench at tt with 300 samples on the extracted cell of each decode (`signoff sim signoff/didtra.toml mismatch --corner tt --samples 300`, on commit 76ecfd4 for six phases and 85f208b for five). The first 30 of them are the samples that CI judges.
+The same seeds give the two cells different sets of samples, and a sigma taken over 30 samples has a relative spread of about 13% from one set to the next. We ran the mismatch bench at tt with 300 samples on the extracted cell of each decode (`signoff sim signoff/didtra.toml mismatch --corner tt --samples 300`, on commit 4c81b5a for six phases and 85f208b for five). The first 30 of them are the samples that CI judges.
 
 | Samples | Five phases, fast | Six phases, fast | Five phases, fine | Six phases, fine |
 |---|---|---|---|---|
