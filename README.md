@@ -40,9 +40,9 @@ The cell is drawn in Magic, block by block, and the whole cell passes DRC in the
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit 0ea4924 with ../shared beside it and an empty HOME, on 8 cores. In that run pytest passed (238 cases) and `signoff run signoff/didtra.toml` (kind models) ended SIGNOFF FAIL for one reason alone: the row bench's fine-range run at slow had not finished after 30 minutes, so row_code_step had no value there. Every other row was met at every corner on the extracted cell, model_dvo included (4.34% at tt), and all four planted faults of that configuration were caught. The run stopped there, so `signoff run signoff/didtra_cell.toml` did not run in it. Commit 5110b66 gives the row bench a 30-minute time-out, and the datasheet's tables of the earlier run on commit 85f208b are kept where this run has no figure. The drawn cell is DRC clean in both decks and matches its schematic in LVS (`signoff extract` and `signoff run signoff/didtra_cell.toml --only drc` on the final decode).
+The figures below come from the run of `.ci/run` on a clean clone of commit 76ecfd4 with ../shared beside it and an empty HOME, on 8 cores. In that run pytest passed (238 cases), and both `signoff run signoff/didtra.toml` (kind models) and `signoff run signoff/didtra_cell.toml` (kind analog) ended SIGNOFF PASS. Every row was met at every corner on the extracted cell, model_dvo included (4.34% at tt), and all five planted faults were caught. The drawn cell is DRC clean in both decks and matches its schematic in LVS in the same run. Every figure of the cell equals that of the earlier run on commit 0ea4924, whose row bench had stopped at its 30-minute time-out at slow in the fine range.
 
-Margins of the binding rows on the extracted cell, worst corner against the limit, from the run on commit 0ea4924, beside the five-phase cell's figures from the run on commit 85f208b:
+Margins of the binding rows on the extracted cell, worst corner against the limit, from the run on commit 76ecfd4, beside the five-phase cell's figures from the run on commit 85f208b:
 
 | Row | Worst, six phases | Worst, five phases | Limit |
 |---|---|---|---|
@@ -56,13 +56,13 @@ Margins of the binding rows on the extracted cell, worst corner against the limi
 | mismatch, mean(Ts15 - Ts80)/(sigma15 + sigma80), tt, fast and fine | 8.70 and 7.60 | 10.13 and 7.01 | at least 3 |
 | mismatch, the same at slow, fast and fine | 6.73 and 5.75 | 7.98 and 5.31 | at least 3 |
 | row_code_error | 0.75 LSB (tt) | 0.83 LSB (tt) | at most 2 LSB |
-| row_code_step | 23 LSB (fast, fast range), slow fine range not finished | 22 LSB (fast, fast range) | at least 2 LSB |
+| row_code_step | 23 LSB (fast, fast range) | 22 LSB (fast, fast range) | at least 2 LSB |
 | startup_error | 0.21% (slow) | 0.19% (slow) | at most 2% |
 | edge_ts_change (the project's own row) | 1.64% (fast) | not built | at most 2% |
 
-Every row holds its limit. Three figures fell below the five-phase cell's own: the mismatch margin in the fast range (8.70 against 10.13 at tt, 6.73 against 7.98 at slow, with sigma of Ts(15 fF) up from 0.20 to 0.24 us at tt), and ratio_fine and the floor of fine_over_fast by 0.0003 and 0.0004. We did not find the cause of the larger spread in the time left, and no attempt at it is recorded.
+Every row holds its limit. Three figures fell below the five-phase cell's own: the mismatch margin in the fast range (8.70 against 10.13 at tt, 6.73 against 7.98 at slow), and ratio_fine and the floor of fine_over_fast by 0.0003 and 0.0004. The mismatch bench run at tt with 300 samples on both decodes gives 8.79 on the six-phase cell against 8.92 in the fast range, and 7.02 against 7.04 in the fine range, with the same sigma of Ts(15 fF) on both (note on the six-phase mismatch). The fall of the 30-sample figure comes from the draw of the samples. The 1.5% that stays over 300 samples comes from the mean of Ts15 - Ts80, 4.23 us against 4.31 us.
 
-The longest conversion in the run on commit 0ea4924, a contrast-bench cell at slow in the fine range, ends 148 us after t0, inside the 4095-count window of 204.75 us. The start-up bench also prints the order of the phase lines on the extracted cell: SENSE falls 50.0 to 50.2 ns after SETTLE rises (one ISOLATE clock), and DRAIN rises 1.4 to 3.2 ns after ZERO falls, the shortest at fast and the longest at slow. A conversion after 1 ms idle in RESET differs from a back-to-back one by at most 0.01%, and the idle cell draws 0.11 to 0.40 nA.
+The longest conversion in the run on commit 76ecfd4, a contrast-bench cell at slow in the fine range, ends 148 us after t0, inside the 4095-count window of 204.75 us. The start-up bench also prints the order of the phase lines on the extracted cell: SENSE falls 50.0 to 50.2 ns after SETTLE rises (one ISOLATE clock), and DRAIN rises 1.4 to 3.2 ns after ZERO falls, the shortest at fast and the longest at slow. A conversion after 1 ms idle in RESET differs from a back-to-back one by at most 0.01%, and the idle cell draws 0.11 to 0.40 nA.
 
 Rows not met, and every row, cell and fault not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -91,29 +91,39 @@ Two commands do all the set-up on a fresh machine with the kit at `$PDK_ROOT`:
 
 The benches of the cell end their transients once the last measured edge has passed (ngspice's `stop when`), and the row bench already stopped shortly after DONE. The row bench also runs with a relative tolerance of 3e-3, which took 45% off its fine-range run at tt and moved its codes by at most 0.8%.
 
-Time of each bench in the models configuration's run on commit 0ea4924, as the file times of each run folder give it, with up to eight simulations at once on 8 cores:
+Time of each bench in the run of `.ci/run` on commit 76ecfd4, as the file times of each run folder give it, with up to eight simulations at once on 8 cores:
 
 | Bench | Runs | Longest run, min | All runs, min |
 |---|---|---|---|
-| ratio | 5 | 1.7 | 6 |
-| cp0 | 10 | 2.0 | 11 |
-| energy | 1 | 16.6 | 16.6 |
-| mismatch | 60 | 1.3 | 57 |
-| contrast | 10 | 11.3 | 52 |
-| row | 11 | 30, stopped by the time-out | 159 |
-| startup | 5 | 2.4 | 9 |
-| disabled | 1 | 0.3 | 0.3 |
-| edge | 5 | 2.9 | 13 |
+| ratio | 5 | 0.4 | 1.6 |
+| cp0 | 10 | 0.5 | 3.0 |
+| energy | 1 | 4.8 | 4.8 |
+| mismatch | 60 | 0.3 | 14.9 |
+| contrast | 10 | 3.4 | 15.6 |
+| row | 11 | 13.3 | 67 |
+| startup | 5 | 0.9 | 4.1 |
+| disabled | 1 | 0.1 | 0.1 |
+| edge | 5 | 1.4 | 6.6 |
+| model_ts | 10 | 1.1 | 8.9 |
+| ratio and cp0 of the drawn cell's configuration | 15 | 0.7 | 6.2 |
 
-| Measure | Commit 85f208b | Commit 0ea4924 |
-|---|---|---|
-| `signoff run signoff/didtra.toml`, wall time on 8 cores | 22.9 min | 60 min (spec 51, faults 8.7), stopped by the row's time-out |
-| the whole of `.ci/run` on a clean clone, 8 cores, empty HOME, wall time | 24.2 min | 64 min |
-| the whole of `.ci/run`, CPU time (user and system) | 144 min | 416 min |
+| Measure | Commit 85f208b | Commit 0ea4924 | Commit 76ecfd4 |
+|---|---|---|---|
+| `signoff run signoff/didtra.toml`, wall time on 8 cores | 22.9 min | 60 min (spec 51, faults 8.7), stopped by the row's time-out | about 23 min (spec 18.4, faults 4.5) |
+| the whole of `.ci/run` on a clean clone, 8 cores, empty HOME, wall time | 24.2 min | 64 min | 26.8 min |
+| the whole of `.ci/run`, CPU time (user and system) | 144 min | 416 min | 148 min |
 
-Every simulation of the run on commit 0ea4924 took two to three times as long as in the run on 85f208b, while the same benches run alone on this machine took as long as before (the ratio bench 35 to 45 s, the cp0 bench 22 to 61 s a range). The slowdown comes with eight simulations at once, and we did not find out why. The whole of `.ci/run` misses its aim of 30 minutes by more than twice, and the three slowest benches are the row, the mismatch and the contrast benches.
+The three slowest benches are the row, the contrast and the mismatch benches. The row bench's fine-range run at slow took 13.3 minutes, and its fine-range runs begin after the other cell benches, so they set the wall time of the spec group. The row bench's time-out is 60 minutes, twice the default.
 
-The CPU time misses the plan's aim of 100 minutes for the simulations, and `make run` misses its aim of 3 minutes. The row bench dominates both, and after it the contrast and mismatch benches. The row bench clocks four of the kit's flip-flops and the co-simulated controller at 20 MHz, so every clock edge is a breakpoint (about 570 time points a microsecond), and its fine-range runs last 70 to 150 us of simulated time. A clock from a sine through a buffer, which sets no breakpoints, made the co-simulation fail with a time reversal in Icarus, so the breakpoints stay. The energy bench (6 min) runs two back-to-back conversions of two rows to the end of the second fine-range conversion. The contrast bench holds eight cells at a 10 ns step, which the shared VDDV needs (see the note on the VDDV kick). The `make run` time was taken before the mirror units grew to L 2 um and the fine bank to 20 units.
+Every simulation of the run on commit 0ea4924 took two to three times as long as in the runs on 85f208b and 76ecfd4, which hold the same benches, and its row bench at slow in the fine range outlasted the 30-minute default time-out. We did not find what slowed the machine in that run. Eight copies of one cell deck started at once on this machine each took as long as one run alone (12 to 14 s against 14 s), so eight simulations at once do not slow each other here, and the time-out leaves room for a slower machine.
+
+The CPU time misses the plan's aim of 100 minutes for the simulations, and `make run` misses its aim of 3 minutes. The row bench dominates both, and after it the contrast and mismatch benches. The row bench clocks four of the kit's flip-flops and the co-simulated controller at 20 MHz, so every clock edge is a breakpoint (about 570 time points a microsecond), and its fine-range runs last 70 to 150 us of simulated time. A clock from a sine through a buffer, which sets no breakpoints, made the co-simulation fail with a time reversal in Icarus, so the breakpoints stay. We tried three more ways on copies of the row deck at tt in the fast range:
+
+- A sine clock on the flip-flops alone, with no controller, took 2,546 time points against 12,401 with the pulse clock. A clock made inside the controller's wrapper in Icarus, in step with that sine, gave time reversals in Icarus at the phase changes and wrong codes.
+- ngspice's `xtrtol = 7`, which lifts the tolerance that ngspice lowers to 1 with XSPICE devices, ended in a time reversal in Icarus with the default solver.
+- The KLU solver took 20% off the row deck with the same codes, but it moved Ts(80 fF) of a mismatch sample by 0.17% and made that run slower, so the benches keep ngspice's default solver.
+
+The energy bench (4.8 min) runs two back-to-back conversions of two rows to the end of the second fine-range conversion. The contrast bench holds eight cells at a 10 ns step, which the shared VDDV needs (see the note on the VDDV kick). The `make run` time was taken before the mirror units grew to L 2 um and the fine bank to 20 units.
 
 The row bench integrates with the trapezoidal rule and the others with Gear. We ran the row bench once each way at tt on the extracted cell, with the same tolerance, by `signoff sim` on a copy of the deck that differs only in its method, on the tree of commit 169fe59:
 

@@ -65,7 +65,7 @@ ENABLE is latched at START with FINE_REQ and held to DONE. With EN low the cells
 
 ## Results
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 0ea4924, on 8 cores with an empty HOME, unless it names another run. In that run `signoff run signoff/didtra.toml` (kind models) met every row at every corner on the extracted cell except for one missing value: the row bench's fine-range run at slow had not finished after 30 minutes, so row_code_step has no figure there, and the run ended SIGNOFF FAIL on that alone. The drawn cell's own configuration did not run in it. Its rows are the same benches on the same extraction as ratio_fast, ratio_fine and cp0_shift below, and the cell's DRC and LVS were run alone on the same layout.
+Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 76ecfd4, on 8 cores with an empty HOME, unless it names another run. In that run `signoff run signoff/didtra.toml` (kind models) and `signoff run signoff/didtra_cell.toml` (kind analog, the drawn cell with its DRC, LVS and extraction) both ended SIGNOFF PASS, with every row met at every corner on the extracted cell.
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C), fast (ff, 1.98 V, 70 C), hot_low (ff, 1.62 V, 70 C) and cold_high (ss, 1.98 V, 0 C), with fine=0 and fine=1 naming the fast and fine range. Where names the corner of the worst figure.
 
@@ -81,7 +81,7 @@ The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C), fast (ff, 1.98 V, 70 C
 | growth of a 15 fF cell's Ts with three 80 fF neighbours firing first | at least 30% | 39.663% | hot_low fine=0 | extracted cell | met |
 | mismatch, mean(Ts15 - Ts80) - 3 (sigma15 + sigma80), 30 samples | at least 0 | 2.77 us | tt fine=0 | extracted cell | met (table below) |
 | whole row with logic, largest difference between a code and its Ts at 20 MHz, fast range | at most 2 LSB | 0.75412 LSB | tt | extracted cells, co-simulated controller RTL | met |
-| whole row with logic, least code step between neighbours in Cf of 15, 22, 40 and 80 fF | at least 2 LSB | 23 LSB | fast fine=0 | extracted cells, co-simulated controller RTL | met at nine of ten; no value at slow fine=1 |
+| whole row with logic, least code step between neighbours in Cf of 15, 22, 40 and 80 fF | at least 2 LSB | 23 LSB | fast fine=0 | extracted cells, co-simulated controller RTL | met |
 | first conversion after a supply ramp against the second, Cf 15 fF, fast range | at most 2% | 0.2096% | slow | extracted cell | met |
 | closed-form dVo against the cell, worst over Cf 15 to 80 fF | at most 10% | 4.3393% | tt | closed form with the circuit's alpha (1.82) and gamma (0.425), against the extracted cell | met |
 | real-number model against the transistors on Ts(15 fF) | at most 10% | 1.637% | fast fine=1 | model with parameters from the extracted blocks, against the extracted cell | met |
@@ -114,15 +114,15 @@ The real-number model's error on Ts(15 fF) against the extracted cell's, from th
 | hot_low | 15.64 us | 0.52% | 61.16 us | 0.61% |
 | cold_high | 13.30 us | 0.91% | 55.45 us | 0.96% |
 
-The four planted faults of the models configuration were caught in the same run: Q2's gate on N4 failed ratio_fast, the FREEZE line on PRE_B failed model_ts15, and the code capture without its guard and the controller that skips ISOLATE both failed logic_failures. The missing via on Q1's gate, the fault of the drawn cell's configuration, did not run in it.
+The four planted faults of the models configuration were caught in the same run: Q2's gate on N4 failed ratio_fast, the FREEZE line on PRE_B failed model_ts15, and the code capture without its guard and the controller that skips ISOLATE both failed logic_failures. The missing via on Q1's gate, the fault of the drawn cell's configuration, failed its LVS.
 
 ## Curves
 
-The first figure shows Ts against Cf in both ranges at tt, slow and fast, on the extracted five-phase cell, since `make curves` was not run again on the six-phase cell. `make curves` recorded it in doc/data/ts_vs_cf.csv with benches/sweep.sp, which holds eight cells from 10 to 100 fF. The grey line is the 25 us limit on Ts(15 fF) in the fast range.
+The first figure shows Ts against Cf in both ranges at tt, slow and fast, on the extracted cell. `make curves` on commit cf0c12c recorded it in doc/data/ts_vs_cf.csv with benches/sweep.sp, which holds eight cells from 10 to 100 fF. The grey line is the 25 us limit on Ts(15 fF) in the fast range.
 
 ![Ts against Cf](figures/ts_vs_cf.png)
 
-The next three come from the run recorded in doc/data, on commit 85f208b and the five-phase cell, since `make record` needs both configurations' runs and the run on 0ea4924 stopped before the drawn cell's. The cp0 bench gives the largest Ts move for Cp0 steps of -20% and +20% at Cf of 15 and 80 fF, against the 5% limit.
+The next three come from the run recorded in doc/data by `make record`, the run of `.ci/run` on commit 76ecfd4. The cp0 bench gives the largest Ts move for Cp0 steps of -20% and +20% at Cf of 15 and 80 fF, against the 5% limit.
 
 ![Cp0 move](figures/cp0_shift.png)
 
@@ -148,5 +148,5 @@ The last two show the cell as drawn (wells, diffusion, poly, li, metals 1 to 4 a
 |---|---|---|
 | separation of 15 and 22 fF in the fine range (stretch) | 4.2% at tt, aim 10% | The Cx that holds the Cp0 move under 5% also flattens Ts against Cf, and the plan expects this row unmet beside the Cp0 row. |
 | cell area (aim of the plan) | 2824 um^2, aim 2500 um^2 | The MIM plates must keep 1.34 um from unrelated metal3, which sets most of the area. |
-| CPU time of all simulations (aim of the plan) | 416 CPU minutes and 64 minutes of wall time for the whole of `.ci/run` on commit 0ea4924, aims 100 and 30 | The row bench clocks four flip-flops and the co-simulated controller at 20 MHz, so every clock edge is a breakpoint, and every simulation of that run took two to three times as long as the same bench alone. |
-| mismatch margin in the fast range (aim of the work) | mean/(sigma15 + sigma80) of 8.70 at tt and 6.73 at slow, against 10.13 and 7.98 on the five-phase cell | The limit of 3 holds, but sigma of Ts(15 fF) rose from 0.20 to 0.24 us at tt with the six-phase decode, and the cause was not found. |
+| CPU time of all simulations (aim of the plan) | 148 CPU minutes for the whole of `.ci/run` on commit 76ecfd4 (26.8 minutes of wall time), aim 100 | The row bench clocks four flip-flops and the co-simulated controller at 20 MHz, so every clock edge is a breakpoint. It took 67 of those minutes. |
+| mismatch margin in the fast range (aim of the work) | mean/(sigma15 + sigma80) over the 30 samples of 8.70 at tt and 6.73 at slow, against 10.13 and 7.98 on the five-phase cell | The limit of 3 holds. Over 300 samples at tt the two cells give 8.79 and 8.92 with the same sigma, so the fall comes from the draw of the 30 samples. |
