@@ -118,7 +118,7 @@ The four planted faults of the models configuration were caught in the same run:
 
 ## Curves
 
-The first figure shows Ts against Cf in both ranges at tt, slow and fast, on the extracted cell. `make curves` on commit cf0c12c recorded it in doc/data/ts_vs_cf.csv with benches/sweep.sp, which holds eight cells from 10 to 100 fF. The grey line is the 25 us limit on Ts(15 fF) in the fast range.
+The first figure shows Ts against Cf in both ranges at tt, slow and fast, on the extracted cell. `make curves` on commit d6f6878 recorded it in doc/data/ts_vs_cf.csv with benches/sweep.sp, which holds eight cells from 10 to 100 fF. The grey line is the 25 us limit on Ts(15 fF) in the fast range.
 
 ![Ts against Cf](figures/ts_vs_cf.png)
 
