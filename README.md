@@ -60,7 +60,7 @@ Margins of the binding rows on the extracted cell, worst corner against the limi
 | startup_error | 0.21% (slow) | 0.19% (slow) | at most 2% |
 | edge_ts_change (the project's own row) | 1.64% (fast) | not built | at most 2% |
 
-Every row holds its limit. Three figures fell below the five-phase cell's own: the mismatch margin in the fast range (8.70 against 10.13 at tt, 6.73 against 7.98 at slow), and ratio_fine and the floor of fine_over_fast by 0.0003 and 0.0004. The mismatch bench run at tt with 300 samples on both decodes gives 8.79 on the six-phase cell against 8.92 in the fast range, and 7.02 against 7.04 in the fine range, with the same sigma of Ts(15 fF) on both (note on the six-phase mismatch). The fall of the 30-sample figure comes from the draw of the samples. The 1.5% that stays over 300 samples comes from the mean of Ts15 - Ts80, 4.23 us against 4.31 us.
+Every row holds its limit. Three figures fell below the five-phase cell's own: the mismatch margin in the fast range (8.70 against 10.13 at tt, 6.73 against 7.98 at slow), and ratio_fine and the floor of fine_over_fast by 0.0003 and 0.0004. The mismatch bench run at tt with 300 samples on both decodes gives 8.79 on the six-phase cell against 8.92 in the fast range, and 7.02 against 7.04 in the fine range, with the same sigma of Ts(15 fF) on both (note on the six-phase mismatch). At tt the fall of the 30-sample figure comes from the draw of the samples. We did not run 300 samples at slow. The 1.5% that stays over 300 samples comes from the mean of Ts15 - Ts80, 4.23 us against 4.31 us.
 
 The longest conversion in the run on commit 76ecfd4, a contrast-bench cell at slow in the fine range, ends 148 us after t0, inside the 4095-count window of 204.75 us. The start-up bench also prints the order of the phase lines on the extracted cell: SENSE falls 50.0 to 50.2 ns after SETTLE rises (one ISOLATE clock), and DRAIN rises 1.4 to 3.2 ns after ZERO falls, the shortest at fast and the longest at slow. A conversion after 1 ms idle in RESET differs from a back-to-back one by at most 0.01%, and the idle cell draws 0.11 to 0.40 nA.
 
@@ -113,9 +113,9 @@ Time of each bench in the run of `.ci/run` on commit 76ecfd4, as the file times 
 | the whole of `.ci/run` on a clean clone, 8 cores, empty HOME, wall time | 24.2 min | 64 min | 26.8 min |
 | the whole of `.ci/run`, CPU time (user and system) | 144 min | 416 min | 148 min |
 
-The three slowest benches are the row, the contrast and the mismatch benches. The row bench's fine-range run at slow took 13.3 minutes, and its fine-range runs begin after the other cell benches, so they set the wall time of the spec group. The row bench's time-out is 60 minutes, twice the default.
+The three slowest benches are the row, the contrast and the mismatch benches. The row bench's fine-range run at slow took 13.3 minutes, and the row bench starts about 5 minutes into the spec group, after the ratio, cp0, energy, contrast and mismatch runs, so its fine-range runs set the group's wall time. The row bench's time-out is 60 minutes, twice the default.
 
-Every simulation of the run on commit 0ea4924 took two to three times as long as in the runs on 85f208b and 76ecfd4, which hold the same benches, and its row bench at slow in the fine range outlasted the 30-minute default time-out. We did not find what slowed the machine in that run. Eight copies of one cell deck started at once on this machine each took as long as one run alone (12 to 14 s against 14 s), so eight simulations at once do not slow each other here, and the time-out leaves room for a slower machine.
+Every simulation of the run on commit 0ea4924 took two to three times as long as in the run on 85f208b and in the run on 76ecfd4, which holds the same cell and benches, and its row bench at slow in the fine range outlasted the 30-minute default time-out. We did not find what slowed the machine in that run. Eight copies of one cell deck started at once on this machine each took as long as one run alone (12 to 14 s against 14 s), so eight simulations at once do not slow each other here, and the time-out leaves room for a slower machine.
 
 The CPU time misses the plan's aim of 100 minutes for the simulations, and `make run` misses its aim of 3 minutes. The row bench dominates both, and after it the contrast and mismatch benches. The row bench clocks four of the kit's flip-flops and the co-simulated controller at 20 MHz, so every clock edge is a breakpoint (about 570 time points a microsecond), and its fine-range runs last 70 to 150 us of simulated time. A clock from a sine through a buffer, which sets no breakpoints, made the co-simulation fail with a time reversal in Icarus, so the breakpoints stay. We tried three more ways on copies of the row deck at tt in the fast range:
 

@@ -14,8 +14,8 @@ The same seeds give the two cells different sets of samples, and a sigma taken o
 | 91 to 120 | 8.49 | 10.75 | 7.26 | 6.79 |
 | 1 to 300 | 8.92 | 8.79 | 7.04 | 7.02 |
 
-Over 300 samples sigma of Ts(15 fF) in the fast range is 0.284 us on the five-phase cell and 0.282 us on the six-phase cell, and sigma of Ts(80 fF) is 0.199 us on both. The margin falls by 1.5% in the fast range because the mean of Ts15 - Ts80 fell from 4.31 to 4.23 us with the new phase timing. The fine range moves by 0.3%.
+Over 300 samples sigma of Ts(15 fF) in the fast range is 0.284 us on the five-phase cell and 0.282 us on the six-phase cell, and sigma of Ts(80 fF) is 0.199 us on both. The margin falls by 1.5% in the fast range because the mean of Ts15 - Ts80 is 4.23 us on the six-phase cell against 4.31 us. The fine range moves by 0.3%.
 
 ## Outcome
 
-The decode does not add spread. The fall of the 30-sample figure comes from the draw of the samples, and the figures that CI judges stay those of the first 30 samples. We made no change to the circuit for it.
+At tt the decode does not add spread, and the fall of the 30-sample figure comes from the draw of the samples. We did not run 300 samples at slow, where the 30-sample figure fell by as much. The figures that CI judges stay those of the first 30 samples, and we made no change to the circuit for them.
