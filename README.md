@@ -113,7 +113,7 @@ Time of each bench in the run of `.ci/run` on commit 76ecfd4, as the file times 
 | the whole of `.ci/run` on a clean clone, 8 cores, empty HOME, wall time | 24.2 min | 64 min | 26.8 min |
 | the whole of `.ci/run`, CPU time (user and system) | 144 min | 416 min | 148 min |
 
-The three slowest benches are the row, the contrast and the mismatch benches. The row bench's fine-range run at slow took 13.3 minutes, and the row bench starts about 5 minutes into the spec group, after the ratio, cp0, energy, contrast and mismatch runs, so its fine-range runs set the group's wall time. The row bench's time-out is 60 minutes, twice the default.
+The three slowest benches are the row, the contrast and the mismatch benches. The row bench's fine-range run at slow took 13.3 minutes, and the row bench starts about 5 minutes into the spec group, after the ratio, cp0, energy, contrast and mismatch runs, so its fine-range runs set the group's wall time. The row bench's time-out is 60 minutes, twice the default. A second run of `.ci/run` on a clean clone of commit 14bf126, whose changes since 76ecfd4 are documents only, took 30.5 minutes, with 21.4 minutes for the spec group of the models configuration, so the whole run sits at its aim of 30 minutes and not safely under it.
 
 Every simulation of the run on commit 0ea4924 took two to three times as long as in the run on 85f208b and in the run on 76ecfd4, which holds the same cell and benches, and its row bench at slow in the fine range outlasted the 30-minute default time-out. We did not find what slowed the machine in that run. Eight copies of one cell deck started at once on this machine each took as long as one run alone (12 to 14 s against 14 s), so eight simulations at once do not slow each other here, and the time-out leaves room for a slower machine.
 
