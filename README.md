@@ -1,6 +1,6 @@
 # DIDTRA
 
-DIDTRA is a dual-range capacitive sensing channel for a single-chip fingerprint sensor on SKY130 at 1.8 V. One row holds four sensing cells. Each cell turns the finger capacitance Cf (15 to 80 fF) on its sensor plate into a pulse width Ts, with little dependence on the plate's own parasitic Cp0, and a small controller counts Ts at 20 MHz. The defining circuit is the cross-coupled differential charge-transfer amplifier of "A Novel Sensor Cell Architecture and Sensing Circuit Scheme for Capacitive Fingerprint Sensors" (Section III-A). The cells share a contrast node VDDV, so ridge cells that fire first lengthen Ts of the valley cells still sensing (Section III-C of the same paper).
+DIDTRA is a dual-range capacitive sensing channel for a single-chip fingerprint sensor on SKY130 at 1.8 V. One row holds four sensing cells. Each cell turns the finger capacitance Cf (15 to 80 fF) on its sensor plate into a pulse width Ts, with little dependence on the plate's own parasitic Cp0, and a small controller counts Ts at 20 MHz. The defining circuit is the cross-coupled differential charge-transfer amplifier of "A Novel Sensor Cell Architecture and Sensing Circuit Scheme for Capacitive Fingerprint Sensors" (Section III-A). The cells share a contrast node VDDV, so ridge cells that fire first lengthen Ts of the valley cells still sensing (Section III-C of the same paper). Any cell that fires, ridge or valley, lifts VDDV and lengthens every cell still sensing, so in a uniform row the last cell to fire, which mismatch decides, is lengthened as a valley among ridges is.
 
 ```
           PRE  SE  TRACK  FINE  EN                     CLK 20 MHz
@@ -58,7 +58,7 @@ Margins of the binding rows on the extracted cell, worst corner against the limi
 | row_code_error | 0.75 LSB (tt) | 0.83 LSB (tt) | at most 2 LSB |
 | row_code_step | 23 LSB (fast, fast range) | 22 LSB (fast, fast range) | at least 2 LSB |
 | startup_error | 0.21% (slow) | 0.19% (slow) | at most 2% |
-| edge_ts_change (the project's own row) | 1.64% (fast) | not built | at most 2% |
+| edge_ts_change (the project's own row), fast range, 20 ns edges (linear, 0 to 100%). In the fine range at fast, 20 ns edges move Ts by more than 2%. | 1.64% (fast) | not built | at most 2% |
 
 Every row holds its limit. Three figures fell below the five-phase cell's own: the mismatch margin in the fast range (8.70 against 10.13 at tt, 6.73 against 7.98 at slow), and ratio_fine and the floor of fine_over_fast by 0.0003 and 0.0004. The mismatch bench run at tt with 300 samples on both decodes gives 8.79 on the six-phase cell against 8.92 in the fast range, and 7.02 against 7.04 in the fine range, with the same sigma of Ts(15 fF) on both (note on the six-phase mismatch). At tt the fall of the 30-sample figure comes from the draw of the samples. We did not run 300 samples at slow. The 1.5% that stays over 300 samples comes from the mean of Ts15 - Ts80, 4.23 us against 4.31 us.
 
@@ -152,7 +152,7 @@ The model_dvo bench holds equation 21 against the extracted cell at tt, with C1,
 
 ## Phase edges
 
-The edge bench (`benches/edge.sp`) holds seven cells of the extracted cell at 15 fF in the fast range, each with its own drivers through 1 kOhm, and runs two conversions with a finish and an idle between them. A reference cell has 1 ns edges. One cell has 20 ns edges on PRE, SE, TRACK and EN at every boundary of both conversions. Two cells see the finish with EN 2 ns early and 2 ns late against the lines, and two see an abort in TRANSFER (001 straight to the idle code 100, so PRE and TRACK move on one edge) with EN 2 ns early and late. Each prints its change of Ts against the reference's same conversion, read from the SE and OUT pins alone, and ts_change_pct is the largest. The deck runs at a relative tolerance of 1e-4, since at 1e-3 the slow-edge figure moved by up to 2.6 points. The row edge_ts_change, at most 2% at every corner, is the project's own and stands in `signoff/didtra.toml` beside the specification's rows.
+The edge bench (`benches/edge.sp`) holds six cells of the extracted cell at 15 fF in the fast range, each with its own drivers through 1 kOhm, and runs two conversions with a finish and an idle between them. A reference cell has 1 ns edges. One cell has 20 ns edges on PRE, SE, TRACK and EN at every boundary of both conversions. These edges are linear ramps from 0 to 100%, so they are faster than an edge of 20 ns read from 10 to 90%. Two cells see the finish with EN 2 ns early and 2 ns late against the lines, and two see an abort in TRANSFER (001 straight to the idle code 100, so PRE and TRACK move on one edge) with EN 2 ns early and late. Each prints its change of Ts against the reference's same conversion, read from the SE and OUT pins alone, and ts_change_pct is the largest. The deck runs at a relative tolerance of 1e-4, since at 1e-3 the slow-edge figure moved by up to 2.6 points. The row edge_ts_change, at most 2% at every corner, is the project's own and stands in `signoff/didtra.toml` beside the specification's rows. It holds in the fast range only. The bench has no fine-range cell, and in the fine range at the fast corner 20 ns edges move Ts by more than 2%.
 
 ## Real-number model
 

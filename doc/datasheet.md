@@ -1,6 +1,6 @@
 # DIDTRA datasheet
 
-DIDTRA is a dual-range capacitive sensing channel for a single-chip fingerprint sensor, on SKY130 at 1.8 V. One row holds four sensing cells and a controller. Each cell turns the finger capacitance Cf on its sensor plate (15 to 80 fF) into a pulse width Ts, and the controller counts each Ts at 20 MHz into a 12-bit code. The sensing circuit is the cross-coupled differential charge-transfer amplifier of "A Novel Sensor Cell Architecture and Sensing Circuit Scheme for Capacitive Fingerprint Sensors" (Section III-A), so Ts depends little on the plate's own parasitic Cp0. The four cells share a contrast node VDDV, so ridge cells that fire first lengthen Ts of the valley cells still sensing (Section III-C of the same paper).
+DIDTRA is a dual-range capacitive sensing channel for a single-chip fingerprint sensor, on SKY130 at 1.8 V. One row holds four sensing cells and a controller. Each cell turns the finger capacitance Cf on its sensor plate (15 to 80 fF) into a pulse width Ts, and the controller counts each Ts at 20 MHz into a 12-bit code. The sensing circuit is the cross-coupled differential charge-transfer amplifier of "A Novel Sensor Cell Architecture and Sensing Circuit Scheme for Capacitive Fingerprint Sensors" (Section III-A), so Ts depends little on the plate's own parasitic Cp0. The four cells share a contrast node VDDV, so ridge cells that fire first lengthen Ts of the valley cells still sensing (Section III-C of the same paper). Any cell that fires, ridge or valley, lifts VDDV and lengthens every cell still sensing, so in a uniform row the last cell to fire, which mismatch decides, is lengthened as a valley among ridges is.
 
 | Item | Value |
 |---|---|
@@ -53,7 +53,7 @@ A conversion runs six phases, counted in clock periods of 50 ns. They follow a c
 | TRANSFER | 0 | 0 | 1 | 40 | the pair reconnects and moves N4 by dVo, which G5 follows |
 | CONVERT | 0 | 0 | 0 | to the end of the window | G5 is frozen and the mirror discharges VL until the Schmitt trigger fires |
 
-The codes 010 and 011 and EN low act as RESET. The edge bench holds Ts within 2% of a reference cell with 20 ns edges on every line at every boundary, and after a finish or an abort with EN 2 ns early or late against the lines.
+The codes 010 and 011 and EN low act as RESET. In the fast range the edge bench holds Ts within 2% of a reference cell with 20 ns edges on every line at every boundary, and after a finish or an abort with EN 2 ns early or late against the lines. Its 20 ns edges are linear ramps from 0 to 100%, faster than an edge of 20 ns read from 10 to 90%. The bench holds no fine-range cell, and in the fine range at the fast corner 20 ns edges move Ts by more than 2%.
 
 Ts runs from SE falling through VDD/2 at the cell to OUT rising through VDD/2. The counter counts from the clock edge where SE falls. A cell's code is the count of the first clock edge after its OUT rises, since the controller takes off the delay of the flip-flop and its two synchroniser stages, so the code is Ts in counts rounded up. The window closes 4098 counts after t0, so that a cell firing at count 4095 (204.75 us) still reads 4095 with OVERFLOW clear, and a cell that has not fired by then reads 4095 with OVERFLOW set. The conversion ends when every cell has fired or the window has closed, and DONE then rises with the codes.
 
@@ -89,7 +89,7 @@ The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C), fast (ff, 1.98 V, 70 C
 | outputs unknown after reset | at most 0 | 0 | Icarus | controller RTL and four models | met |
 | worst setup or hold slack of the routed logic, 5% derate | at least 0 ns | 0.2073 ns | fast (hold) | routed controller | met |
 | routing and antenna violations of the routed logic | at most 0 | 0 | routed once | routed controller | met |
-| largest Ts change with 20 ns edges, and after an abort or a finish with EN 2 ns early or late (the project's own row) | at most 2% | 1.6419% | fast | extracted cell | met |
+| largest Ts change in the fast range with 20 ns edges (linear, 0 to 100%), and after an abort or a finish with EN 2 ns early or late (the project's own row). In the fine range at fast, 20 ns edges move Ts by more than 2%. | at most 2% | 1.6419% | fast | extracted cell | met |
 | separation of Ts(15 fF) and Ts(22 fF), fine range (stretch) | at least 10% | 4.1611% | tt | extracted cell | missed |
 | supply current of a disabled cell at 70 C (stretch) | at most 5 nA | 0.1881 nA | fast | extracted cell | met |
 
