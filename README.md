@@ -58,7 +58,7 @@ Margins of the binding rows on the extracted cell, worst corner against the limi
 | row_code_error | 0.75 LSB (tt) | 0.83 LSB (tt) | at most 2 LSB |
 | row_code_step | 23 LSB (fast, fast range) | 22 LSB (fast, fast range) | at least 2 LSB |
 | startup_error | 0.21% (slow) | 0.19% (slow) | at most 2% |
-| edge_ts_change (the project's own row), fast range, 20 ns edges (linear, 0 to 100%). In the fine range at fast, 20 ns edges move Ts by more than 2%. | 1.64% (fast) | not built | at most 2% |
+| edge_ts_change (the project's own row), fast range, 20 ns linear edges (0 to 100%), over 2% in the fine range at fast | 1.64% (fast) | not built | at most 2% |
 
 Every row holds its limit. Three figures fell below the five-phase cell's own: the mismatch margin in the fast range (8.70 against 10.13 at tt, 6.73 against 7.98 at slow), and ratio_fine and the floor of fine_over_fast by 0.0003 and 0.0004. The mismatch bench run at tt with 300 samples on both decodes gives 8.79 on the six-phase cell against 8.92 in the fast range, and 7.02 against 7.04 in the fine range, with the same sigma of Ts(15 fF) on both (note on the six-phase mismatch). At tt the fall of the 30-sample figure comes from the draw of the samples. We did not run 300 samples at slow. The 1.5% that stays over 300 samples comes from the mean of Ts15 - Ts80, 4.23 us against 4.31 us.
 

@@ -89,7 +89,7 @@ The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C), fast (ff, 1.98 V, 70 C
 | outputs unknown after reset | at most 0 | 0 | Icarus | controller RTL and four models | met |
 | worst setup or hold slack of the routed logic, 5% derate | at least 0 ns | 0.2073 ns | fast (hold) | routed controller | met |
 | routing and antenna violations of the routed logic | at most 0 | 0 | routed once | routed controller | met |
-| largest Ts change in the fast range with 20 ns edges (linear, 0 to 100%), and after an abort or a finish with EN 2 ns early or late (the project's own row). In the fine range at fast, 20 ns edges move Ts by more than 2%. | at most 2% | 1.6419% | fast | extracted cell | met |
+| largest Ts change in the fast range with 20 ns linear edges (0 to 100%), and after an abort or a finish with EN 2 ns early or late (the project's own row, over 2% in the fine range at fast) | at most 2% | 1.6419% | fast | extracted cell | met |
 | separation of Ts(15 fF) and Ts(22 fF), fine range (stretch) | at least 10% | 4.1611% | tt | extracted cell | missed |
 | supply current of a disabled cell at 70 C (stretch) | at most 5 nA | 0.1881 nA | fast | extracted cell | met |
 
