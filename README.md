@@ -107,15 +107,15 @@ Time of each bench in the run of `.ci/run` on commit 76ecfd4, as the file times 
 | model_ts | 10 | 1.1 | 8.9 |
 | ratio and cp0 of the drawn cell's configuration | 15 | 0.7 | 6.2 |
 
-| Measure | Commit 85f208b | Commit 0ea4924 | Commit 76ecfd4 |
-|---|---|---|---|
-| `signoff run signoff/didtra.toml`, wall time on 8 cores | 22.9 min | 60 min (spec 51, faults 8.7), stopped by the row's time-out | about 23 min (spec 18.4, faults 4.5) |
-| the whole of `.ci/run` on a clean clone, 8 cores, empty HOME, wall time | 24.2 min | 64 min | 26.8 min |
-| the whole of `.ci/run`, CPU time (user and system) | 144 min | 416 min | 148 min |
+| Measure | Commit 85f208b | Commit 0ea4924 | Commit 76ecfd4 | Commit daafb4c |
+|---|---|---|---|---|
+| `signoff run signoff/didtra.toml`, wall time on 8 cores | 22.9 min | 60 min (spec 51, faults 8.7), stopped by the row's time-out | about 23 min (spec 18.4, faults 4.5) | 37.4 min (spec 31.8, faults 5.6) |
+| the whole of `.ci/run` on a clean clone, 8 cores, empty HOME, wall time | 24.2 min | 64 min | 26.8 min | 42.5 min |
+| the whole of `.ci/run`, CPU time (user and system) | 144 min | 416 min | 148 min | 236 min |
 
 The three slowest benches are the row, the contrast and the mismatch benches. The row bench's fine-range run at slow took 13.3 minutes, and the row bench starts about 5 minutes into the spec group, after the ratio, cp0, energy, contrast and mismatch runs, so its fine-range runs set the group's wall time. The row bench's time-out is 60 minutes, twice the default. A second run of `.ci/run` on a clean clone of commit 14bf126, whose changes since 76ecfd4 are documents only, took 30.5 minutes, with 21.4 minutes for the spec group of the models configuration, so the whole run sits at its aim of 30 minutes and not safely under it.
 
-Every simulation of the run on commit 0ea4924 took two to three times as long as in the run on 85f208b and in the run on 76ecfd4, which holds the same cell and benches, and its row bench at slow in the fine range outlasted the 30-minute default time-out. We did not find what slowed the machine in that run. Eight copies of one cell deck started at once on this machine each took as long as one run alone (12 to 14 s against 14 s), so eight simulations at once do not slow each other here, and the time-out leaves room for a slower machine.
+Every simulation of the run on commit 0ea4924 took two to three times as long as in the run on 85f208b and in the run on 76ecfd4, which holds the same cell and benches, and its row bench at slow in the fine range outlasted the 30-minute default time-out. We did not find what slowed the machine in that run. Eight copies of one cell deck started at once on this machine each took as long as one run alone (12 to 14 s against 14 s), so eight simulations at once do not slow each other here, and the time-out leaves room for a slower machine. The run on commit daafb4c, whose changes since 76ecfd4 are documents only, was slow in the same way: most benches' longest runs took about twice as long, the row's fine-range run at slow 35.2 minutes against 13.3, and the CPU time grew with them. We did not find the cause of that either.
 
 The CPU time misses the plan's aim of 100 minutes for the simulations, and `make run` misses its aim of 3 minutes. The row bench dominates both, and after it the contrast and mismatch benches. The row bench clocks four of the kit's flip-flops and the co-simulated controller at 20 MHz, so every clock edge is a breakpoint (about 570 time points a microsecond), and its fine-range runs last 70 to 150 us of simulated time. A clock from a sine through a buffer, which sets no breakpoints, made the co-simulation fail with a time reversal in Icarus, so the breakpoints stay. We tried three more ways on copies of the row deck at tt in the fast range:
 
@@ -152,7 +152,7 @@ The model_dvo bench holds equation 21 against the extracted cell at tt, with C1,
 
 ## Phase edges
 
-The edge bench (`benches/edge.sp`) holds six cells of the extracted cell at 15 fF in the fast range, each with its own drivers through 1 kOhm, and runs two conversions with a finish and an idle between them. A reference cell has 1 ns edges. One cell has 20 ns edges on PRE, SE, TRACK and EN at every boundary of both conversions. These edges are linear ramps from 0 to 100%, so they are faster than an edge of 20 ns read from 10 to 90%. Two cells see the finish with EN 2 ns early and 2 ns late against the lines, and two see an abort in TRANSFER (001 straight to the idle code 100, so PRE and TRACK move on one edge) with EN 2 ns early and late. Each prints its change of Ts against the reference's same conversion, read from the SE and OUT pins alone, and ts_change_pct is the largest. The deck runs at a relative tolerance of 1e-4, since at 1e-3 the slow-edge figure moved by up to 2.6 points. The row edge_ts_change, at most 2% at every corner, is the project's own and stands in `signoff/didtra.toml` beside the specification's rows. It holds in the fast range only. The bench has no fine-range cell, and in the fine range at the fast corner 20 ns edges move Ts by more than 2%.
+The edge bench (`benches/edge.sp`) holds six cells of the extracted cell at 15 fF in the fast range, each with its own drivers through 1 kOhm, and runs two conversions with a finish and an idle between them. A reference cell has 1 ns edges. One cell has 20 ns edges on PRE, SE, TRACK and EN at every boundary of both conversions. These edges are linear ramps from 0 to 100%, so they are faster than an edge of 20 ns read from 10 to 90%. Two cells see the finish with EN 2 ns early and 2 ns late against the lines, and two see an abort in TRANSFER (001 straight to the idle code 100, so PRE and TRACK move on one edge) with EN 2 ns early and late. Each prints its change of Ts against the reference's same conversion, read from the SE and OUT pins alone, and ts_change_pct is the largest. The deck runs at a relative tolerance of 1e-4, since at 1e-3 the slow-edge figure moved by up to 2.6 points. The row edge_ts_change, at most 2% at every corner, is the project's own and stands in `signoff/didtra.toml` beside the specification's rows. It holds in the fast range only. The bench has no fine-range cell, and in the fine range at the fast corner 20 ns edges move Ts by more than 2% (see the note on the slow TRACK edge).
 
 ## Real-number model
 

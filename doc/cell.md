@@ -58,7 +58,7 @@ At 20 MHz TRACK rises 2.45 us after RESET starts and SE falls (t0) one clock lat
 
 ## Layout
 
-The cell is drawn in Magic by one script a block under `layout/`, from the kit's device generators and painted shapes, and `make layout` writes `build/layout/didtra_cell.gds`. The cell measures 60.6 um by 46.6 um (2824 um^2), against an aim of 50 um by 50 um. The MIM capacitors set most of that area, since each plate must keep 1.34 um from unrelated metal3.
+The cell is drawn in Magic by one script a block under `layout/`, from the kit's device generators and painted shapes, and `make layout` writes `build/layout/didtra_cell.gds`. The cell measures 60.6 um by 46.6 um (2824 um^2), wider than the plan's pitch of 50.8 um (508 dpi). The MIM capacitors set most of that area, since each plate must keep 1.34 um from unrelated metal3.
 
 | Part | Place | Size |
 |---|---|---|
