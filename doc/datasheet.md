@@ -148,5 +148,5 @@ The last two show the cell as drawn (wells, diffusion, poly, li, metals 1 to 4 a
 |---|---|---|
 | separation of 15 and 22 fF in the fine range (stretch) | 4.2% at tt, aim 10% | The Cx that holds the Cp0 move under 5% also flattens Ts against Cf, and the plan expects this row unmet beside the Cp0 row. |
 | cell size (aim of the plan) | 60.6 um by 46.6 um (2824 um^2), against a pitch of 50.8 um (508 dpi) | The MIM plates must keep 1.34 um from unrelated metal3, which sets most of the area. |
-| CPU time of all simulations (aim of the plan) | 148 CPU minutes for the whole of `.ci/run` on commit 76ecfd4 (26.8 minutes of wall time), and 236 on commit daafb4c (42.5 minutes), aim 100 | The row bench clocks four flip-flops and the co-simulated controller at 20 MHz, so every clock edge is a breakpoint. It took 67 of those minutes. |
+| CPU time of all simulations (aim of the plan) | 148 CPU minutes for the whole of `.ci/run` on commit 76ecfd4 (26.8 minutes of wall time), and 236 on commit daafb4c (42.5 minutes), aim 100 | The row bench clocks four flip-flops and the co-simulated controller at 20 MHz, so every clock edge is a breakpoint. It took 67 of the 148 minutes on commit 76ecfd4. |
 | mismatch margin in the fast range (aim of the work) | mean/(sigma15 + sigma80) over the 30 samples of 8.70 at tt and 6.73 at slow, against 10.13 and 7.98 on the five-phase cell | The limit of 3 holds. Over 300 samples at tt the two cells give 8.79 and 8.92 with the same sigma, so at tt the fall comes from the draw of the 30 samples. 300 samples were not run at slow. |
